@@ -1,0 +1,147 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SizingError(Exception):
+    pass
+
+
+KINDS = {
+    "nmos": ("w", "l", "fingers"),
+    "pmos": ("w", "l", "fingers"),
+    "cmim": ("w", "l"),
+    "rppd": ("w", "l"),
+    "rhigh": ("w", "l"),
+}
+
+# Device groups of the op-amp and the kind each must be. A group named
+# here stands for one device, or for a _p and _n pair in the netlist.
+OTA_GROUPS = {
+    "bias_reference": "nmos",
+    "bias_pmos_sink": "nmos",
+    "bias_pmos_diode": "pmos",
+    "bias_pcascode_sink": "nmos",
+    "bias_pcascode_diode": "pmos",
+    "bias_ncascode_source": "pmos",
+    "bias_ncascode_diode": "nmos",
+    "tail": "pmos",
+    "input": "pmos",
+    "sink": "nmos",
+    "cmfb_sink": "nmos",
+    "ncascode": "nmos",
+    "pcascode": "pmos",
+    "psource": "pmos",
+    "driver": "pmos",
+    "load": "nmos",
+    "miller": "cmim",
+    "nulling": "rppd",
+    "sense_resistor": "rhigh",
+    "sense_capacitor": "cmim",
+    "cmfb_tail": "nmos",
+    "cmfb_pair": "nmos",
+    "cmfb_load": "pmos",
+    "cmfb_diode": "nmos",
+}
+
+# Smallest drawable sizes in um, from the kit's PCell limits.
+MINIMUM = {
+    "nmos": {"w": 0.15, "l": 0.13},
+    "pmos": {"w": 0.15, "l": 0.13},
+    "cmim": {"w": 1.14, "l": 1.14},
+    "rppd": {"w": 0.5, "l": 0.5},
+    "rhigh": {"w": 0.5, "l": 0.96},
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+
+@dataclass(frozen=True)
+class OtaSizing:
+    path: Path
+    vcmi: float
+    ibias_ua: float
+    devices: dict
+
+    def __getitem__(self, group):
+        return self.devices[group]
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where} must be a number, not {value!r}")
+    return float(value)
+
+
+def _device(name, table, kind_wanted, where):
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} must be a table")
+    kind = table.get("kind")
+    if kind != kind_wanted:
+        raise SizingError(f"{where}.kind must be {kind_wanted!r}, not {kind!r}")
+    keys = KINDS[kind]
+    unknown = sorted(set(table) - set(keys) - {"kind"})
+    if unknown:
+        raise SizingError(f"{where} has unknown keys: {', '.join(unknown)}")
+    for key in keys:
+        if key not in table:
+            raise SizingError(f"{where} is missing key {key!r}")
+    values = {}
+    for key in ("w", "l"):
+        values[key] = _number(table[key], f"{where}.{key}")
+        if values[key] < MINIMUM[kind][key]:
+            raise SizingError(f"{where}.{key} = {values[key]} um is below the kit's {MINIMUM[kind][key]} um")
+        if values[key] > 1000:
+            raise SizingError(f"{where}.{key} = {values[key]} um is not a size in um")
+    if "fingers" in keys:
+        fingers = table["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{where}.fingers must be a whole number of at least 1, not {fingers!r}")
+        values["fingers"] = fingers
+        if values["w"] / fingers < MINIMUM[kind]["w"]:
+            raise SizingError(f"{where}: {fingers} fingers leave {values['w'] / fingers:.3f} um each, below the kit's minimum")
+    return Device(name, kind, **values)
+
+
+def load(path):
+    """Read and check a sized point. Raises SizingError with the file and key at fault."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such sizing file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a TOML file ({error})") from None
+    ota = data.get("ota")
+    if not isinstance(ota, dict):
+        raise SizingError(f"{path}: missing table [ota]")
+    for key in ("vcmi", "ibias_ua"):
+        if key not in ota:
+            raise SizingError(f"{path}: [ota] is missing key {key!r}")
+    vcmi = _number(ota["vcmi"], f"{path}: ota.vcmi")
+    if not 0 <= vcmi <= 1.2:
+        raise SizingError(f"{path}: ota.vcmi = {vcmi} V lies outside the 1.2 V supply")
+    ibias = _number(ota["ibias_ua"], f"{path}: ota.ibias_ua")
+    if ibias <= 0:
+        raise SizingError(f"{path}: ota.ibias_ua must be positive")
+    devices = {}
+    for group, kind in OTA_GROUPS.items():
+        if group not in ota:
+            raise SizingError(f"{path}: missing table [ota.{group}]")
+        devices[group] = _device(group, ota[group], kind, f"{path}: ota.{group}")
+    unknown = sorted(set(ota) - set(OTA_GROUPS) - {"vcmi", "ibias_ua"})
+    if unknown:
+        raise SizingError(f"{path}: [ota] has unknown entries: {', '.join(unknown)}")
+    return OtaSizing(path, vcmi, ibias, devices)
