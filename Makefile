@@ -1,0 +1,46 @@
+PYTHON ?= python3
+SIZING ?= designs/adc10/sizing.toml
+VENV := .venv
+HDL_VENV := .venv-hdl21
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all views netlist layout signoff test clean
+
+all: signoff
+
+# VENVS
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+$(HDL_VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(HDL_VENV)
+	$(HDL_VENV)/bin/pip install -q -e ".[hdl]"
+	touch $@
+
+# VIEWS
+netlist: build/cells/ota.spice
+
+build/cells/ota.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+	$(HDL_VENV)/bin/python -m bakgain.circuits.ota $(SIZING) $@
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing.py $(wildcard bakgain/layout/*.py)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r bakgain/layout/ota.py \
+		-rd sizing=$(SIZING) -rd netlist=build/cells/ota.spice -rd output=$@
+
+views: netlist layout
+
+# SIGN-OFF
+signoff: views
+	signoff run signoff/mdac.toml
+
+# TESTS
+test: views $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q
+
+clean:
+	rm -rf build

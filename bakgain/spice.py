@@ -1,0 +1,80 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mdac.limits.toml"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Can't evaluate|"
+                   r"Unable to open|is not a valid|Undefined parameter", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def corners(path=LIMITS):
+    """The locked corners, in the order the limits file gives them."""
+    data = tomllib.loads(Path(path).read_text())
+    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                    entry.get("res", "typ"), entry.get("cap", "typ")) for entry in data.get("corner", [])]
+    if not found:
+        raise SimulationError(f"{path} names no corner")
+    return {corner.name: corner for corner in found}
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root, "ihp-sg13g2")
+
+
+def header(corner):
+    models = kit() / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]) + "\n"
+
+
+def run(deck, corner, folder, includes=()):
+    """Run a deck's text at a corner in its own folder, one thread. Returns {name: value} of its 'name = number' lines."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = deck.partition("\n")
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(ROOT / m[1]) if not Path(m[1]).is_absolute() else m[1]}", body)
+    text = "\n".join([title, header(corner), *(f".include {Path(path).resolve()}" for path in includes), body])
+    (folder / "deck.sp").write_text(text)
+    init = (kit() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.txt").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    values = {name.lower(): float(number) for name, number in VALUE.findall(log)}
+    if not values:
+        raise SimulationError(f"ngspice printed no figure in {folder}")
+    return values

@@ -1,0 +1,2 @@
+[ota]
+vcmi = 0.3

@@ -1,0 +1,40 @@
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from test_netlist import instances, metres
+
+# Each planted fault: the instances it aims at, and what it does to their parameter.
+TARGETS = {
+    "cascode_l_min": (["ncascode_p", "ncascode_n"], "l", lambda before, after: after == pytest.approx(0.13e-6) and before > 0.13e-6),
+    "half_cc": (["miller_p", "miller_n"], "l", lambda before, after: after == pytest.approx(before / 2)),
+}
+
+
+def netlist(hdl_python, root, folder):
+    output = folder / "ota.spice"
+    subprocess.run([str(hdl_python), "-m", "bakgain.circuits.ota", str(root / "designs/adc10/sizing.toml"), str(output)],
+                   cwd=ROOT, check=True)
+    return instances(output)[1]
+
+
+@pytest.mark.parametrize("fault", sorted(TARGETS))
+def test_patch_changes_its_target(tmp_path, hdl_python, fault):
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "designs", copy / "designs")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    clean = netlist(hdl_python, ROOT, tmp_path / "clean")
+    planted = netlist(hdl_python, copy, tmp_path / "planted")
+    names, key, changed = TARGETS[fault]
+    for name in names:
+        assert changed(metres(clean[name][2][key]), metres(planted[name][2][key])), name
+    others = [name for name in clean if name not in names]
+    assert all(clean[name] == planted[name] for name in others)
+
+
+def test_every_patch_listed():
+    assert sorted(path.stem for path in (ROOT / "tests" / "faults").glob("*.patch")) == sorted(TARGETS)
