@@ -35,5 +35,6 @@ meas tran cm_peak max output_cm from=100n to=1.1u
 let cm_error_mv = 1000*abs(cm_at_40ns-cm_final)
 let cm_overshoot_pct = 100*(cm_peak-cm_final)/(cm_final-cm_before)
 print cm_error_mv cm_overshoot_pct
+wrdata cmfb_common_mode.txt output_cm
 .endc
 .end
