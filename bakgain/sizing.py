@@ -42,6 +42,7 @@ OTA_GROUPS = {
     "cmfb_tail": "nmos",
     "cmfb_pair": "nmos",
     "cmfb_load": "pmos",
+    "cmfb_mirror": "pmos",
     "cmfb_diode": "nmos",
 }
 

@@ -9,7 +9,7 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "cmim": "cap_cmim", "r
 PAIRS = {"input", "sink", "cmfb_sink", "ncascode", "pcascode", "psource", "driver", "load", "miller", "nulling",
          "sense_resistor", "sense_capacitor"}
 SINGLE_NAMES = {"cmfb_pair": ["cmfb_sense", "cmfb_reference"],
-                "cmfb_load": ["cmfb_load_sense", "cmfb_load_reference", "cmfb_mirror"]}
+                "cmfb_load": ["cmfb_load_sense", "cmfb_load_reference"]}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 

@@ -90,7 +90,7 @@ def ota(sizing):
     transistor("cmfb_reference", "cmfb_pair", "reference_drain", "vcm", "cmfb_tail", "vss")
     transistor("cmfb_load_sense", "cmfb_load", "sense_drain", "sense_drain", "vdd", "vdd")
     transistor("cmfb_load_reference", "cmfb_load", "reference_drain", "reference_drain", "vdd", "vdd")
-    transistor("cmfb_mirror", "cmfb_load", "cmfb_gate", "reference_drain", "vdd", "vdd")
+    transistor("cmfb_mirror", "cmfb_mirror", "cmfb_gate", "reference_drain", "vdd", "vdd")
     transistor("cmfb_diode", "cmfb_diode", "cmfb_gate", "cmfb_gate", "vss", "vss")
     return module
 

@@ -24,7 +24,7 @@ class Instance:
     name: str
     model: str
     nets: dict
-    params: dict = field(default_factory=dict)
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -58,10 +58,10 @@ def logical_lines(text):
 
 def instance(line, where):
     words = line.split()
-    params = {}
+    parameters = {}
     while words and "=" in words[-1]:
         key, value = words.pop().split("=", 1)
-        params[key.lower()] = number(value, f"{where}, {key}")
+        parameters[key.lower()] = number(value, f"{where}, {key}")
     if len(words) < 3:
         raise NetlistError(f"{where}: too few words in {line!r}")
     name, *nodes, model = words
@@ -71,9 +71,9 @@ def instance(line, where):
     terminals = TERMINALS[model]
     if len(nodes) != len(terminals):
         raise NetlistError(f"{where}: {name} has {len(nodes)} nodes, {model} wants {len(terminals)}")
-    if params.get("m", 1) != 1:
-        raise NetlistError(f"{where}: {name} has m = {params['m']:g}; the layout repeats instances instead")
-    return Instance(name[1:].lower(), model, dict(zip(terminals, (node.lower() for node in nodes))), params)
+    if parameters.get("m", 1) != 1:
+        raise NetlistError(f"{where}: {name} has m = {parameters['m']:g}; the layout repeats instances instead")
+    return Instance(name[1:].lower(), model, dict(zip(terminals, (node.lower() for node in nodes))), parameters)
 
 
 def read(path, cell):
@@ -86,7 +86,7 @@ def read(path, cell):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            if found:
+            if found is not None:
                 raise NetlistError(f"{path}: {cell} is defined twice")
             ports, body = tuple(word.lower() for word in words[2:] if "=" not in word), {}
         elif keyword == ".ends" and body is not None:

@@ -1,0 +1,310 @@
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as db
+
+from bakgain.layout import tech
+from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, tie_strip, transistor
+from bakgain.layout.netlist import NetlistError, read
+from bakgain.layout.place import Band, BandPin, Row, Slot, band
+from bakgain.layout.route import draw, plan
+from bakgain.layout.tech import snap
+from bakgain.sizing import SizingError, load
+
+CELL = "ota"
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+SUBSTRATE, SUPPLY = "vss", "vdd"
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
+
+# Instances whose sizing group is not their name less _p or _n.
+GROUPS = {
+    "cmfb_sense": "cmfb_pair",
+    "cmfb_reference": "cmfb_pair",
+    "cmfb_load_sense": "cmfb_load",
+    "cmfb_load_reference": "cmfb_load",
+}
+
+
+@dataclass(frozen=True)
+class RowPlan:
+    """One row of transistors.
+
+    Pairs go from the outside in, each with its _p half on the left and its _n half mirrored
+    on the right. Centre instances sit on the axis, where a (group, pattern) entry is a
+    matched pair in its own well. Left and right instances sit beyond the ends.
+    """
+    pairs: tuple = ()
+    centre: tuple = ()
+    left: tuple = ()
+    right: tuple = ()
+
+
+# FLOORPLAN
+# Bands from the bottom up, each a name, its rail's net, the row below the rail and the row
+# above it. Channels lie between bands, and the passives band comes last.
+BANDS = (
+    ("loads", SUBSTRATE, None, RowPlan(pairs=("load",))),
+    ("mirrors", SUBSTRATE,
+     RowPlan(pairs=("cmfb_sink", "sink"),
+             centre=("bias_pmos_sink", "bias_reference", "bias_pcascode_sink", "cmfb_tail", "cmfb_sense", "cmfb_reference")),
+     RowPlan(pairs=("ncascode",), centre=(("input", "ABBA"),), left=("cmfb_diode",), right=("bias_ncascode_diode",))),
+    ("sources", SUPPLY,
+     RowPlan(pairs=("driver", "pcascode"), centre=("cmfb_load_sense", "cmfb_load_reference", "cmfb_mirror"), right=("bias_pcascode_diode",)),
+     RowPlan(pairs=("psource",), centre=("bias_pmos_diode", "tail", "bias_ncascode_source"))),
+)
+PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
+
+
+def group_of(name, sizing):
+    if name in GROUPS:
+        return GROUPS[name]
+    if name.endswith(("_p", "_n")) and name[:-2] in sizing.devices:
+        return name[:-2]
+    return name
+
+
+# CHECKS
+def check_ports(circuit):
+    if sorted(circuit.ports) != sorted(PORTS):
+        raise LayoutError(f"the netlist's {CELL} has ports {' '.join(circuit.ports)}, but the layout draws {' '.join(PORTS)}")
+
+
+def check_sizes(circuit, sizing):
+    for name, item in sorted(circuit.instances.items()):
+        group = group_of(name, sizing)
+        if group not in sizing.devices:
+            raise LayoutError(f"netlist instance {name} belongs to no sizing group")
+        device = sizing[group]
+        if MODELS[item.model] != device.kind:
+            raise LayoutError(f"netlist instance {name} is {item.model} but sizing group {group} is {device.kind}")
+        wanted = {"w": device.w, "l": device.l}
+        if device.kind in ("nmos", "pmos"):
+            wanted["ng"] = device.fingers
+        for key, value in wanted.items():
+            if key not in item.parameters:
+                raise LayoutError(f"netlist instance {name} has no {key}")
+            given = item.parameters[key] * (1e6 if key in ("w", "l") else 1)
+            if abs(given - value) > 1e-6 * max(1.0, value):
+                raise LayoutError(f"netlist instance {name} has {key} = {given:g} but sizing group {group} says {value:g}")
+
+
+def instance(circuit, name, placed):
+    if name not in circuit.instances:
+        raise LayoutError(f"the floorplan places {name}, which the netlist lacks")
+    if name in placed:
+        raise LayoutError(f"the floorplan places {name} twice")
+    placed.add(name)
+    return circuit.instances[name]
+
+
+# ROWS
+def transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed):
+    item = instance(circuit, name, placed)
+    if item.nets["b"] != bulk:
+        raise LayoutError(f"{name} has its bulk on {item.nets['b']}, but its row sits on {bulk}")
+    nets = {role: item.nets[role] for role in ("g", "d", "s")}
+    if nets["d"] in (SUBSTRATE, SUPPLY) and nets["s"] not in (SUBSTRATE, SUPPLY):
+        nets["d"], nets["s"] = nets["s"], nets["d"]
+    device = sizing[group_of(name, sizing)]
+    return Slot(name, transistor(kit, device.kind, device.w, device.l, device.fingers), nets, mirror)
+
+
+def pair_slot(kit, circuit, sizing, group, pattern, placed):
+    halves = [instance(circuit, f"{group}_{side}", placed) for side in ("p", "n")]
+    if halves[0].nets["b"] != halves[1].nets["b"]:
+        raise LayoutError(f"{group}_p and {group}_n have their bulks on different nets")
+    device = sizing[group]
+    part = matched_pair(kit, f"{group}_pair", device.kind, device.w, device.l, device.fingers, pattern)
+    nets = {"well": halves[0].nets["b"]}
+    for pin in part.pins:
+        if pin.role != "well":
+            unit, role = pin.role.split(".")
+            nets[pin.role] = halves["AB".index(unit[0])].nets[role]
+    return Slot(f"{group}_p and {group}_n", part, nets, base=0.0)
+
+
+def row(kit, circuit, sizing, spec, bulk, placed):
+    def single(name, mirror=False):
+        return transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed)
+
+    slots = [single(name) for name in spec.left]
+    start = len(slots)
+    slots += [single(f"{group}_p") for group in spec.pairs]
+    for name in spec.centre:
+        slots.append(pair_slot(kit, circuit, sizing, *name, placed) if isinstance(name, tuple) else single(name))
+    slots += [single(f"{group}_n", mirror=True) for group in reversed(spec.pairs)]
+    stop = len(slots)
+    slots += [single(name) for name in spec.right]
+    return Row(tuple(slots), range(start, stop))
+
+
+# PASSIVES
+def passives(kit, circuit, sizing, placed):
+    """The sense resistors lying end to end along the bottom, a substrate rail over them, then
+    the capacitors with the nulling resistors standing between them. Every pin faces down."""
+    cell = kit.new_cell("passives_band")
+    result = Band("passives", cell)
+    items = {}
+    for group in PASSIVES:
+        for side in ("p", "n"):
+            name = f"{group}_{side}"
+            items[name] = instance(circuit, name, placed)
+            if items[name].nets.get("b", SUBSTRATE) != SUBSTRATE:
+                raise LayoutError(f"{name} has its body on {items[name].nets['b']}, but it sits on {SUBSTRATE}")
+    boxes = []
+
+    def put(name, part, x_inner, y_bottom, mirror):
+        """Place part beside x = x_inner, to the left for a _p instance and to the right for a _n one."""
+        extent = part.extent.transformed(db.DTrans(db.DTrans.M90)) if mirror else part.extent
+        origin_x = x_inner - (extent.right if name.endswith("_p") else extent.left)
+        transform = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(origin_x), snap(y_bottom - extent.bottom)))
+        cell.insert(db.DCellInstArray(part.cell.cell_index(), transform))
+        boxes.append(part.extent.transformed(transform))
+        for pin in part.pins:
+            result.pins.append(BandPin(items[name].nets[pin.role], name, pin.moved(transform), "down"))
+        return boxes[-1]
+
+    # Sense resistors
+    # Their p ends lie outside and their n ends meet at the centre.
+    sense = sizing["sense_resistor"]
+    part = resistor(kit, sense.kind, sense.w, sense.l, lying=True)
+    for side, sign in (("p", -1), ("n", 1)):
+        put(f"sense_resistor_{side}", part, sign * tech.RESISTOR_CLEARANCE / 2, 0.0, side == "p")
+
+    # Rail
+    rail_y = snap(max(box.top for box in boxes) + tech.RESISTOR_CLEARANCE + tech.PSD_OVER_TIE + tech.TIE / 2)
+    result.rails.append((SUBSTRATE, rail_y))
+
+    # Capacitors and nulling resistors
+    nulling, sense_cap, miller = (sizing[group] for group in ("nulling", "sense_capacitor", "miller"))
+    nulling_part = resistor(kit, nulling.kind, nulling.w, nulling.l, lying=False)
+    sense_part = capacitor(kit, sense_cap.w, sense_cap.l)
+    miller_part = capacitor(kit, miller.w, miller.l)
+    nulling_bottom = rail_y + tech.TIE / 2 + tech.PSD_OVER_TIE + tech.RESISTOR_CLEARANCE
+    cap_bottom = rail_y + tech.RAIL / 2 + tech.RAIL_TO_STRAP
+    for side, sign in (("p", -1), ("n", 1)):
+        box = put(f"sense_capacitor_{side}", sense_part, sign * tech.CAP_SPACE / 2, cap_bottom, side == "n")
+        box = put(f"nulling_{side}", nulling_part, (box.left if side == "p" else box.right) + sign * tech.CAP_SPACE, nulling_bottom, side == "n")
+        put(f"miller_{side}", miller_part, (box.left if side == "p" else box.right) + sign * tech.CAP_SPACE, cap_bottom, side == "n")
+
+    outline = boxes[0]
+    for box in boxes[1:]:
+        outline += box
+    tie_strip(kit, cell, "p", outline.left, rail_y - tech.TIE / 2, outline.right, rail_y + tech.TIE / 2)
+    kit.box(cell, "Metal1", outline.left, rail_y - tech.RAIL / 2, outline.right, rail_y + tech.RAIL / 2)
+    result.extent = outline
+    return result
+
+
+# ASSEMBLY
+def build(sizing_path, netlist_path):
+    if tech.broken():
+        raise LayoutError("drawing choices break kit rules: " + "; ".join(tech.broken()))
+    sizing = load(sizing_path)
+    circuit = read(netlist_path, CELL)
+    check_ports(circuit)
+    check_sizes(circuit, sizing)
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    layout.technology_name = tech.TECHNOLOGY
+    kit = Kit(layout)
+    top = kit.new_cell(CELL)
+    placed, bands = set(), []
+    for name, rail_net, lower, upper in BANDS:
+        rows = [row(kit, circuit, sizing, spec, rail_net, placed) if spec else None for spec in (lower, upper)]
+        bands.append(band(kit, name, "p" if rail_net == SUBSTRATE else "n", rail_net, *rows))
+    bands.append(passives(kit, circuit, sizing, placed))
+    unplaced = sorted(set(circuit.instances) - placed)
+    if unplaced:
+        raise LayoutError(f"netlist instances with no place in the layout: {', '.join(unplaced)}")
+
+    # Edge straps
+    # Each supply has a Metal2 strap at both sides, with vdd inside vss. Every rail reaches its own.
+    left = min(item.extent.left for item in bands)
+    right = max(item.extent.right for item in bands)
+    step = tech.EDGE_STRAP + tech.EDGE_STRAP_GAP
+    straps = {net: (snap(left - steps * step + tech.EDGE_STRAP / 2), snap(right + steps * step - tech.EDGE_STRAP / 2))
+              for net, steps in ((SUPPLY, 1), (SUBSTRATE, 2))}
+    reached = {net: xs[0] for net, xs in straps.items()}
+
+    # Routing and stacking
+    route = plan(bands, reached)
+    offsets, y = [], 0.0
+    for index, item in enumerate(bands):
+        offsets.append(snap(y - item.extent.bottom))
+        y = offsets[-1] + item.extent.top
+        if index < len(route.channels):
+            route.channels[index].bottom = snap(y)
+            y += route.channels[index].height()
+    height = snap(y)
+    for item, offset in zip(bands, offsets):
+        top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(0, offset))))
+    draw(kit, top, route, offsets, reached)
+
+    # Supplies
+    pitch = tech.VIA + tech.VIA_SPACE
+    for net, xs in straps.items():
+        for x in xs:
+            kit.box(top, "Metal2", x - tech.EDGE_STRAP / 2, 0.0, x + tech.EDGE_STRAP / 2, height)
+    for item, offset in zip(bands, offsets):
+        for net, rail_y in item.rails:
+            y = offset + rail_y
+            xs = straps[net]
+            kit.box(top, "Metal1", xs[0] - tech.EDGE_STRAP / 2, y - tech.RAIL / 2, xs[1] + tech.EDGE_STRAP / 2, y + tech.RAIL / 2)
+            for x in xs:
+                for dx in (-pitch / 2, pitch / 2):
+                    for dy in (-pitch / 2, pitch / 2):
+                        kit.square(top, "Via1", x + dx, y + dy, tech.VIA)
+
+    # Port labels
+    for port in PORTS:
+        if port in straps:
+            kit.label(top, "Metal2", port, straps[port][0], height / 2)
+            continue
+        channel = next((channel for channel in route.channels if port in channel.nets), None)
+        if channel is None:
+            raise LayoutError(f"port {port} reaches no routing channel")
+        low, high = channel.spans[port]
+        kit.label(top, "Metal3", port, (low + high) / 2, channel.track_y(port))
+    return layout
+
+
+def write(layout, output):
+    """Write without time stamps or PCell context, so that the same inputs give the same bytes."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.write_context_info = False
+    partial = output.with_name(output.name + ".partial")
+    layout.write(str(partial), options)
+    os.replace(partial, output)
+
+
+def main(sizing_path, netlist_path, output):
+    try:
+        layout = build(sizing_path, netlist_path)
+    except (SizingError, NetlistError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write(layout, output)
+    box = layout.cell(CELL).dbbox()
+    print(f"{output}: {CELL} is {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    given = {name: globals().get(name) for name in ("sizing", "netlist", "output")}
+    unset = [name for name, value in given.items() if not value]
+    if unset:
+        print(f"error: give {' '.join(f'-rd {name}=PATH' for name in unset)}", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(given["sizing"], given["netlist"], given["output"]))

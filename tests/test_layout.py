@@ -1,0 +1,81 @@
+import os
+import subprocess
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, SIZING
+
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+
+
+def generate(output, sizing=SIZING, netlist=None):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    command = ["klayout", "-zz", "-r", "bakgain/layout/ota.py",
+               "-rd", f"sizing={sizing}", "-rd", f"netlist={netlist}", "-rd", f"output={output}"]
+    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory, netlist_path):
+    output = tmp_path_factory.mktemp("layout") / "ota.gds"
+    result = generate(output, netlist=netlist_path)
+    assert result.returncode == 0, result.stderr
+    return output
+
+
+def test_every_port_is_labelled_once_on_metal(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("ota")
+    found = Counter()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25 or info.layer not in METALS:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.find_layer(info.layer, 0)))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            spot = shape.text.trans.disp
+            assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))), f"{shape.text.string} is off {METALS[info.layer]}"
+            found[shape.text.string] += 1
+    assert found == Counter(PORTS)
+
+
+def test_same_inputs_give_the_same_gds(gds, tmp_path, netlist_path):
+    again = tmp_path / "again.gds"
+    assert generate(again, netlist=netlist_path).returncode == 0
+    assert again.read_bytes() == gds.read_bytes()
+
+
+def spare_tail(text):
+    tail = text[text.index("xtail\n"):]
+    return text.replace(".ENDS", tail[:tail.index("\n\n")].replace("xtail", "xtail_n", 1) + "\n\n.ENDS")
+
+
+def wider_load(text):
+    return text.replace("w='48u' l='2u' ng='16'", "w='50u' l='2u' ng='16'", 1)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("no sizing", "no such sizing file"),
+    ("unplaced instance", "no place in the layout: tail_n"),
+    ("size disagrees", "load_p has w = 50 but sizing group load says 48"),
+])
+def test_a_bad_input_fails_and_writes_nothing(tmp_path, netlist_path, fault, message):
+    sizing, netlist = SIZING, netlist_path
+    if fault == "no sizing":
+        sizing = tmp_path / "missing.toml"
+    else:
+        netlist = tmp_path / "ota.spice"
+        change = spare_tail if fault == "unplaced instance" else wider_load
+        netlist.write_text(change(netlist_path.read_text()))
+    output = tmp_path / "ota.gds"
+    result = generate(output, sizing=sizing, netlist=netlist)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
