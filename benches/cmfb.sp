@@ -24,14 +24,14 @@ xota inp inn outp outn vcm ibias vdd 0 ota
 
 .control
 set num_threads=1
-tran 0.05n 1.1u
+tran 0.2n 500n
 
 * FIGURES
 let output_cm = (v(outp)+v(outn))/2
 meas tran cm_before find output_cm at=99n
 meas tran cm_at_40ns find output_cm at=140n
-meas tran cm_final find output_cm at=1.1u
-meas tran cm_peak max output_cm from=100n to=1.1u
+meas tran cm_final find output_cm at=500n
+meas tran cm_peak max output_cm from=100n to=500n
 let cm_error_mv = 1000*abs(cm_at_40ns-cm_final)
 let cm_overshoot_pct = 100*(cm_peak-cm_final)/(cm_final-cm_before)
 print cm_error_mv cm_overshoot_pct

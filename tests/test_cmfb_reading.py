@@ -19,7 +19,7 @@ def test_error_by_hand(cmfb_run):
     figures, time, common_mode = cmfb_run
     final = common_mode[-1]
     hand = 1000 * abs(np.interp(140e-9, time, common_mode) - final)
-    assert time[-1] == pytest.approx(1.1e-6)
+    assert time[-1] == pytest.approx(500e-9)
     assert figures["cm_error_mv"] == pytest.approx(hand, rel=0.02, abs=0.02)
 
 

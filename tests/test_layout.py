@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from collections import Counter
 
@@ -50,6 +51,20 @@ def test_same_inputs_give_the_same_gds(gds, tmp_path, netlist_path):
     again = tmp_path / "again.gds"
     assert generate(again, netlist=netlist_path).returncode == 0
     assert again.read_bytes() == gds.read_bytes()
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_each_planted_fault_draws(tmp_path, hdl_python, patch):
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    sizing = tmp_path / "designs" / "adc10" / "sizing.toml"
+    netlist = tmp_path / "ota.spice"
+    subprocess.run([str(hdl_python), "-m", "bakgain.circuits.ota", str(sizing), str(netlist)], cwd=ROOT, check=True)
+
+    output = tmp_path / "ota.gds"
+    result = generate(output, sizing=sizing, netlist=netlist)
+    assert result.returncode == 0, result.stderr
+    assert output.stat().st_size > 0
 
 
 def spare_tail(text):

@@ -94,7 +94,9 @@ def via_stack(kit, cell, bottom, top, x, y):
 def transistor(kit, kind, w, l, fingers):
     """One kit MOS with a poly gate bar, a gate contact at each end and Metal1 straps.
 
-    The drain strap and the gate bar face +y, the source strap -y.
+    The drain strap and the gate bar face +y, the source strap -y. The source strap runs out
+    under the gate contacts to the part's edges, so that even a one finger device has room
+    for a source stub beside its drain stub.
     """
     key = (kind, round(w, 4), round(l, 4), fingers)
     if key in kit.parts:
@@ -117,23 +119,22 @@ def transistor(kit, kind, w, l, fingers):
         else:
             kit.box(cell, "Metal1", x, low, x + tech.STRIP_WIDTH, tech.GRID)
     left, right = tech.STRIP_OFFSET, active - tech.STRIP_OFFSET
-    kit.box(cell, "Metal1", left, low, right, -tech.STRAP_GAP)
+    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
+    kit.box(cell, "Metal1", -reach, low, active + reach, -tech.STRAP_GAP)
     kit.box(cell, "Metal1", left, finger + tech.STRAP_GAP, right, high)
 
     # Gate bar and contacts
     bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
-    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
     pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
     kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
     for x in (-pad_middle, active + pad_middle):
         kit.square(cell, "Cont", x, bar_middle, tech.CONT)
         kit.square(cell, "Metal1", x, bar_middle, tech.GATE_PAD)
 
-    strap = ((snap(left + tech.LANDING), snap(right - tech.LANDING)),)
     pins = (
         Pin("g", "Metal1", ((snap(-pad_middle),) * 2, (snap(active + pad_middle),) * 2), snap(bar_middle)),
-        Pin("d", "Metal1", strap, snap(high - tech.STRAP / 2)),
-        Pin("s", "Metal1", strap, snap(low + tech.STRAP / 2)),
+        Pin("d", "Metal1", ((snap(left + tech.LANDING), snap(right - tech.LANDING)),), snap(high - tech.STRAP / 2)),
+        Pin("s", "Metal1", ((snap(-reach + tech.LANDING), snap(active + reach - tech.LANDING)),), snap(low + tech.STRAP / 2)),
     )
     part = Part(cell, pins, db.DBox(-reach, low, active + reach, high), kind, db.DBox(0, 0, active, finger))
     kit.parts[key] = part
@@ -171,8 +172,10 @@ def guard_ring(kit, cell, kind, inner, open_bottom=False):
 
 
 # MATCHED PAIR
-def matched_pair(kit, name, kind, w, l, fingers, pattern):
+def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0):
     """Transistors A and B cut into equal units laid out in the order pattern, such as ABBA.
+
+    Neighbouring units are DEVICE_GAP apart, plus spread where their stubs need the room.
 
     The units sit in their own well inside a well tie ring, with a substrate tie ring around
     that. The substrate ring is open at the bottom, where a row's rail closes it, and the
@@ -195,11 +198,15 @@ def matched_pair(kit, name, kind, w, l, fingers, pattern):
         transform = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(origin), snap(-unit.extent.bottom)))
         cell.insert(db.DCellInstArray(unit.cell.cell_index(), transform))
         pins += [replace(pin.moved(transform), role=f"{letter}{index}.{pin.role}") for pin in unit.pins]
-        x += width + tech.DEVICE_GAP
-    inside = db.DBox(0, 0, x - tech.DEVICE_GAP, unit.extent.height())
+        x += width + tech.DEVICE_GAP + spread
+    inside = db.DBox(0, 0, x - tech.DEVICE_GAP - spread, unit.extent.height())
 
     # Rings
-    well_tie = guard_ring(kit, cell, "n", inside.enlarged(tech.RING_CLEARANCE, tech.RAIL_TO_STRAP))
+    around = inside.enlarged(tech.RING_CLEARANCE, tech.RAIL_TO_STRAP)
+    if around.height() / 2 > tech.WELL_TIE_REACH:
+        raise LayoutError(f"{name}: the middle of each finger is {around.height() / 2:.2f} um from the well tie ring, "
+                          f"past the kit's {tech.WELL_TIE_REACH:g} um. Its fingers are too wide")
+    well_tie = guard_ring(kit, cell, "n", around)
     well = well_tie.enlarged(tech.NWELL_OVER_TIE, tech.NWELL_OVER_TIE)
     kit.box(cell, "NWell", well.left, well.bottom, well.right, well.top)
     outline = guard_ring(kit, cell, "p", well.enlarged(tech.NWELL_TO_PTIE, tech.NWELL_TO_PTIE), open_bottom=True)

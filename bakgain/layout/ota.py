@@ -13,7 +13,7 @@ from bakgain.layout import tech
 from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, tie_strip, transistor
 from bakgain.layout.netlist import NetlistError, read
 from bakgain.layout.place import Band, BandPin, Row, Slot, band
-from bakgain.layout.route import draw, plan
+from bakgain.layout.route import RoomError, draw, plan
 from bakgain.layout.tech import snap
 from bakgain.sizing import SizingError, load
 
@@ -60,6 +60,9 @@ BANDS = (
 )
 PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
 
+# A stub with no room widens its part's slot by a wire pitch at a time, up to this much.
+MOST_SPARE = 8 * tech.WIRE_PITCH
+
 
 def group_of(name, sizing):
     if name in GROUPS:
@@ -104,23 +107,25 @@ def instance(circuit, name, placed):
 
 
 # ROWS
-def transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed):
+def transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed, spare):
     item = instance(circuit, name, placed)
     if item.nets["b"] != bulk:
         raise LayoutError(f"{name} has its bulk on {item.nets['b']}, but its row sits on {bulk}")
     nets = {role: item.nets[role] for role in ("g", "d", "s")}
     if nets["d"] in (SUBSTRATE, SUPPLY) and nets["s"] not in (SUBSTRATE, SUPPLY):
         nets["d"], nets["s"] = nets["s"], nets["d"]
-    device = sizing[group_of(name, sizing)]
-    return Slot(name, transistor(kit, device.kind, device.w, device.l, device.fingers), nets, mirror)
+    group = group_of(name, sizing)
+    device = sizing[group]
+    part = transistor(kit, device.kind, device.w, device.l, device.fingers)
+    return Slot(name, part, nets, mirror, spare=spare.get(group, 0.0))
 
 
-def pair_slot(kit, circuit, sizing, group, pattern, placed):
+def pair_slot(kit, circuit, sizing, group, pattern, placed, spare):
     halves = [instance(circuit, f"{group}_{side}", placed) for side in ("p", "n")]
     if halves[0].nets["b"] != halves[1].nets["b"]:
         raise LayoutError(f"{group}_p and {group}_n have their bulks on different nets")
     device = sizing[group]
-    part = matched_pair(kit, f"{group}_pair", device.kind, device.w, device.l, device.fingers, pattern)
+    part = matched_pair(kit, f"{group}_pair", device.kind, device.w, device.l, device.fingers, pattern, spare.get(group, 0.0))
     nets = {"well": halves[0].nets["b"]}
     for pin in part.pins:
         if pin.role != "well":
@@ -129,15 +134,15 @@ def pair_slot(kit, circuit, sizing, group, pattern, placed):
     return Slot(f"{group}_p and {group}_n", part, nets, base=0.0)
 
 
-def row(kit, circuit, sizing, spec, bulk, placed):
+def row(kit, circuit, sizing, spec, bulk, placed, spare):
     def single(name, mirror=False):
-        return transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed)
+        return transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed, spare)
 
     slots = [single(name) for name in spec.left]
     start = len(slots)
     slots += [single(f"{group}_p") for group in spec.pairs]
     for name in spec.centre:
-        slots.append(pair_slot(kit, circuit, sizing, *name, placed) if isinstance(name, tuple) else single(name))
+        slots.append(pair_slot(kit, circuit, sizing, *name, placed, spare) if isinstance(name, tuple) else single(name))
     slots += [single(f"{group}_n", mirror=True) for group in reversed(spec.pairs)]
     stop = len(slots)
     slots += [single(name) for name in spec.right]
@@ -211,6 +216,25 @@ def build(sizing_path, netlist_path):
     check_ports(circuit)
     check_sizes(circuit, sizing)
 
+    # Room for stubs
+    # A stub with no room on its pin widens the slot of its own part, or else of a part in its
+    # way, and the whole layout is drawn again. Both halves of a pair widen together, and a
+    # matched pair spreads its units instead.
+    spare = {}
+    while True:
+        try:
+            return assemble(circuit, sizing, spare)
+        except RoomError as error:
+            # A matched pair's slot is named after both its halves.
+            groups = [group_of(owner.split(" and ")[0], sizing) for owner in error.owners]
+            group = next((group for group in groups if sizing[group].kind in ("nmos", "pmos") and spare.get(group, 0.0) < MOST_SPARE - 1e-9), None)
+            if group is None:
+                widened = " and ".join(f"{group} by {room:g} um" for group, room in sorted(spare.items()))
+                raise LayoutError(f"{error}. Widening {widened} did not make room" if widened else str(error)) from None
+            spare[group] = snap(spare.get(group, 0.0) + tech.WIRE_PITCH)
+
+
+def assemble(circuit, sizing, spare):
     layout = db.Layout()
     layout.dbu = tech.DBU
     layout.technology_name = tech.TECHNOLOGY
@@ -218,7 +242,7 @@ def build(sizing_path, netlist_path):
     top = kit.new_cell(CELL)
     placed, bands = set(), []
     for name, rail_net, lower, upper in BANDS:
-        rows = [row(kit, circuit, sizing, spec, rail_net, placed) if spec else None for spec in (lower, upper)]
+        rows = [row(kit, circuit, sizing, spec, rail_net, placed, spare) if spec else None for spec in (lower, upper)]
         bands.append(band(kit, name, "p" if rail_net == SUBSTRATE else "n", rail_net, *rows))
     bands.append(passives(kit, circuit, sizing, placed))
     unplaced = sorted(set(circuit.instances) - placed)

@@ -13,13 +13,16 @@ FLIPS = {(False, "up"): db.DTrans.R0, (True, "up"): db.DTrans.M90, (False, "down
 class Slot:
     """A part to place, the net on each of its pin roles, and whether it is mirrored left to right.
 
-    base is the distance from the rail's centre line to the part's origin.
+    base is the distance from the rail's centre line to the part's origin. spare is extra room
+    on the slot's outer side, which is its left unless it is mirrored, so that the same spare
+    on both halves of a pair keeps the row symmetric.
     """
     name: str
     part: object
     nets: dict
     mirror: bool = False
     base: float = tech.TRANSISTOR_BASE
+    spare: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -48,7 +51,7 @@ class Band:
 
 
 def row_transforms(row, facing):
-    widths = [slot.part.extent.width() for slot in row.slots]
+    widths = [slot.part.extent.width() + slot.spare for slot in row.slots]
     lefts, x = [], 0.0
     for width in widths:
         lefts.append(x)
@@ -58,7 +61,7 @@ def row_transforms(row, facing):
     placed = []
     for slot, left in zip(row.slots, lefts):
         extent = slot.part.extent
-        origin_x = left - middle + (extent.right if slot.mirror else -extent.left)
+        origin_x = left - middle + (extent.right if slot.mirror else slot.spare - extent.left)
         origin_y = slot.base if facing == "up" else -slot.base
         placed.append((slot, db.DTrans(FLIPS[(slot.mirror, facing)], db.DVector(snap(origin_x), snap(origin_y)))))
     return placed
@@ -84,6 +87,10 @@ def band(kit, name, rail_kind, rail_net, lower=None, upper=None):
             box = part.extent.transformed(transform)
             outline = box if outline is None else outline + box
             if part.kind == "pmos":
+                reach = slot.base + part.active.top - tech.TIE / 2
+                if reach > tech.WELL_TIE_REACH:
+                    raise LayoutError(f"{name}: the active of {slot.name} reaches {reach:.2f} um from the well tie, "
+                                      f"past the kit's {tech.WELL_TIE_REACH:g} um. Its fingers are too wide for this row")
                 pmos.append(part.active.transformed(transform))
             for pin in part.pins:
                 net = slot.nets[pin.role]

@@ -1,6 +1,7 @@
 import math
 from collections import defaultdict
 from dataclasses import dataclass, field
+from itertools import combinations
 
 from bakgain.layout import tech
 from bakgain.layout.cells import LayoutError
@@ -9,6 +10,14 @@ from bakgain.layout.tech import snap
 # Pins and nets that mirror each other about x = 0 within this get mirror-image routes. It
 # covers the half grid step by which a row's centre may miss x = 0.
 MIRROR_TOLERANCE = 0.006
+
+
+class RoomError(LayoutError):
+    """A stub with no room on its pin. owners names its part first, then the parts in its way."""
+
+    def __init__(self, message, owners):
+        super().__init__(message)
+        self.owners = owners
 
 
 @dataclass
@@ -102,36 +111,101 @@ def pair_up(stubs):
 def place_stubs(stubs):
     """Give each stub an x on its pin, at least one wire pitch from every other stub of its channel.
 
-    Mirror-image pins get mirror-image stubs where there is room for both.
+    Mirror-image pins get mirror-image stubs where there is room for both. A stub that finds
+    no room moves one or two of the stubs in its way to other points on their pins.
     """
-    taken, owners = defaultdict(list), defaultdict(list)
+    taken = defaultdict(dict)
     mates = pair_up(stubs)
 
     def freedom(stub):
         return sum(b - a + tech.WIRE_PITCH for a, b in stub.pin.choices)
 
-    def best(stub, mirrored):
+    def blocked(group):
+        return blocking([stub.x for stub in taken[group[0].channel].values()], tech.WIRE_PITCH, len(group) == 2)
+
+    def spots(group):
+        """Free points on the first stub's pin, the middle of each choice first, then its ends."""
+        points = []
+        for low, high in group[0].pin.choices:
+            for prefer in ((low + high) / 2, low, high):
+                x = free_point(low, high, prefer, blocked(group))
+                if x is not None and x not in points:
+                    points.append(x)
+        return points
+
+    def best(group):
         found = None
-        for low, high in stub.pin.choices:
+        for low, high in group[0].pin.choices:
             prefer = (low + high) / 2
-            x = free_point(low, high, prefer, blocking(taken[stub.channel], tech.WIRE_PITCH, mirrored))
+            x = free_point(low, high, prefer, blocked(group))
             if x is not None and (found is None or abs(x - prefer) < found[1]):
                 found = (x, abs(x - prefer))
         return None if found is None else found[0]
 
-    def put(stub, x):
-        stub.x = x
-        taken[stub.channel].append(x)
-        owners[stub.channel].append(f"{stub.owner}.{stub.pin.role}")
+    def put(group, x):
+        for stub, at in zip(group, (x, snap(-x))):
+            stub.x = at
+            taken[stub.channel][id(stub)] = stub
 
-    def alone(stub):
-        x = best(stub, False)
-        if x is None:
-            low, high = min(a for a, _ in stub.pin.choices), max(b for _, b in stub.pin.choices)
-            near = sorted({owner for x, owner in zip(taken[stub.channel], owners[stub.channel]) if low - tech.WIRE_PITCH < x < high + tech.WIRE_PITCH})
-            raise LayoutError(f"no room for a stub from {stub.owner} pin {stub.pin.role} ({stub.net}) into channel {stub.channel}. "
-                              f"Stubs of {', '.join(near)} are in the way")
-        put(stub, x)
+    def lift(group):
+        for stub in group:
+            stub.x = None
+            del taken[stub.channel][id(stub)]
+
+    def settle(group):
+        x = best(group)
+        if x is not None:
+            put(group, x)
+        return x is not None
+
+    def unit(stub):
+        """A placed stub with its mate where the two were placed as mirror images, left one first."""
+        mate = mates.get(id(stub))
+        if mate is None or mate.x is None or not close(mate.x, -stub.x) or close(stub.x, 0.0):
+            return (stub,)
+        return (stub, mate) if stub.x < mate.x else (mate, stub)
+
+    def in_way(group):
+        windows = [(low - tech.WIRE_PITCH, high + tech.WIRE_PITCH) for stub in group for low, high in stub.pin.choices]
+        found = []
+        for stub in sorted(taken[group[0].channel].values(), key=lambda stub: (stub.x, stub.owner, stub.pin.role)):
+            if any(low < stub.x < high for low, high in windows) and unit(stub) not in found:
+                found.append(unit(stub))
+        return found
+
+    def refit(units):
+        if not units:
+            return True
+        for x in spots(units[0]):
+            put(units[0], x)
+            if refit(units[1:]):
+                return True
+            lift(units[0])
+        return False
+
+    def make_room(group):
+        """Lift one or two units in the way, settle group, then put the lifted ones back elsewhere."""
+        for count in (1, 2):
+            for chosen in combinations(in_way(group), count):
+                before = [(item, item[0].x) for item in chosen]
+                for item in chosen:
+                    lift(item)
+                for x in spots(group):
+                    put(group, x)
+                    if refit(list(chosen)):
+                        return True
+                    lift(group)
+                for item, x in before:
+                    put(item, x)
+        return False
+
+    def fail(stub):
+        low, high = min(a for a, _ in stub.pin.choices), max(b for _, b in stub.pin.choices)
+        near = sorted((other.owner, other.pin.role) for other in taken[stub.channel].values()
+                      if low - tech.WIRE_PITCH < other.x < high + tech.WIRE_PITCH)
+        owners = [stub.owner] + sorted({owner for owner, _ in near} - {stub.owner})
+        raise RoomError(f"no room for a stub from {stub.owner} pin {stub.pin.role} ({stub.net}) into channel {stub.channel}. "
+                        f"Stubs of {', '.join(f'{owner}.{role}' for owner, role in near)} are in the way", owners)
 
     def fixed(stub):
         return all(a == b for a, b in stub.pin.choices)
@@ -143,14 +217,11 @@ def place_stubs(stubs):
         if stub.x is not None:
             continue
         mate = mates.get(id(stub))
-        x = best(stub, True) if mate is not None else None
-        if x is None:
-            alone(stub)
-            if mate is not None:
-                alone(mate)
-        else:
-            put(stub, x)
-            put(mate, snap(-x))
+        if mate is not None and (settle((stub, mate)) or make_room((stub, mate))):
+            continue
+        for single in (stub, mate) if mate is not None else (stub,):
+            if not (settle((single,)) or make_room((single,))):
+                fail(single)
 
 
 def place_trunks(channels):

@@ -76,6 +76,8 @@ TOPMETAL1_SPACE = 1.64
 METAL5_OVER_MIM = 0.6
 TOPMETAL1_TO_MIM = 0.6
 EXTBLOCK_TO_PSD = 0.31
+# Latch-up rule LU.a, from any pmos active to a well tie.
+WELL_TIE_REACH = 20.0
 
 # Finger pitch of the kit's MOS PCell is the length plus FINGER_EXTRA, and its active is
 # ACTIV_EXTRA wider than the fingers, with each source or drain strip STRIP_OFFSET in.
@@ -125,6 +127,7 @@ MARGINS = [
     ("strap to strip end", STRAP_GAP, METAL1_WIDE_SPACE),
     ("rail to source strap", RAIL_TO_STRAP, METAL1_WIDE_SPACE),
     ("neighbouring gate bars", DEVICE_GAP, POLY_SPACE),
+    ("neighbouring source straps", DEVICE_GAP, METAL1_WIDE_SPACE),
     ("neighbouring actives", DEVICE_GAP + 2 * (GATE_PAD_GAP + GATE_PAD), ACTIV_SPACE),
     ("neighbouring pSD", DEVICE_GAP + 2 * (GATE_PAD_GAP + GATE_PAD - PSD_OVER_PACTIV), PSD_SPACE),
     ("active around a tie contact", (TIE - CONT) / 2, CONT_IN_ACTIV),

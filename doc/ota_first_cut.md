@@ -7,7 +7,7 @@ The op-amp `ota` is a fully differential two-stage amplifier on sg13_lv devices.
 - First stage: a PMOS input pair (`input_p`, `input_n`) in its own well tied to `tail`, a long-channel PMOS tail, and a folded cascode with NMOS sinks, NMOS cascodes and a PMOS cascode load.
 - Second stage: a class-A PMOS common-source driver on each side with an NMOS current-source load.
 - Compensation: Miller capacitors on cap_cmim from each first-stage output to its output, each in series with an rppd nulling resistor.
-- CMFB: two rhigh resistors, each bypassed by a cap_cmim capacitor, take the output average. An NMOS pair compares it with `vcm`, and a PMOS mirror and an NMOS diode drive a part of the folding sinks (`cmfb_sink`). One loop so sets the common mode of both stages.
+- CMFB: two rhigh resistors, each bypassed by a cap_cmim capacitor, take the output average. An NMOS pair compares it with `vcm`, and a PMOS mirror and an NMOS diode drive a part of the folding sinks (`cmfb_sink`). One loop so sets the common mode of both stages. The mirror runs at twice the pair's branch current into a diode of twice the width, which puts the pole at `cmfb_gate` twice as high for the same loop gain.
 - Bias: the 10 uA `ibias` current runs into an NMOS diode. Mirrors make the PMOS bias and the two cascode biases. The cascode gates come from long-channel diodes, so the devices under the cascodes keep about 0.1 V above their saturation voltage.
 
 | Port | Direction | Meaning |
@@ -29,10 +29,10 @@ Currents are set in units. An NMOS finger of 3 um by 2 um carries 5 uA and a PMO
 | tail | 30 |
 | PMOS cascode branches, 2 x 17.5 | 35 |
 | second stage, 2 x 80 | 160 |
-| CMFB tail and mirror | 15 |
+| CMFB tail and mirror | 20 |
 | bias branches from vdd | 20 |
 | reference into ibias | 10 |
-| total | 270 |
+| total | 275 |
 
 Speed. The input pair runs at 15 uA a side at a gm/ID of about 17, so gm1 is about 255 uS. Each Miller capacitor is 19 um square, 1.5 fF/um2 times 361 um2 plus 40 aF/um times 76 um, which is 0.545 pF. The open-loop GBW is then gm1 / (2 pi Cc) = 74 MHz, and the loop crossover at a feedback factor of 0.49 is about 36 MHz.
 
@@ -56,12 +56,16 @@ Schematic figures, from `signoff sim signoff/mdac.toml loop --schematic --corner
 
 | Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | gbw (MHz) | loop crossover (MHz) | first-stage CM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 78.3 | 73.5 | 291.7 | 0.75 | 69.3 | 31.8 | 0.741 |
-| ss_hot | 73.5 | 73.3 | 280.5 | 1.47 | 52.3 | 23.9 | 0.606 |
-| ss_cold | 77.8 | 75.9 | 277.2 | 0.79 | 63.3 | 29.4 | 0.562 |
-| ff_cold | 79.5 | 71.9 | 305.1 | 0.39 | 86.3 | 39.6 | 0.896 |
+| tt | 78.3 | 73.5 | 297.2 | 0.74 | 69.3 | 31.8 | 0.741 |
+| ss_hot | 73.5 | 73.3 | 284.8 | 1.26 | 52.3 | 23.9 | 0.606 |
+| ss_cold | 77.8 | 75.9 | 282.0 | 0.73 | 63.3 | 29.4 | 0.562 |
+| ff_cold | 79.5 | 71.9 | 311.7 | 0.43 | 86.3 | 39.6 | 0.896 |
 
-The supply current runs 8 to 13 % above the unit count, since the mirrors' drains sit higher than their diodes.
+The supply current runs 8 to 13 % above the unit count, since the mirrors' drains sit higher than their diodes. The figures after extraction are in `doc/ota_layout.md`.
+
+### The CMFB mirror leg
+
+The first layout, with the mirror leg at the pair's branch current, took cm_settling at ss_hot from 1.5 mV on the schematic to 4.0 mV after extraction, with 11 % overshoot. A common-mode loop probe on that extracted netlist (a voltage injection at the gate of `cmfb_sense`, run by hand and not kept) gave 58 degrees at 13 MHz against 68 degrees without the wiring capacitance. No single net held the loss, and `cmfb_gate` held the most (5 degrees). We tried changes by editing that extracted netlist by hand. Doubling the mirror and the diode gave 3.0 mV for 5 uA more supply current, and larger sense capacitors added little (2.8 mV with both at 12 um square). We took the doubling, and the sign-off run after it is in `doc/ota_layout.md`.
 
 ## Weaknesses
 
