@@ -61,4 +61,4 @@ We ran `.ci/run` once on a clean clone of this release with an empty HOME, held 
 | spec (loop and cmfb benches, four corners, extracted) | 60 |
 | faults (two planted faults, each rebuilt and re-simulated) | 33 |
 
-The tests took 85 s of the run. One transient on the extracted op-amp (the cmfb bench, 500 ns at ss_hot, one core) took 12.3 s, against 2.7 s on the schematic. The extracted netlist holds each finger as its own transistor, which makes the difference. These figures leave the plan's 60 minutes far from reach for the op-amp, and the residue-stage transients and the 40 mismatch samples will set the real budget.
+The tests took 85 s of the run. One transient on the extracted op-amp (the cmfb bench, 500 ns at ss_hot, one core) took 12.3 s, against 2.7 s on the schematic. The extracted netlist holds each finger as its own transistor, which makes the difference. The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and the 40 mismatch samples will set the real budget.
