@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from test_netlist import instances, metres
+from bakgain.layout.netlist import read
 
 # Each planted fault: the instances it aims at, and what it does to their parameter.
 TARGETS = {
@@ -17,7 +17,7 @@ def netlist(hdl_python, root, folder):
     output = folder / "ota.spice"
     subprocess.run([str(hdl_python), "-m", "bakgain.circuits.ota", str(root / "designs/adc10/sizing.toml"), str(output)],
                    cwd=ROOT, check=True)
-    return instances(output)[1]
+    return read(output, "ota").instances
 
 
 @pytest.mark.parametrize("fault", sorted(TARGETS))
@@ -31,7 +31,7 @@ def test_patch_changes_its_target(tmp_path, hdl_python, fault):
     planted = netlist(hdl_python, copy, tmp_path / "planted")
     names, key, changed = TARGETS[fault]
     for name in names:
-        assert changed(metres(clean[name][2][key]), metres(planted[name][2][key])), name
+        assert changed(clean[name].parameters[key], planted[name].parameters[key]), name
     others = [name for name in clean if name not in names]
     assert all(clean[name] == planted[name] for name in others)
 

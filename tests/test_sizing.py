@@ -75,33 +75,27 @@ def test_unknown_key(tmp_path):
 
 
 # LIMITS
-@pytest.mark.parametrize("value, passes", [("0.13", True), ("0.129", False)])
-def test_length_limit(tmp_path, value, passes):
-    path = write(tmp_path, change(SIZING.read_text(), "driver", "l", value))
-    if passes:
-        assert sizing.load(path)["driver"].l == float(value)
+# Each device limit, with a value on its edge and one just past it.
+DEVICE_LIMITS = [
+    ("driver", "l", "0.13", 0.13, None),
+    ("driver", "l", "0.129", None, "below the kit's"),
+    ("load", "w", "1000", 1000.0, None),
+    ("load", "w", "1000.5", None, "not a size in um"),
+    ("tail", "fingers", "1", 1, None),
+    ("tail", "fingers", "0", None, "whole number"),
+    ("tail", "fingers", "2.5", None, "whole number"),
+    ("tail", "fingers", "true", None, "whole number"),
+    ("input", "w", "24e-6", None, "below the kit's"),
+]
+
+
+@pytest.mark.parametrize("group, key, value, read, refusal", DEVICE_LIMITS)
+def test_device_limit(tmp_path, group, key, value, read, refusal):
+    path = write(tmp_path, change(SIZING.read_text(), group, key, value))
+    if refusal is None:
+        assert getattr(sizing.load(path)[group], key) == read
     else:
-        with pytest.raises(sizing.SizingError, match="below the kit's"):
-            sizing.load(path)
-
-
-@pytest.mark.parametrize("value, passes", [("1000", True), ("1000.5", False)])
-def test_size_ceiling(tmp_path, value, passes):
-    path = write(tmp_path, change(SIZING.read_text(), "load", "w", value))
-    if passes:
-        assert sizing.load(path)["load"].w == 1000
-    else:
-        with pytest.raises(sizing.SizingError, match="not a size in um"):
-            sizing.load(path)
-
-
-@pytest.mark.parametrize("fingers, passes", [("1", True), ("0", False), ("2.5", False), ("true", False)])
-def test_finger_count(tmp_path, fingers, passes):
-    path = write(tmp_path, change(SIZING.read_text(), "tail", "fingers", fingers))
-    if passes:
-        assert sizing.load(path)["tail"].fingers == 1
-    else:
-        with pytest.raises(sizing.SizingError, match="whole number"):
+        with pytest.raises(sizing.SizingError, match=refusal):
             sizing.load(path)
 
 
@@ -113,12 +107,6 @@ def test_vcmi_range(tmp_path, value, passes):
     else:
         with pytest.raises(sizing.SizingError):
             sizing.load(path)
-
-
-def test_size_in_metres_refused(tmp_path):
-    path = write(tmp_path, change(SIZING.read_text(), "input", "w", "24e-6"))
-    with pytest.raises(sizing.SizingError, match="below the kit's"):
-        sizing.load(path)
 
 
 # GENERATOR WRITES NOTHING ON BAD INPUT

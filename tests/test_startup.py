@@ -4,7 +4,7 @@ import pytest
 
 from bakgain import spice
 from conftest import ROOT
-from test_netlist import instances
+from bakgain.layout.netlist import read
 
 DECK = ROOT / "tests" / "cases" / "startup.sp"
 DRIVEN = {"vdd", "vss", "vcm", "0"}
@@ -12,8 +12,8 @@ WATCHED = ["outp", "outn", "first_p", "first_n", "fold_p", "tail", "cmfb_gate", 
 
 
 def every_node(netlist_path):
-    ports, found = instances(netlist_path)
-    inner = sorted({node for nodes, _, _ in found.values() for node in nodes} - set(ports))
+    circuit = read(netlist_path, "ota")
+    inner = sorted({net for item in circuit.instances.values() for net in item.nets.values()} - set(circuit.ports))
     top = ["inp", "inn", "outp", "outn", "ibias"]
     return [f"v({node})" for node in top] + [f"v(xota.{node})" for node in inner]
 
