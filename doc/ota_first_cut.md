@@ -65,7 +65,7 @@ The supply current runs 8 to 13 % above the unit count, since the mirrors' drain
 
 ### The CMFB mirror leg
 
-The first layout, with the mirror leg at the pair's branch current, took cm_settling at ss_hot from 1.5 mV on the schematic to 4.0 mV after extraction, with 11 % overshoot. A common-mode loop probe on that extracted netlist (a voltage injection at the gate of `cmfb_sense`, run by hand and not kept) gave 58 degrees at 13 MHz against 68 degrees without the wiring capacitance. No single net held the loss, and `cmfb_gate` held the most (5 degrees). We tried changes by editing that extracted netlist by hand. Doubling the mirror and the diode gave 3.0 mV for 5 uA more supply current, and larger sense capacitors added little (2.8 mV with both at 12 um square). We took the doubling, and the sign-off run after it is in `doc/ota_layout.md`.
+The first layout, with the mirror leg at the pair's branch current, took cm_settling at ss_hot from 1.5 mV on the schematic to 4.0 mV after extraction (a whole `signoff run` on that layout), with 11 % overshoot. A common-mode loop probe on that extracted netlist (a voltage injection at the gate of `cmfb_sense`, run by hand and not kept) gave 58 degrees at 13 MHz against 68 degrees without the wiring capacitance. No single net held the loss, and `cmfb_gate` held the most (5 degrees). We tried changes by editing that extracted netlist by hand. Doubling the mirror and the diode gave 3.0 mV for 5 uA more supply current, and larger sense capacitors added little (2.8 mV with both at 12 um square). We took the doubling, and the sign-off run after it is in `doc/ota_layout.md`.
 
 ## Weaknesses
 

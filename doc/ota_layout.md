@@ -41,7 +41,7 @@ From one `signoff run signoff/mdac.toml` on this machine, on the sized point of 
 | ss_cold | 77.77 | 75.40 | 282.0 | 1.61 |
 | ff_cold | 79.52 | 71.48 | 311.7 | 0.66 |
 
-The extracted netlist has each finger as its own device (159 transistors against 39 in the schematic), so a transient on it runs about five times longer than on the schematic (12.3 s against 2.7 s for the cmfb bench at ss_hot on one core).
+The extracted netlist has each finger as its own device (159 transistors against 39 in the schematic), so a transient on it runs about five times longer than on the schematic (12.3 s against 2.7 s for the cmfb bench at ss_hot, each run once through `bakgain.spice.run` on one core of this machine).
 
 ## Special cases
 
