@@ -5,9 +5,9 @@ HDL_VENV := .venv-hdl21
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views netlist layout signoff test clean
+.PHONY: all requirements views netlist layout signoff test clean
 
-all: signoff
+all: requirements signoff
 
 # VENVS
 $(VENV)/ready: pyproject.toml
@@ -19,6 +19,14 @@ $(HDL_VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(HDL_VENV)
 	$(HDL_VENV)/bin/pip install -q -e ".[hdl]"
 	touch $@
+
+# REQUIREMENTS
+SPECS := $(wildcard specs/*.toml)
+
+requirements: $(patsubst specs/%.toml,build/requirements/%.toml,$(SPECS))
+
+build/requirements/%.toml: specs/%.toml bakgain/requirements.py bakgain/__main__.py
+	$(PYTHON) -m bakgain requirements $< --output $@
 
 # VIEWS
 netlist: build/cells/ota.spice

@@ -1,5 +1,7 @@
 import shutil
 import subprocess
+import sys
+import tomllib
 
 import pytest
 
@@ -36,5 +38,23 @@ def test_patch_changes_its_target(tmp_path, hdl_python, fault):
     assert all(clean[name] == planted[name] for name in others)
 
 
+def test_solver_patch_changes_its_target(tmp_path):
+    patch = ROOT / "tests" / "faults" / "solver_best_corner.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "bakgain", copy / "bakgain", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    probe = "from bakgain.requirements import worst; print(worst([1.0, 2.0], key=float), worst([2.0, 1.0], key=float))"
+    clean = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
+    planted = subprocess.run([sys.executable, "-c", probe], cwd=copy, capture_output=True, text=True, check=True)
+    assert clean.stdout.split() == ["2.0", "2.0"]
+    assert planted.stdout.split() == ["1.0", "1.0"]
+    changed = [line for line in patch.read_text().splitlines() if line.startswith(("+", "-")) and not line.startswith(("+++", "---"))]
+    assert len(changed) == 2
+
+
 def test_every_patch_listed():
-    assert sorted(path.stem for path in (ROOT / "tests" / "faults").glob("*.patch")) == sorted(TARGETS)
+    patches = sorted(path.stem for path in (ROOT / "tests" / "faults").glob("*.patch"))
+    assert patches == sorted([*TARGETS, "solver_best_corner"])
+    configuration = tomllib.loads((ROOT / "signoff" / "mdac.toml").read_text())
+    assert sorted(fault["name"] for fault in configuration["fault"]) == patches

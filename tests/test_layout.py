@@ -53,7 +53,14 @@ def test_same_inputs_give_the_same_gds(gds, tmp_path, netlist_path):
     assert again.read_bytes() == gds.read_bytes()
 
 
-@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+SIZED_POINT_FAULTS = [path for path in sorted((ROOT / "tests" / "faults").glob("*.patch")) if "+++ b/designs/" in path.read_text()]
+
+
+def test_sized_point_faults_found():
+    assert {path.stem for path in SIZED_POINT_FAULTS} >= {"cascode_l_min", "half_cc"}
+
+
+@pytest.mark.parametrize("patch", SIZED_POINT_FAULTS, ids=lambda path: path.stem)
 def test_each_planted_fault_draws(tmp_path, hdl_python, patch):
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)

@@ -18,7 +18,7 @@ def every_node(netlist_path):
     return [f"v({node})" for node in top] + [f"v(xota.{node})" for node in inner]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold"])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"])
 def test_same_state_from_both_rails(tmp_path, netlist_path, corner):
     deck = DECK.read_text()
     starts = {}

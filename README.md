@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the op-amp's first cut: a hand-sized point, its netlist, its layout, the loop and CMFB benches, and sign-off in CI. The residue stage, the solver, the tables and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver and the op-amp's first cut. The solver turns a converter specification into the minimums that the stage must reach. The op-amp has a hand-sized point, its netlist, its layout, the loop and CMFB benches, and sign-off in CI. The residue stage, the tables and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -10,8 +10,10 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from `designs/adc10/sizing.toml` and runs `signoff run signoff/mdac.toml` |
+| `make` | writes the minimums of every specification, builds every view from `designs/adc10/sizing.toml` and runs `signoff run signoff/mdac.toml` |
 | `make test` | builds the views and passes the tests (pytest) |
+
+The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
@@ -31,12 +33,14 @@ The project needs these on the machine.
 | Environment | Packages | Use |
 |---|---|---|
 | `.venv-hdl21` | hdl21 7.0.0, ihp-hdl21 7.0.0 | netlist generator |
-| `.venv` | pytest, numpy, klayout 0.30.8 | tests |
+| `.venv` | pytest, numpy, klayout 0.30.8 | tests and the `bakgain` command |
 
 ## Files
 
 | Path | Holds |
 |---|---|
+| `specs/` | converter specifications of 8, 10 and 12 bits |
+| `bakgain/requirements.py` | the requirement solver, run as `bakgain requirements` |
 | `designs/adc10/sizing.toml` | the sized point of the op-amp |
 | `bakgain/sizing.py` | the reader of a sized point |
 | `bakgain/circuits/ota.py` | netlist generator, writes `build/cells/ota.spice` |
