@@ -150,28 +150,36 @@ def load(path):
     if data["kit"] != KIT:
         raise RequirementError(f"{path}: kit {data['kit']!r} is not served; bakgain sizes for {KIT} only")
 
-    converter, budget, opamp = data["converter"], data["budget"], data["opamp"]
-    at = f"{path}: "
-    resolution = within(number(converter["resolution"], at + "converter.resolution", whole=True), 4, 16, at + "converter.resolution")
-    clock = within(quantity(converter["clock"], "Hz", at + "converter.clock"), 0, math.inf, at + "converter.clock", low_open=True, high_open=True)
-    phase = within(quantity(converter["phase"], "s", at + "converter.phase"), 0, math.inf, at + "converter.phase", low_open=True, high_open=True)
+    def field(section, key, low, high, unit=None, whole=False, low_open=True, high_open=True):
+        where = f"{path}: {section}.{key}"
+        value = data[section][key]
+        value = quantity(value, unit, where) if unit else number(value, where, whole)
+        return within(value, low, high, where, low_open, high_open)
+
+    resolution = field("converter", "resolution", 4, 16, whole=True, low_open=False, high_open=False)
+    clock = field("converter", "clock", 0, math.inf, unit="Hz")
+    phase = field("converter", "phase", 0, math.inf, unit="s")
+
     # A stage gain of two makes C2 at most half of what the summing node sees.
-    feedback_factor = within(number(converter["feedback_factor"], at + "converter.feedback_factor"), 0, 0.5, at + "converter.feedback_factor", low_open=True)
-    supply = span(converter["supply"], "V", at + "converter.supply")
-    within(supply[0], 0, math.inf, at + "converter.supply[0]", low_open=True, high_open=True)
-    temperature = span(converter["temperature"], "degC", at + "converter.temperature")
-    within(temperature[0], -KELVIN, math.inf, at + "converter.temperature[0]", low_open=True, high_open=True)
+    feedback_factor = field("converter", "feedback_factor", 0, 0.5, high_open=False)
+
+    supply = span(data["converter"]["supply"], "V", f"{path}: converter.supply")
+    within(supply[0], 0, math.inf, f"{path}: converter.supply[0]", low_open=True, high_open=True)
+    temperature = span(data["converter"]["temperature"], "degC", f"{path}: converter.temperature")
+    within(temperature[0], -KELVIN, math.inf, f"{path}: converter.temperature[0]", low_open=True, high_open=True)
 
     # Each output swings at most rail to rail at the lowest supply.
-    full_scale = within(quantity(converter["full_scale"], "V", at + "converter.full_scale"), 0, 2 * supply[0], at + "converter.full_scale", low_open=True)
-    settling_error = within(quantity(budget["settling_error"], "V", at + "budget.settling_error"), 0, full_scale / 2, at + "budget.settling_error", low_open=True, high_open=True)
-    noise = within(quantity(budget["noise"], "V", at + "budget.noise"), 0, math.inf, at + "budget.noise", low_open=True, high_open=True)
-    gain_sigma = within(number(budget["gain_sigma"], at + "budget.gain_sigma"), 0, 1, at + "budget.gain_sigma", low_open=True, high_open=True)
-    samples = within(number(budget["samples"], at + "budget.samples", whole=True), 2, math.inf, at + "budget.samples", high_open=True)
-    confidence = within(number(budget["confidence"], at + "budget.confidence"), 0, 1, at + "budget.confidence", low_open=True, high_open=True)
+    full_scale = field("converter", "full_scale", 0, 2 * supply[0], unit="V", high_open=False)
+
+    settling_error = field("budget", "settling_error", 0, full_scale / 2, unit="V")
+    noise = field("budget", "noise", 0, math.inf, unit="V")
+    gain_sigma = field("budget", "gain_sigma", 0, 1)
+    samples = field("budget", "samples", 2, math.inf, whole=True, low_open=False)
+    confidence = field("budget", "confidence", 0, 1)
+
     # gm/ID never passes q/kT, the weak-inversion ceiling with a slope factor of one, at the coldest corner.
     ceiling = ELECTRON / (BOLTZMANN * (temperature[0] + KELVIN))
-    input_gm_id = within(quantity(opamp["input_gm_id"], "/V", at + "opamp.input_gm_id"), 0, ceiling, at + "opamp.input_gm_id", low_open=True, high_open=True)
+    input_gm_id = field("opamp", "input_gm_id", 0, ceiling, unit="/V")
 
     if phase > 1 / (2 * clock):
         raise RequirementError(f"{path}: a phase of {phase * 1e9:g} ns does not fit in half of the {1e9 / clock:g} ns clock period")
