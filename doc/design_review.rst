@@ -3,7 +3,7 @@ Design review
 
 This is our table of the fifteen findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table and R13 to R15 from its section "Second reading". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
 
-The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results are those of the last sign-off report on the current op-amp views. Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage is not built yet, so its fixes stand only in the plan and, for R13 to R15, in our note "Residue stage".
+The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8. Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage is not built yet, so its fixes stand only in the plan and, for R13 to R15, in our note "Residue stage".
 
 Findings
 --------
