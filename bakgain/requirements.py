@@ -254,9 +254,14 @@ def slew_knee(feedback_factor, input_gm_id):
 
 
 def settling_time(step, error, tau, knee):
-    """Slewing plus linear settling, t = (dV - x)/SR + tau ln(x/eps) with x = SR tau."""
+    """Slewing plus linear settling, t = (dV - x)/SR + tau ln(x/eps) with x = SR tau.
+
+    An error budget at or above the knee is reached while the output still slews, in (dV - eps)/SR.
+    """
     if knee >= step:
         return tau * math.log(step / error)
+    if error >= knee:
+        return (step - error) * tau / knee
     return (step - knee) * tau / knee + tau * math.log(knee / error)
 
 

@@ -79,6 +79,12 @@ def test_settling_without_slewing_by_hand():
     assert requirements.time_constant(0.5, 0.5e-3, 40e-9, 0.6) == pytest.approx(5.7906e-9, rel=1e-4)
 
 
+def test_settling_within_slewing_by_hand():
+    # An error budget of 0.4 V above the 0.25 V knee is met while slewing, after (0.5 - 0.4) / 0.25 = 0.4 tau.
+    assert requirements.time_constant(0.5, 0.4, 40e-9, 0.25) == pytest.approx(100e-9)
+    assert requirements.settled_error(0.5, 40e-9, 100e-9, 0.25) == pytest.approx(0.4)
+
+
 def test_matching_by_hand():
     # chi2(0.95, 39) = 54.572, so sigma <= 0.0005 x sqrt(39 / 54.572) = 0.00042269
     # A = (1 % / (2 x 0.00042269))^2 = 139.93 um2, C = 1.5 x 139.93 + 0.04 x 4 x 11.829 = 211.79 fF
