@@ -37,8 +37,12 @@ build/cells/ota.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/ota.py $(HDL
 layout: build/gds/ota.gds
 
 build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing.py $(wildcard bakgain/layout/*.py)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r bakgain/layout/ota.py \
-		-rd sizing=$(SIZING) -rd netlist=build/cells/ota.spice -rd output=$@
+	# The kit's PCell library writes and deletes a fixed file in the temp folder, so two KLayout
+	# runs at once (signoff builds its fault copies in parallel) break each other. Each run gets its own.
+	temporary=$$(mktemp -d) && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$temporary klayout -zz -r bakgain/layout/ota.py \
+		-rd sizing=$(SIZING) -rd netlist=build/cells/ota.spice -rd output=$@; \
+	status=$$?; rm -rf "$$temporary"; exit $$status
 
 views: netlist layout
 

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from collections import Counter
 
 import klayout.db as db
@@ -18,8 +19,10 @@ def generate(output, sizing=SIZING, netlist=None):
         pytest.fail("PDK_ROOT is not set")
     command = ["klayout", "-zz", "-r", "bakgain/layout/ota.py",
                "-rd", f"sizing={sizing}", "-rd", f"netlist={netlist}", "-rd", f"output={output}"]
-    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    # Own temp folder, as in the Makefile: the kit's PCell library writes a fixed file there.
+    with tempfile.TemporaryDirectory() as temporary:
+        environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout", TMPDIR=temporary)
+        return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
