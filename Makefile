@@ -5,14 +5,14 @@ HDL_VENV := .venv-hdl21
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all requirements views netlist layout signoff test clean
+.PHONY: all requirements tables views netlist layout signoff test clean
 
-all: requirements signoff
+all: requirements tables signoff
 
 # VENVS
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e ".[test]"
+	$(VENV)/bin/pip install -q -e ".[test,tables]"
 	touch $@
 
 $(HDL_VENV)/ready: pyproject.toml
@@ -27,6 +27,13 @@ requirements: $(patsubst specs/%.toml,build/requirements/%.toml,$(SPECS))
 
 build/requirements/%.toml: specs/%.toml bakgain/requirements.py bakgain/__main__.py
 	$(PYTHON) -m bakgain requirements $< --output $@
+
+# TABLES
+tables: build/gmid/ready
+
+build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main__.py signoff/mdac.limits.toml $(VENV)/ready
+	$(VENV)/bin/python -m bakgain tables --output build/gmid
+	touch $@
 
 # VIEWS
 netlist: build/cells/ota.spice
@@ -51,7 +58,7 @@ signoff: views
 	signoff run signoff/mdac.toml
 
 # TESTS
-test: views $(VENV)/ready
+test: views tables $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q
 
 clean:

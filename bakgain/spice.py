@@ -55,15 +55,12 @@ def header(corner):
     ]) + "\n"
 
 
-def run(deck, corner, folder, includes=()):
-    """Run a deck's text at a corner in its own folder, one thread. Returns {name: value} of its 'name = number' lines."""
+def simulate(text, folder):
+    """Run a whole deck's text in its own folder with ngspice on one thread. Returns the log."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    title, _, body = deck.partition("\n")
-    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(ROOT / m[1]) if not Path(m[1]).is_absolute() else m[1]}", body)
-    text = "\n".join([title, header(corner), *(f".include {Path(path).resolve()}" for path in includes), body])
     (folder / "deck.sp").write_text(text)
     init = (kit() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
@@ -74,6 +71,15 @@ def run(deck, corner, folder, includes=()):
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    return log
+
+
+def run(deck, corner, folder, includes=()):
+    """Run a deck's text at a corner in its own folder, one thread. Returns {name: value} of its 'name = number' lines."""
+    title, _, body = deck.partition("\n")
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(ROOT / m[1]) if not Path(m[1]).is_absolute() else m[1]}", body)
+    text = "\n".join([title, header(corner), *(f".include {Path(path).resolve()}" for path in includes), body])
+    log = simulate(text, folder)
     values = {name.lower(): float(number) for name, number in VALUE.findall(log)}
     if not values:
         raise SimulationError(f"ngspice printed no figure in {folder}")
