@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver and the op-amp's first cut. The solver turns a converter specification into the minimums that the stage must reach. The op-amp has a hand-sized point, its netlist, its layout, the loop and CMFB benches, and sign-off in CI. The residue stage, the tables and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables and the op-amp's first cut. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop and CMFB benches, and sign-off in CI. The residue stage and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -10,10 +10,12 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 
 | Command | What it does |
 |---|---|
-| `make` | writes the minimums of every specification, builds every view from `designs/adc10/sizing.toml` and runs `signoff run signoff/mdac.toml` |
-| `make test` | builds the views and passes the tests (pytest) |
+| `make` | writes the minimums of every specification, builds the gm/ID tables and every view from `designs/adc10/sizing.toml`, and runs `signoff run signoff/mdac.toml` |
+| `make test` | builds the views and the tables and passes the tests (pytest) |
 
 The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
+
+`make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
@@ -33,7 +35,7 @@ The project needs these on the machine.
 | Environment | Packages | Use |
 |---|---|---|
 | `.venv-hdl21` | hdl21 7.0.0, ihp-hdl21 7.0.0 | netlist generator |
-| `.venv` | pytest, numpy, klayout 0.30.8 | tests and the `bakgain` command |
+| `.venv` | pytest, numpy, klayout 0.30.8, matplotlib | tests, the tables and the `bakgain` command |
 
 ## Files
 
@@ -41,16 +43,21 @@ The project needs these on the machine.
 |---|---|
 | `specs/` | converter specifications of 8, 10 and 12 bits |
 | `bakgain/requirements.py` | the requirement solver, run as `bakgain requirements` |
+| `bakgain/gmid/` | the gm/ID sweeps, run as `bakgain tables`, the table reader and the figures |
 | `designs/adc10/sizing.toml` | the sized point of the op-amp |
 | `bakgain/sizing.py` | the reader of a sized point |
 | `bakgain/circuits/ota.py` | netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
-| `bakgain/spice.py` | runs a deck at a locked corner, for the tests |
+| `bakgain/spice.py` | runs a deck at a locked corner, for the tables and the tests |
 | `benches/` | the loop and cmfb benches that `signoff` runs |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |
 | `tests/` | tests, with our own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes |
+
+## Table build time
+
+`make tables` at commit dc7a927, with the environment already made, swept the 60 runs (two devices, five corners, six lengths) in 1.6 s and 1.7 s on all eight cores of this machine, 4.6 s and 6.4 s for the whole command with the tables and figures written. Held to two cores (`taskset -c 0,1`) the sweeps took 4.9 s and 5.7 s, and the whole command 8.0 s and 9.0 s.
 
 ## CI time
 
