@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bakgain import gmid, spice
+from bakgain import gmid, requirements, spice
 from bakgain.__main__ import main
 from bakgain.gmid import TableError, sweep
 from conftest import ROOT
@@ -82,6 +82,12 @@ def test_table_against_the_kit_notes(tables):
         assert point.vgs == pytest.approx(vgs, abs=0.01), (device, length)
         assert point.gm_gds == pytest.approx(gain, rel=0.02), (device, length)
         assert point.ft == pytest.approx(ft, rel=0.03), (device, length)
+
+
+def test_solver_fastest_device(tables):
+    # The solver refuses a closed loop faster than the fastest device, taken from the notes before the tables were built.
+    fastest = max(gmid.load(device, "tt", tables).at(12, gmid.LENGTHS[0], 0.6).ft for device in DEVICES)
+    assert fastest == pytest.approx(requirements.FASTEST_FT_HZ, rel=0.01)
 
 
 @pytest.mark.parametrize("device", DEVICES)

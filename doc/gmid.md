@@ -66,6 +66,7 @@ At L of 0.3 um and longer the PMOS gm/gds is three to five times the NMOS one at
 
 - One point of each device at tt is simulated again as a single device at the table's VGS, the PMOS with its source and bulk at 1.2 V. gm/ID, ID/W, gm/gds and fT agree within 1 %.
 - The tables agree with the six points of the IHP SG13G2 notes (ngspice) within 10 mV in VGS, 2 % in gm/gds and 3 % in fT.
+- The fastest device at tt, sg13_lv_nmos at L = 0.13 um, agrees within 1 % with the fT that the requirement solver takes from the notes to refuse too fast a loop.
 - gm agrees within 2 % with the slope of ID over VGS, on both devices.
 - A hand-made table in `tests/cases/gmid/` checks the interpolation against values worked by hand, the peak pick with the peak first and second on its curve, each limit just inside and just outside, and garbled, short, foreign and missing tables.
 - The kit name `nokit` is refused by both the loader and `bakgain tables`, which then writes nothing.
