@@ -13,7 +13,7 @@ def main(argv=None):
     solver.add_argument("--output", type=Path, help="default: build/requirements/NAME.toml")
     tables = commands.add_parser("tables", help="sweep the kit's core devices at every locked corner into gm/ID tables")
     tables.add_argument("--output", type=Path, default=Path("build") / "gmid")
-    tables.add_argument("--kit", default="ihp-sg13g2")
+    tables.add_argument("--kit", default=requirements.KIT)
     tables.add_argument("--workers", type=int, help="parallel ngspice runs, default: one a core")
     lookup = commands.add_parser("lookup", help="one device's quantities at a gm/ID, L and VDS from its table")
     lookup.add_argument("device")

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from bakgain.requirements import KIT
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 FOLDER = ROOT / "build" / "gmid"
 
 # GRID
-KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS = (0.13e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1e-6, 2e-6)
 DRAIN_VOLTAGES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
