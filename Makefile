@@ -54,7 +54,7 @@ build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing.py $(wildcard 
 views: netlist layout
 
 # SIGN-OFF
-signoff: views
+signoff: views $(VENV)/ready
 	signoff run signoff/mdac.toml
 
 # TESTS

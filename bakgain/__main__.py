@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -22,12 +23,18 @@ def main(argv=None):
     lookup.add_argument("--length", type=float, required=True, help="m")
     lookup.add_argument("--vds", type=float, required=True, help="V, a magnitude")
     lookup.add_argument("--tables", type=Path, default=Path("build") / "gmid")
+    saturation = commands.add_parser("saturation", help="|Vds| - Vdsat of each saturated op-amp transistor at the loop bench's operating point")
+    saturation.add_argument("--corner", action="append", help="a locked corner, again for more, default: all")
+    saturation.add_argument("--netlist", type=Path, help="default: build/cells/ota.spice")
+    saturation.add_argument("--output", type=Path, default=Path("build") / "saturation", help="a run folder for each corner in it")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
         return build_tables(arguments)
     if arguments.command == "lookup":
         return look_up(arguments)
+    if arguments.command == "saturation":
+        return check_saturation(arguments)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
@@ -69,6 +76,53 @@ def look_up(arguments):
              "cgg_w": "F/m", "cdd_w": "F/m", "vth": "V", "vdsat": "V"}
     for name, unit in units.items():
         print(f"{name} = {getattr(point, name):.5g} {unit}".rstrip())
+    return 0
+
+
+def check_saturation(arguments):
+    from bakgain import saturation, spice
+
+    told = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("CORNER", "NETLIST", "HEADER", "DIR")}
+    if any(told.values()):
+        return check_saturation_under_signoff(told)
+
+    netlist = arguments.netlist or saturation.SCHEMATIC
+    failed = False
+    try:
+        locked = spice.corners()
+        unknown = [name for name in arguments.corner or [] if name not in locked]
+        if unknown:
+            raise saturation.SaturationError(f"{', '.join(unknown)} is not a locked corner: {', '.join(locked)}")
+        for name in arguments.corner or locked:
+            points = saturation.check(spice.header(locked[name]), arguments.output / name, netlist)
+            worst = saturation.worst(points)
+            failed |= not saturation.holds(worst)
+            print(f"{name}\n{saturation.table(points)}")
+            print(f"worst at {name}: {worst.name} {worst.margin * 1e3:.2f} mV\n")
+    except (saturation.SaturationError, spice.SimulationError) as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    return 1 if failed else 0
+
+
+def check_saturation_under_signoff(told):
+    """One corner as a signoff command. A negative margin still exits 0, since signoff drops every figure
+    of a command that fails and the spec row could then not show how far it misses."""
+    from bakgain import saturation, spice
+
+    missing = [f"SIGNOFF_{name}" for name, value in told.items() if not value]
+    if missing:
+        print(f"bakgain: {', '.join(missing)} not set, so this is no signoff run", file=sys.stderr)
+        return 2
+    try:
+        points = saturation.check(f".include {Path(told['HEADER']).resolve()}\n", Path(told["DIR"]), Path(told["NETLIST"]))
+        worst = saturation.worst(points)
+    except (saturation.SaturationError, spice.SimulationError) as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    print(f"saturation_margin_mv = {worst.margin * 1e3:.2f}")
+    print(f"worst at {told['CORNER']}: {worst.name}")
+    print(saturation.table(points))
     return 0
 
 

@@ -1,0 +1,73 @@
+import math
+
+import numpy as np
+import pytest
+
+from bakgain import spice
+from conftest import ROOT
+
+BENCH = ROOT / "benches" / "step.sp"
+LOOP = ROOT / "benches" / "loop.sp"
+AMPLIFY_START = 100e-9
+AMPLIFY_END = 500e-9
+UNIT_SIDE = 11.78
+
+PROBE = """input capacitance
+.include {conditions}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+iref vdd ibias {{ibias_current}}
+vfeed feed 0 {{2*vcmi - vdd/2}}
+rfp outp inn 10meg
+rfn outn inp 10meg
+rsp inp feed 10meg
+rsn inn feed 10meg
+xota inp inn outp outn vcm ibias vdd 0 ota
+.control
+op
+let input_cgg = @n.xota.xinput_p.nsg13_lv_pmos[cgg]+@n.xota.xinput_p.nsg13_lv_pmos[cgsol]+@n.xota.xinput_p.nsg13_lv_pmos[cgdol]
+print input_cgg
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def step_run(tmp_path_factory, netlist_path):
+    folder = tmp_path_factory.mktemp("step")
+    return spice.run(BENCH.read_text(), spice.corners()["tt"], folder, [netlist_path]), folder
+
+
+def test_bench_reads_its_own_unit():
+    assert f".param unit_side={UNIT_SIDE}u" in BENCH.read_text()
+
+
+def test_step_error_by_hand(step_run):
+    figures, folder = step_run
+    time, output = np.loadtxt(folder / "step_output.txt", unpack=True)
+    final = np.interp(AMPLIFY_END, time, output)
+    at_40ns = np.interp(AMPLIFY_START + 40e-9, time, output)
+    assert final == pytest.approx(0.5, abs=2e-3)
+    assert figures["step_error_mv"] == pytest.approx(1000 * abs(at_40ns - final), rel=0.02, abs=2e-3)
+
+
+def test_feedback_factor_by_hand(step_run, tmp_path, netlist_path):
+    figures, _ = step_run
+    conditions = netlist_path.with_name("ota_conditions.spice")
+    probe = spice.run(PROBE.format(conditions=conditions), spice.corners()["tt"], tmp_path, [netlist_path])
+    # cap_cmim at tt: 1.5 fF/um2 of area and 40 aF/um of perimeter
+    unit = 1.5e-15 * UNIT_SIDE ** 2 + 40e-18 * 4 * UNIT_SIDE
+    hand = unit / (2 * unit + probe["input_cgg"])
+    assert figures["feedback_factor"] == pytest.approx(hand, rel=0.03)
+
+
+def test_time_constant_by_hand(step_run, tmp_path, netlist_path):
+    figures, _ = step_run
+    loop = spice.run(LOOP.read_text(), spice.corners()["tt"], tmp_path, [netlist_path])
+    hand = 1e9 / (2 * math.pi * figures["feedback_factor"] * loop["gbw_mhz"] * 1e6)
+    assert figures["time_constant_ns"] == pytest.approx(hand, rel=0.25)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(BENCH.read_text(), spice.corners()["tt"], tmp_path, [tmp_path / "absent.spice"])
