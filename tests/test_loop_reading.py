@@ -59,7 +59,12 @@ def test_phase_margin_by_hand(loop_run):
 def test_positive_loop_has_no_margin(tmp_path, netlist_path):
     deck = BENCH.read_text().replace("cfp outp fbn", "cfp outp fbp").replace("rfp outp fbn", "rfp outp fbp")
     deck = deck.replace("cfn outn fbp", "cfn outn fbn").replace("rfn outn fbp", "rfn outn fbn")
-    figures = spice.run(deck, spice.corners()["tt"], tmp_path, [netlist_path])
+    # A latched op-amp has no crossover at all. The run then fails, which sign-off counts as a miss.
+    try:
+        figures = spice.run(deck, spice.corners()["tt"], tmp_path, [netlist_path])
+    except spice.SimulationError as error:
+        assert "crossover" in str(error)
+        return
     assert figures["phase_margin_deg"] == -180
 
 
