@@ -27,6 +27,9 @@ def main(argv=None):
     saturation.add_argument("--corner", action="append", help="a locked corner, again for more, default: all")
     saturation.add_argument("--netlist", type=Path, help="default: build/cells/ota.spice")
     saturation.add_argument("--output", type=Path, default=Path("build") / "saturation", help="a run folder for each corner in it")
+    crossings = commands.add_parser("crossings", help="the op-amp's benches at the crossings that no locked corner holds, run outside CI")
+    crossings.add_argument("--netlist", type=Path, default=Path("build") / "signoff" / "mdac" / "netlists" / "ota.spice")
+    crossings.add_argument("--output", type=Path, default=Path("build") / "crossings")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -35,6 +38,8 @@ def main(argv=None):
         return look_up(arguments)
     if arguments.command == "saturation":
         return check_saturation(arguments)
+    if arguments.command == "crossings":
+        return run_crossings(arguments)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
@@ -123,6 +128,20 @@ def check_saturation_under_signoff(told):
     print(f"saturation_margin_mv = {worst.margin * 1e3:.2f}")
     print(f"worst at {told['CORNER']}: {worst.name}")
     print(saturation.table(points))
+    return 0
+
+
+def run_crossings(arguments):
+    from bakgain import crossings, saturation, spice
+
+    try:
+        results = crossings.run(arguments.netlist, arguments.output)
+    except (crossings.CrossingError, saturation.SaturationError, spice.SimulationError) as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    text = crossings.table(results)
+    (arguments.output / "table.md").write_text(text + "\n")
+    print(text)
     return 0
 
 
