@@ -125,10 +125,10 @@ def owners(simulated, schematic):
 
 
 # DECK
-def deck(netlist, header, fingers):
-    """The loop bench's DC circuit, printing vds and vdss of each finger in fingers {name: kind}."""
+def operating_point(netlist, header, control):
+    """The loop bench's DC circuit around the op-amp, with the given lines after op in .control."""
     lines = [
-        "Saturation of the op-amp at the loop bench's operating point",
+        "Op-amp at the loop bench's operating point",
         header.rstrip(),
         f".include {CONDITIONS}",
         f".include {Path(netlist).resolve()}",
@@ -152,10 +152,16 @@ def deck(netlist, header, fingers):
         ".control",
         "op",
     ]
+    return "\n".join(lines + list(control) + [".endc", ".end", ""])
+
+
+def deck(netlist, header, fingers):
+    """vds and vdss of each finger in fingers {name: kind}."""
+    control = []
     for name, kind in fingers.items():
         device = f"@n.xota.{name}.nsg13_lv_{kind}"
-        lines.append(f"print {device}[vds] {device}[vdss]")
-    return "\n".join(lines + [".endc", ".end", ""])
+        control.append(f"print {device}[vds] {device}[vdss]")
+    return operating_point(netlist, header, control)
 
 
 def printed(log, fingers):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bakgain import spice
+from bakgain import saturation, spice
 from conftest import ROOT
 
 BENCH = ROOT / "benches" / "step.sp"
@@ -12,24 +12,10 @@ AMPLIFY_START = 100e-9
 AMPLIFY_END = 500e-9
 UNIT_SIDE = 11.78
 
-PROBE = """input capacitance
-.include {conditions}
-vdd vdd 0 {{vdd}}
-vcm vcm 0 {{vdd/2}}
-iref vdd ibias {{ibias_current}}
-vfeed feed 0 {{2*vcmi - vdd/2}}
-rfp outp inn 10meg
-rfn outn inp 10meg
-rsp inp feed 10meg
-rsn inn feed 10meg
-xota inp inn outp outn vcm ibias vdd 0 ota
-.control
-op
-let input_cgg = @n.xota.xinput_p.nsg13_lv_pmos[cgg]+@n.xota.xinput_p.nsg13_lv_pmos[cgsol]+@n.xota.xinput_p.nsg13_lv_pmos[cgdol]
-print input_cgg
-.endc
-.end
-"""
+INPUT_CAPACITANCE = [
+    "let input_cgg = @n.xota.xinput_p.nsg13_lv_pmos[cgg]+@n.xota.xinput_p.nsg13_lv_pmos[cgsol]+@n.xota.xinput_p.nsg13_lv_pmos[cgdol]",
+    "print input_cgg",
+]
 
 
 @pytest.fixture(scope="module")
@@ -53,8 +39,8 @@ def test_step_error_by_hand(step_run):
 
 def test_feedback_factor_by_hand(step_run, tmp_path, netlist_path):
     figures, _ = step_run
-    conditions = netlist_path.with_name("ota_conditions.spice")
-    probe = spice.run(PROBE.format(conditions=conditions), spice.corners()["tt"], tmp_path, [netlist_path])
+    # spice.run writes the corner's header itself.
+    probe = spice.run(saturation.operating_point(netlist_path, "", INPUT_CAPACITANCE), spice.corners()["tt"], tmp_path)
     # cap_cmim at tt: 1.5 fF/um2 of area and 40 aF/um of perimeter
     unit = 1.5e-15 * UNIT_SIDE ** 2 + 40e-18 * 4 * UNIT_SIDE
     hand = unit / (2 * unit + probe["input_cgg"])
