@@ -68,6 +68,10 @@ class Device:
     def finger_w(self):
         return self.w / self.fingers
 
+    def one_finger(self):
+        """A device of one of this device's fingers, as for a dummy beside it."""
+        return Device(self.name, self.kind, self.finger_w, self.l, 1)
+
 
 @dataclass(frozen=True)
 class OtaSizing:

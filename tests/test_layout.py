@@ -7,6 +7,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
+from bakgain.layout.cells import cell_name
+from bakgain.sizing import load
 from conftest import ROOT, SIZING
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
@@ -50,6 +52,24 @@ def test_every_port_is_labelled_once_on_metal(gds):
     assert found == Counter(PORTS)
 
 
+def test_input_pair_has_a_dummy_at_each_end(gds):
+    device = load(SIZING)["input"]
+    dummy = cell_name("pmos", w=device.finger_w, l=device.l, f=1)
+    unit = cell_name("pmos", w=device.w / 2, l=device.l, f=device.fingers // 2)
+    layout = db.Layout()
+    layout.read(str(gds))
+    boxes = {dummy: [], unit: []}
+    for item in layout.cell("input_pair").each_inst():
+        boxes.setdefault(item.cell.name, []).append(item.dbbox())
+    units = boxes[unit]
+    left, right = sorted(boxes[dummy], key=lambda box: box.left)
+    assert len(units) == 4 and len(boxes[dummy]) == 2
+    assert left.right < min(box.left for box in units) and right.left > max(box.right for box in units)
+    middle = (min(box.left for box in units) + max(box.right for box in units)) / 2
+    assert right.right - middle == pytest.approx(middle - left.left, abs=0.01)
+    assert (left.bottom, left.top) == (right.bottom, right.top)
+
+
 def test_same_inputs_give_the_same_gds(gds, tmp_path, netlist_path):
     again = tmp_path / "again.gds"
     assert generate(again, netlist=netlist_path).returncode == 0
@@ -86,10 +106,18 @@ def wider_load(text):
     return text.replace("w='48u' l='2u' ng='16'", "w='50u' l='2u' ng='16'", 1)
 
 
+def dummy_off_the_well(text):
+    return text.replace("xinput_dummy_left\n+ tail tail tail tail", "xinput_dummy_left\n+ tail vdd tail tail", 1)
+
+
+CHANGES = {"unplaced instance": spare_tail, "size disagrees": wider_load, "dummy off the well": dummy_off_the_well}
+
+
 @pytest.mark.parametrize("fault, message", [
     ("no sizing", "no such sizing file"),
     ("unplaced instance", "no place in the layout: tail_n"),
     ("size disagrees", "load_p has w = 50 but sizing group load says 48"),
+    ("dummy off the well", "input_dummy_left must have every terminal on tail"),
 ])
 def test_a_bad_input_fails_and_writes_nothing(tmp_path, netlist_path, fault, message):
     sizing, netlist = SIZING, netlist_path
@@ -97,8 +125,9 @@ def test_a_bad_input_fails_and_writes_nothing(tmp_path, netlist_path, fault, mes
         sizing = tmp_path / "missing.toml"
     else:
         netlist = tmp_path / "ota.spice"
-        change = spare_tail if fault == "unplaced instance" else wider_load
-        netlist.write_text(change(netlist_path.read_text()))
+        changed = CHANGES[fault](netlist_path.read_text())
+        assert changed != netlist_path.read_text()
+        netlist.write_text(changed)
     output = tmp_path / "ota.gds"
     result = generate(output, sizing=sizing, netlist=netlist)
     assert result.returncode != 0

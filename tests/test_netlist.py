@@ -9,6 +9,7 @@ PAIRS = {"input", "sink", "cmfb_sink", "ncascode", "pcascode", "psource", "drive
          "sense_resistor", "sense_capacitor"}
 SINGLE_NAMES = {"cmfb_pair": ["cmfb_sense", "cmfb_reference"],
                 "cmfb_load": ["cmfb_load_sense", "cmfb_load_reference"]}
+DUMMIES = {"input": ["input_dummy_left", "input_dummy_right"]}
 
 
 def planned():
@@ -17,6 +18,8 @@ def planned():
         names = SINGLE_NAMES.get(group) or ([f"{group}_p", f"{group}_n"] if group in PAIRS else [group])
         for name in names:
             yield name, device
+        for name in DUMMIES.get(group, []):
+            yield name, device.one_finger()
 
 
 def test_ports(netlist_path):
@@ -54,3 +57,15 @@ def test_pair_body_and_bulk(netlist_path):
     assert found["input_n"].nets == {"d": "fold_n", "g": "inn", "s": "tail", "b": "tail"}
     for name in ("nulling_p", "sense_resistor_p"):
         assert found[name].nets["b"] == "vss"
+
+
+def test_input_dummies_are_one_off_finger_on_the_tail(netlist_path):
+    found = read(netlist_path, "ota").instances
+    device = sizing.load(SIZING)["input"]
+    for name in DUMMIES["input"]:
+        item = found[name]
+        assert item.model == found["input_p"].model
+        assert item.nets == {"d": "tail", "g": "tail", "s": "tail", "b": "tail"}
+        assert item.parameters["w"] == pytest.approx(device.w / device.fingers * 1e-6, rel=1e-9)
+        assert item.parameters["l"] == pytest.approx(found["input_p"].parameters["l"], rel=1e-9)
+        assert item.parameters["ng"] == 1

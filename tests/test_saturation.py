@@ -74,6 +74,12 @@ def test_dummies_on_the_same_nets_are_left_out():
     assert owner["x2"] is None and owner["x3"] is None
 
 
+def test_input_dummies_of_the_op_amp_are_left_out(netlist_path):
+    meant = saturation.saturated(saturation.transistors(netlist_path))
+    assert "xinput_p" in meant and "xinput_n" in meant
+    assert "xinput_dummy_left" not in meant and "xinput_dummy_right" not in meant
+
+
 def test_stray_finger_fails():
     schematic = saturation.transistors(CASES / "schematic.spice")
     with pytest.raises(saturation.SaturationError, match="x1 .*matches no instance"):

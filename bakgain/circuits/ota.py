@@ -61,6 +61,10 @@ def ota(sizing):
     transistor("tail", "tail", "tail", "bias_p", "vdd", "vdd")
     transistor("input_p", "input", "fold_p", "inp", "tail", "tail")
     transistor("input_n", "input", "fold_n", "inn", "tail", "tail")
+    # An off dummy of one finger at each end of the pair's row, every terminal on the tail.
+    dummy = mos(sizing["input"].one_finger())
+    for side in ("left", "right"):
+        module.add(dummy(d=net("tail"), g=net("tail"), s=net("tail"), b=net("tail")), name=f"input_dummy_{side}")
     pair("sink", "fold_{side}", "ibias", "vss", "vss")
     pair("cmfb_sink", "fold_{side}", "cmfb_gate", "vss", "vss")
     pair("ncascode", "first_{side}", "bias_ncascode", "fold_{side}", "vss")

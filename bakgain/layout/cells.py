@@ -172,15 +172,18 @@ def guard_ring(kit, cell, kind, inner, open_bottom=False):
 
 
 # MATCHED PAIR
-def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0):
+def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0, dummies=False):
     """Transistors A and B cut into equal units laid out in the order pattern, such as ABBA.
 
     Neighbouring units are DEVICE_GAP apart, plus spread where their stubs need the room.
+    With dummies, an off unit of one finger stands at each end at the same spacing, so that
+    the end units see a gate beside them as the inner ones do.
 
     The units sit in their own well inside a well tie ring, with a substrate tie ring around
     that. The substrate ring is open at the bottom, where a row's rail closes it, and the
     part's origin is on that rail's centre line. Pin roles are the unit's letter and place,
-    then its terminal (A0.g, B1.d), and well for the well tie.
+    then its terminal (A0.g, B1.d), and well for the well tie. A dummy has no pins, since
+    its gate, drain and source join the well ring on Metal1.
     """
     if kind != "pmos":
         raise LayoutError(f"{name}: a pair in its own well must be pmos, not {kind}")
@@ -188,17 +191,23 @@ def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0):
     if units != pattern.count("B") or set(pattern) != {"A", "B"} or fingers % units:
         raise LayoutError(f"{name}: {fingers} fingers do not split into the pattern {pattern}")
     unit = transistor(kit, kind, w / units, l, fingers // units)
+    dummy = transistor(kit, kind, w / fingers, l, 1) if dummies else None
     cell = kit.new_cell(name)
 
     # Units
-    width, pins, x = unit.extent.width(), [], 0.0
-    for index, letter in enumerate(pattern):
-        mirror = index >= len(pattern) / 2
-        origin = x + unit.extent.right if mirror else x - unit.extent.left
-        transform = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(origin), snap(-unit.extent.bottom)))
-        cell.insert(db.DCellInstArray(unit.cell.cell_index(), transform))
-        pins += [replace(pin.moved(transform), role=f"{letter}{index}.{pin.role}") for pin in unit.pins]
-        x += width + tech.DEVICE_GAP + spread
+    row = ("D" if dummies else "") + pattern + ("D" if dummies else "")
+    pins, placed, x = [], [], 0.0
+    for index, letter in enumerate(row):
+        part = dummy if letter == "D" else unit
+        mirror = index >= len(row) / 2
+        origin = x + part.extent.right if mirror else x - part.extent.left
+        transform = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(origin), snap(-part.extent.bottom)))
+        cell.insert(db.DCellInstArray(part.cell.cell_index(), transform))
+        placed.append((letter, part, transform))
+        if letter != "D":
+            place = index - (1 if dummies else 0)
+            pins += [replace(pin.moved(transform), role=f"{letter}{place}.{pin.role}") for pin in part.pins]
+        x += part.extent.width() + tech.DEVICE_GAP + spread
     inside = db.DBox(0, 0, x - tech.DEVICE_GAP - spread, unit.extent.height())
 
     # Rings
@@ -212,6 +221,16 @@ def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0):
     outline = guard_ring(kit, cell, "p", well.enlarged(tech.NWELL_TO_PTIE, tech.NWELL_TO_PTIE), open_bottom=True)
     along = ((snap(well_tie.left + tech.LANDING), snap(well_tie.right - tech.LANDING)),)
     pins.append(Pin("well", "Metal1", along, snap(well_tie.top - tech.TIE / 2)))
+
+    # Dummy ties
+    # Metal1 from the ring into the dummy's outer side meets its source strap and outer gate pad,
+    # and runs on to the start of its drain strap.
+    for letter, part, transform in placed:
+        if letter == "D":
+            reach = -part.extent.left
+            tie = db.DBox(-reach - tech.RING_CLEARANCE - tech.TIE / 2, part.extent.bottom, tech.STRIP_OFFSET, part.extent.top)
+            tie = tie.transformed(transform)
+            kit.box(cell, "Metal1", tie.left, tie.bottom, tie.right, tie.top)
 
     shift = db.DTrans(db.DVector(snap(-inside.center().x), snap(-(outline.bottom + tech.TIE / 2))))
     cell.transform(shift)

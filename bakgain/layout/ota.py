@@ -64,12 +64,28 @@ PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
 MOST_SPARE = 8 * tech.WIRE_PITCH
 
 
+# A matched pair has an off dummy of one finger at each end, named after its group.
+DUMMY_SIDES = ("left", "right")
+
+
+def dummy_names(group):
+    return [f"{group}_dummy_{side}" for side in DUMMY_SIDES]
+
+
 def group_of(name, sizing):
     if name in GROUPS:
         return GROUPS[name]
     if name.endswith(("_p", "_n")) and name[:-2] in sizing.devices:
         return name[:-2]
+    for side in DUMMY_SIDES:
+        if name.endswith(f"_dummy_{side}") and name[:-len(f"_dummy_{side}")] in sizing.devices:
+            return name[:-len(f"_dummy_{side}")]
     return name
+
+
+def device_of(name, sizing):
+    device = sizing[group_of(name, sizing)]
+    return device.one_finger() if name in dummy_names(device.name) else device
 
 
 # CHECKS
@@ -83,7 +99,8 @@ def check_sizes(circuit, sizing):
         group = group_of(name, sizing)
         if group not in sizing.devices:
             raise LayoutError(f"netlist instance {name} belongs to no sizing group")
-        device = sizing[group]
+        device = device_of(name, sizing)
+        source = f"one finger of sizing group {group}" if device is not sizing[group] else f"sizing group {group}"
         if MODELS[item.model] != device.kind:
             raise LayoutError(f"netlist instance {name} is {item.model} but sizing group {group} is {device.kind}")
         wanted = {"w": device.w, "l": device.l}
@@ -94,7 +111,7 @@ def check_sizes(circuit, sizing):
                 raise LayoutError(f"netlist instance {name} has no {key}")
             given = item.parameters[key] * (1e6 if key in ("w", "l") else 1)
             if abs(given - value) > 1e-6 * max(1.0, value):
-                raise LayoutError(f"netlist instance {name} has {key} = {given:g} but sizing group {group} says {value:g}")
+                raise LayoutError(f"netlist instance {name} has {key} = {given:g} but {source} says {value:g}")
 
 
 def instance(circuit, name, placed):
@@ -124,8 +141,13 @@ def pair_slot(kit, circuit, sizing, group, pattern, placed, spare):
     halves = [instance(circuit, f"{group}_{side}", placed) for side in ("p", "n")]
     if halves[0].nets["b"] != halves[1].nets["b"]:
         raise LayoutError(f"{group}_p and {group}_n have their bulks on different nets")
+    for name in dummy_names(group):
+        dummy = instance(circuit, name, placed)
+        if set(dummy.nets.values()) != {halves[0].nets["b"]}:
+            raise LayoutError(f"{name} must have every terminal on {halves[0].nets['b']}, the well of {group}")
     device = sizing[group]
-    part = matched_pair(kit, f"{group}_pair", device.kind, device.w, device.l, device.fingers, pattern, spare.get(group, 0.0))
+    part = matched_pair(kit, f"{group}_pair", device.kind, device.w, device.l, device.fingers, pattern, spare.get(group, 0.0),
+                        dummies=True)
     nets = {"well": halves[0].nets["b"]}
     for pin in part.pins:
         if pin.role != "well":
