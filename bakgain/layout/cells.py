@@ -172,6 +172,35 @@ def guard_ring(kit, cell, kind, inner, open_bottom=False):
 
 
 # MATCHED PAIR
+def gate_side(pattern, place):
+    """The side (-1 left, 1 right) of a unit's gate stub: towards a neighbour of the other letter,
+    the row's middle first. A and B gate stubs then meet in each gap between an A and a B."""
+    inward = 1 if place < len(pattern) / 2 else -1
+    for side in (inward, -inward):
+        if 0 <= place + side < len(pattern) and pattern[place + side] != pattern[place]:
+            return side
+    return inward
+
+
+def unit_pins(unit, side):
+    """The unit's pins at fixed points, so that every unit of a pair has its stubs in the same places.
+
+    Source and drain sit a wire pitch apart about the middle, and the gate on the pad at side.
+    A unit too narrow for that keeps its pins' whole ranges.
+    """
+    middle = unit.active.center().x
+    pins = []
+    for pin in unit.pins:
+        if pin.role == "g":
+            x = pin.choices[0][0] if side < 0 else pin.choices[-1][0]
+        else:
+            x = snap(middle + (tech.WIRE_PITCH if pin.role == "d" else -tech.WIRE_PITCH) / 2)
+            if not any(low <= x <= high for low, high in pin.choices):
+                return unit.pins
+        pins.append(replace(pin, choices=((x, x),)))
+    return pins
+
+
 def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0, dummies=False):
     """Transistors A and B cut into equal units laid out in the order pattern, such as ABBA.
 
@@ -206,7 +235,8 @@ def matched_pair(kit, name, kind, w, l, fingers, pattern, spread=0.0, dummies=Fa
         placed.append((letter, part, transform))
         if letter != "D":
             place = index - (1 if dummies else 0)
-            pins += [replace(pin.moved(transform), role=f"{letter}{place}.{pin.role}") for pin in part.pins]
+            side = gate_side(pattern, place) * (-1 if mirror else 1)
+            pins += [replace(pin.moved(transform), role=f"{letter}{place}.{pin.role}") for pin in unit_pins(unit, side)]
         x += part.extent.width() + tech.DEVICE_GAP + spread
     inside = db.DBox(0, 0, x - tech.DEVICE_GAP - spread, unit.extent.height())
 

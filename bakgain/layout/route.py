@@ -35,6 +35,7 @@ class Channel:
     nets: dict = field(default_factory=lambda: defaultdict(list))
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
+    mates: dict = field(default_factory=dict)
     count: int = 0
     bottom: float = 0.0
 
@@ -43,6 +44,12 @@ class Channel:
 
     def track_y(self, net):
         return snap(self.bottom + tech.CHANNEL_MARGIN + tech.WIRE / 2 + self.tracks[net] * tech.WIRE_PITCH)
+
+    def reach_y(self, net, start):
+        """Where a wire of net coming from y = start ends: its track, or past it to the track of
+        its mate where the two halves of a pair lie on tracks of their own."""
+        ys = [self.track_y(net)] + ([self.track_y(self.mates[net])] if net in self.mates else [])
+        return max(ys) if start < min(ys) else min(ys)
 
 
 @dataclass
@@ -227,7 +234,9 @@ def place_stubs(stubs):
 def place_trunks(channels):
     """A Metal4 trunk for each net that more than one channel carries, as {net: x} and {net: (first, last)}.
 
-    Two nets whose stubs mirror each other get mirror-image trunks.
+    The two halves of a differential net get mirror-image trunks among their stubs. Any other
+    trunk goes as near x = 0 as it can, where its symmetric tracks pass anyway and no pair's
+    shared track reaches, so that it runs beside neither half of a pair.
     """
     reach = {}
     for index, channel in enumerate(channels):
@@ -246,14 +255,16 @@ def place_trunks(channels):
     for net in sorted(reach, key=lambda net: (reach[net][0] - reach[net][1], net)):
         if net in trunks:
             continue
-        xs = points[net]
-        mirrored = sorted(-x for x in xs)
-        mate = next((other for other in sorted(reach) if other != net and other not in trunks and reach[other] == reach[net]
-                     and len(points[other]) == len(xs) and all(close(a, b) for a, b in zip(points[other], mirrored))), None)
+        mate = differential(net, reach)
+        if mate is not None and reach[mate] == reach[net]:
+            xs = sorted(points[net] + [-x for x in points[mate]])
+            prefer = xs[len(xs) // 2]
+        else:
+            mate, xs, prefer = None, sorted(points[net] + [0.0]), 0.0
         # A trunk with no room between its outermost stubs moves outwards.
         x = None
         for widen in (0.0, 5.0, 10.0, 20.0):
-            x = free_point(xs[0] - widen, xs[-1] + widen, xs[len(xs) // 2], blocking(taken(net), tech.TRUNK_PITCH, mate is not None))
+            x = free_point(xs[0] - widen, xs[-1] + widen, prefer, blocking(taken(net), tech.TRUNK_PITCH, mate is not None))
             if x is not None:
                 break
         if x is None:
@@ -273,52 +284,103 @@ def differential(net, nets):
     return None
 
 
-def assign_tracks(channel, extra):
-    """First-fit track assignment, where nets whose spans do not meet share a Metal3 track.
+def assign_tracks(channel, extra, straps, rising):
+    """Metal3 tracks of a channel, stacked so that the two halves of each differential net see the
+    same wiring beside them.
 
-    A net and the net whose span mirrors it take the same track where they fit side by side.
+    The halves of a pair whose spans stay apart share one track as mirror images. The halves of
+    a pair that cross the centre line (the common-centroid input pair's nets) take a track each,
+    nested about the middle of a block between two flanking tracks that run its whole width. The
+    block lies next to the band that its pins come from, so that their stubs cross no other
+    track. Every other net's track runs symmetric about x = 0. Nets share a track where their
+    spans do not meet.
+
+    rising maps a net to how many more of its stubs come up from the band below than come down
+    from the band above. straps maps a supply net to its edge strap's x. A supply with no stub
+    here fills in for a missing flank.
     """
     spans = {}
     for net, xs in channel.nets.items():
         points = list(xs) + extra.get(net, [])
         short = max(0.0, tech.SHORTEST_WIRE - (max(points) - min(points) + 2 * tech.LANDING)) / 2
         spans[net] = (min(points) - tech.LANDING - short, max(points) + tech.LANDING + short)
+    gap = tech.WIRE_PITCH - tech.WIRE
 
+    def symmetric(low, high):
+        most = max(-low, high)
+        return (-most, most)
+
+    # Pairs
     # The two halves of a differential net get tracks of one length, each the mirror of the other.
+    shared, crossing = [], []
     for net in sorted(spans):
         other = differential(net, spans)
-        if other is not None and net < other:
-            low, high = min(spans[net][0], -spans[other][1]), max(spans[net][1], -spans[other][0])
+        if other is None or not net.endswith("p"):
+            continue
+        low, high = min(spans[net][0], -spans[other][1]), max(spans[net][1], -spans[other][0])
+        if high + gap / 2 <= 0 or low - gap / 2 >= 0:
             spans[net], spans[other] = (low, high), (-high, -low)
-    channel.spans = spans
-    gap = tech.WIRE_PITCH - tech.WIRE
+            shared.append((net, other))
+        else:
+            spans[net] = spans[other] = symmetric(low, high)
+            crossing.append((net, other))
+    paired = {net for pair in shared + crossing for net in pair}
+    singles = sorted((net for net in spans if net not in paired), key=lambda net: (spans[net][0], net))
+    for net in singles:
+        spans[net] = symmetric(*spans[net])
+
     tracks = []
 
     def fits(index, span):
         return all(span[0] - high >= gap or low - span[1] >= gap for low, high in tracks[index])
 
-    def first_fit(*nets):
-        index = next((index for index in range(len(tracks)) if all(fits(index, spans[net]) for net in nets)), None)
-        if index is None:
-            index = len(tracks)
+    def put(index, *nets):
+        while len(tracks) <= index:
             tracks.append([])
         for net in nets:
             tracks[index].append(spans[net])
             channel.tracks[net] = index
 
-    order = sorted(spans, key=lambda net: (spans[net][0], net))
-    for net in order:
-        if net in channel.tracks:
-            continue
-        low, high = spans[net]
-        mate = next((other for other in order if other != net and other not in channel.tracks
-                     and close(spans[other][0], -high) and close(spans[other][1], -low)), None)
-        if mate is not None and (high + gap <= spans[mate][0] or spans[mate][1] + gap <= low):
-            first_fit(net, mate)
-        else:
-            first_fit(net)
-            if mate is not None:
-                first_fit(mate)
+    # Crossing pairs
+    # The flank between the block and its pins' band should have no stub from the far band, which
+    # would run beside the block's stubs, and the other flank no stub from the near band.
+    if crossing:
+        crossing.sort(key=lambda pair: (spans[pair[0]][0], pair))
+        side = 1 if sum(rising.get(net, 0) for pair in crossing for net in pair) >= 0 else -1
+        near = [net for net in singles if side * rising.get(net, 0) == len(channel.nets[net])]
+        far = [net for net in singles if -side * rising.get(net, 0) == len(channel.nets[net])]
+        rest = [net for net in singles if net not in near + far]
+        flanks = (near + rest + far)[:1]
+        flanks += [net for net in far + rest + near if net not in flanks][:1]
+        for net in sorted(straps):
+            if len(flanks) < 2 and net not in spans:
+                channel.nets[net] = []
+                spans[net] = symmetric(straps[net] - tech.LANDING, straps[net] + tech.LANDING)
+                flanks.append(net)
+        if len(flanks) < 2:
+            raise LayoutError(f"no net to flank the crossing pairs {', '.join(' and '.join(pair) for pair in crossing)}")
+        singles = [net for net in singles if net not in flanks]
+        widest = spans[crossing[0][0]]
+        for net in flanks:
+            spans[net] = (min(spans[net][0], widest[0]), max(spans[net][1], widest[1]))
+        put(0, flanks[0])
+        for index, (positive, negative) in enumerate(crossing, 1):
+            put(index, positive)
+            put(2 * len(crossing) + 1 - index, negative)
+            channel.mates[positive], channel.mates[negative] = negative, positive
+        put(2 * len(crossing) + 1, flanks[1])
+
+    # Shared pairs and singles, widest first
+    units = shared + [(net,) for net in singles]
+    units.sort(key=lambda unit: (min(spans[net][0] for net in unit), unit))
+    for unit in units:
+        index = next((index for index in range(len(tracks)) if all(fits(index, spans[net]) for net in unit)), len(tracks))
+        put(index, *unit)
+
+    # The block goes next to the band that its pins come from.
+    if crossing and side < 0:
+        channel.tracks = {net: len(tracks) - 1 - index for net, index in channel.tracks.items()}
+    channel.spans = spans
     channel.count = len(tracks)
 
 
@@ -335,15 +397,17 @@ def plan(bands, straps):
                 raise LayoutError(f"{band.name}: {item.owner} pin {item.pin.role} faces no channel")
             stubs.append(Stub(item.net, item.owner, index, item.pin, channel))
     place_stubs(stubs)
+    rising = [defaultdict(int) for _ in channels]
     for stub in stubs:
         channels[stub.channel].nets[stub.net].append(stub.x)
+        rising[stub.channel][stub.net] += 1 if stub.band == stub.channel else -1
     trunks, reach = place_trunks(channels)
     for index, channel in enumerate(channels):
         extra = {net: [x] for net, x in trunks.items() if reach[net][0] <= index <= reach[net][1] and net in channel.nets}
         for net, x in straps.items():
             if net in channel.nets:
                 extra.setdefault(net, []).append(x)
-        assign_tracks(channel, extra)
+        assign_tracks(channel, extra, straps, rising[index])
     return Plan(stubs, channels, trunks, reach)
 
 
@@ -358,7 +422,8 @@ def draw(kit, cell, plan, band_y, straps):
             kit.square(cell, "Via1", stub.x, y_pin, tech.VIA)
         elif stub.pin.layer != "Metal2":
             raise LayoutError(f"{stub.owner} pin {stub.pin.role} is on {stub.pin.layer}; stubs start on Metal1 or Metal2")
-        low, high = min(y_pin, y_track) - tech.LANDING, max(y_pin, y_track) + tech.LANDING
+        y_end = channel.reach_y(stub.net, y_pin)
+        low, high = min(y_pin, y_end) - tech.LANDING, max(y_pin, y_end) + tech.LANDING
         kit.box(cell, "Metal2", stub.x - half, low, stub.x + half, high)
         kit.square(cell, "Via2", stub.x, y_track, tech.VIA)
 
@@ -372,7 +437,10 @@ def draw(kit, cell, plan, band_y, straps):
 
     for net, x in plan.trunks.items():
         first, last = plan.reach[net]
-        ys = [plan.channels[index].track_y(net) for index in range(first, last + 1) if net in plan.channels[index].nets]
+        channels = [plan.channels[index] for index in range(first, last + 1) if net in plan.channels[index].nets]
+        ys = [channel.track_y(net) for channel in channels]
         for y in ys:
             kit.square(cell, "Via3", x, y, tech.VIA)
-        kit.box(cell, "Metal4", x - tech.TRUNK / 2, min(ys) - tech.LANDING, x + tech.TRUNK / 2, max(ys) + tech.LANDING)
+        # A trunk runs on to its mate's track where the halves of a pair lie on tracks of their own.
+        low, high = channels[0].reach_y(net, math.inf), channels[-1].reach_y(net, -math.inf)
+        kit.box(cell, "Metal4", x - tech.TRUNK / 2, low - tech.LANDING, x + tech.TRUNK / 2, high + tech.LANDING)
