@@ -27,6 +27,8 @@ def main(argv=None):
     saturation.add_argument("--corner", action="append", help="a locked corner, again for more, default: all")
     saturation.add_argument("--netlist", type=Path, help="default: build/cells/ota.spice")
     saturation.add_argument("--output", type=Path, default=Path("build") / "saturation", help="a run folder for each corner in it")
+    wiring = commands.add_parser("wiring", help="wiring capacitance of each differential pair of nets in an extracted op-amp netlist")
+    wiring.add_argument("netlist", type=Path, nargs="?", help="default: $SIGNOFF_NETLIST")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -35,6 +37,8 @@ def main(argv=None):
         return look_up(arguments)
     if arguments.command == "saturation":
         return check_saturation(arguments)
+    if arguments.command == "wiring":
+        return check_wiring(arguments)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
@@ -124,6 +128,26 @@ def check_saturation_under_signoff(told):
     print(f"worst at {told['CORNER']}: {worst.name}")
     print(saturation.table(points))
     return 0
+
+
+def check_wiring(arguments):
+    """Under signoff a mismatch past the limit still exits 0, since signoff drops every figure of a
+    command that fails and the spec row could then not show how far it misses."""
+    from bakgain import wiring
+
+    signoff = arguments.netlist is None
+    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        print("bakgain: give an extracted netlist, or run under signoff, which sets SIGNOFF_NETLIST", file=sys.stderr)
+        return 2
+    try:
+        figures = wiring.pairs(wiring.totals(netlist))
+        holds = signoff or wiring.holds(figures, wiring.limit())
+    except wiring.WiringError as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    print(wiring.report(figures))
+    return 0 if holds else 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,120 @@
+import re
+import tomllib
+from pathlib import Path
+
+from bakgain.layout.netlist import NetlistError, logical_lines
+
+CELL = "ota"
+CONFIGURATION = Path(__file__).resolve().parents[1] / "signoff" / "mdac.toml"
+ROW = "wiring_match"
+
+# Differential pairs of nets, each named by its nets less the last p or n.
+PAIRS = {
+    "in": ("inp", "inn"),
+    "fold": ("fold_p", "fold_n"),
+    "first": ("first_p", "first_n"),
+    "out": ("outp", "outn"),
+    "top": ("top_p", "top_n"),
+    "zero": ("zero_p", "zero_n"),
+}
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?f?", re.I)
+
+
+class WiringError(Exception):
+    pass
+
+
+def value(text, where):
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise WiringError(f"{where}: {text!r} is not a capacitance")
+    farads = float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+    if farads < 0:
+        raise WiringError(f"{where}: {text!r} is negative")
+    return farads
+
+
+def totals(path, cell=CELL):
+    """{net: F} of every net that a wiring capacitor of the subcircuit touches."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no such netlist")
+    try:
+        lines = logical_lines(path.read_text())
+    except (NetlistError, UnicodeDecodeError) as error:
+        raise WiringError(f"{path}: {error}") from None
+    found, body = None, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            if found is not None or body is not None:
+                raise WiringError(f"{path}: {cell} is defined twice")
+            body = {}
+        elif keyword == ".ends" and body is not None:
+            found, body = body, None
+        elif body is not None and keyword.startswith("c"):
+            where = f"{path}: {cell}, {words[0]}"
+            if not keyword.startswith("cw"):
+                raise WiringError(f"{where}: a capacitor that is no wiring capacitor")
+            if len(words) != 4:
+                raise WiringError(f"{where}: wants two nets and a value, not {line!r}")
+            first, second = words[1].lower(), words[2].lower()
+            if first == second:
+                raise WiringError(f"{where}: joins {first} to itself")
+            farads = value(words[3], where)
+            for net in (first, second):
+                body[net] = body.get(net, 0.0) + farads
+    if body is not None:
+        raise WiringError(f"{path}: {cell} has no .ends")
+    if found is None:
+        raise WiringError(f"{path}: no subcircuit {cell}")
+    return found
+
+
+def mismatch(positive, negative):
+    """|Cp - Cn| over the smaller of the two, in percent."""
+    return abs(positive - negative) / min(positive, negative) * 100
+
+
+def pairs(nets):
+    """{pair: (Cp, Cn, mismatch in percent)} of every pair in PAIRS."""
+    missing = [net for pair in PAIRS.values() for net in pair if nets.get(net, 0.0) <= 0]
+    if missing:
+        raise WiringError(f"no wiring capacitance on {', '.join(missing)}")
+    return {name: (nets[p], nets[n], mismatch(nets[p], nets[n])) for name, (p, n) in PAIRS.items()}
+
+
+def worst(figures):
+    """The pair of largest mismatch, the first of equal ones."""
+    return max(figures, key=lambda name: figures[name][2])
+
+
+def limit(configuration=CONFIGURATION):
+    """The row's max from the sign-off configuration, the one place that holds it."""
+    try:
+        rows = tomllib.loads(Path(configuration).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WiringError(f"{configuration}: {error}") from None
+    found = [row for row in rows if row.get("name") == ROW]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise WiringError(f"{configuration}: no single row {ROW} with a max")
+    return float(found[0]["max"])
+
+
+def holds(figures, most):
+    return figures[worst(figures)][2] <= most
+
+
+def report(figures):
+    lines = [f"wiring_{name}_pct = {mismatch_pct:.2f}" for name, (_, _, mismatch_pct) in figures.items()]
+    name = worst(figures)
+    lines.append(f"wiring_mismatch_pct = {figures[name][2]:.2f}")
+    lines.append("")
+    lines.append(f"{'pair':<8} {'p net':<8} {'n net':<8} {'p fF':>8} {'n fF':>8}")
+    for name, (positive, negative, _) in figures.items():
+        p, n = PAIRS[name]
+        lines.append(f"{name:<8} {p:<8} {n:<8} {positive * 1e15:8.2f} {negative * 1e15:8.2f}")
+    return "\n".join(lines)

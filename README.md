@@ -49,6 +49,7 @@ The project needs these on the machine.
 | `bakgain/circuits/ota.py` | netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
 | `bakgain/spice.py` | runs a deck at a locked corner, for the tables and the tests |
+| `bakgain/wiring.py` | the wiring balance of the extracted op-amp's differential nets, run as `bakgain wiring` and by `signoff` |
 | `benches/` | the loop and cmfb benches that `signoff` runs |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |
