@@ -14,7 +14,9 @@ The cell is built in bands from the bottom up, each a row of devices on either s
 | passives | vss | the two rhigh sense resistors end to end, then the Miller and sense capacitors with the rppd nulling resistors between them |
 
 - The input pair is interdigitated ABBA in its own NWell. A ring of well ties holds the well on `tail`, and a ring of substrate ties on vss surrounds it.
-- Each `_p` and `_n` half is the mirror image of the other about the cell's centre line, and so are their routes.
+- An off dummy finger stands at each end of the pair's row, at the spacing of the units, so that the end units see a gate beside them as the inner ones do. Each dummy is one finger of the input's width and length. Its gate, drain and source join the well ring on Metal1, so it needs no stub.
+- The netlist generator writes the dummies as `input_dummy_left` and `input_dummy_right` from the `input` group, with every terminal on `tail`. The saturation check leaves them out as off devices, and the layout generator stops when a dummy has a terminal off the pair's well.
+- Each `_p` and `_n` half is the mirror image of the other about the cell's centre line.
 - Mirror devices of one group share the finger width and length of their unit.
 - Each channel carries one Metal3 track per net, reached by Metal2 stubs from the device pins. Metal4 trunks join channels.
 - A transistor's source strap runs out under its gate contacts, so a short device still has room for its source stub beside the drain stub.
@@ -23,29 +25,55 @@ The cell is built in bands from the bottom up, each a row of devices on either s
 - Capacitor plates come down through via stacks 0.8 um clear of the Metal5 plate edge.
 - Each port is labelled once in the top cell, vdd and vss on Metal2 and the others on Metal3.
 
+## Wiring balance
+
+We hold the wiring capacitance of the two halves of each differential pair of nets equal by construction, so that a new sized point keeps the balance. A net's total is the sum of every wiring capacitor of the extracted netlist that touches it. The mismatch is the difference of the two totals over the smaller one.
+
+- The halves of a pair whose spans stay on their own sides share one track as mirror images, with mirror-image stubs and trunks.
+- The nets of the ABBA pair (`inp` and `inn`, `fold_p` and `fold_n`) cross the centre line and need a track each. Their tracks run symmetric about the centre line, nested as `fold_p`, `inp`, `inn`, `fold_n` between two flanking tracks that run the block's whole width. Each half so has neighbours of the same length.
+- The block lies next to the input pair's band, so its stubs cross no other track. As the flank next to the pair we take a net with no stub from the far band, and as the far flank one with no stub from the pair's band, where the channel has them. No other stub then runs beside the block's stubs.
+- Each stub and trunk of a nested pair runs on to the farther of its pair's two tracks, so both halves have the same lengths and cross the same tracks.
+- Each unit of the input pair has its stubs at the same fixed points, with source and drain a wire pitch apart about its middle. The gate stubs of an A unit and its B neighbour meet in the gap between them.
+- Every other net's track runs symmetric about the centre line, and its trunk lies as near the centre line as it can. An unpaired bias net so never runs beside one half of a pair only.
+- A supply track fills in as a flank where a channel has too few other nets.
+
+`bakgain wiring` (`bakgain/wiring.py`) reads an extracted netlist and prints the mismatch of each of the six pairs below, the worst as `wiring_mismatch_pct`, and both totals. It refuses a missing file, a netlist without `ota`, a garbled wiring capacitor and a net of a pair without wiring capacitance. Sign-off runs it as the bench `wiring` for the row `wiring_match`, whose limit is in `signoff/mdac.toml`.
+
 ## Results
 
-From one `signoff run signoff/mdac.toml` on this machine, on the sized point of this release.
+From one `signoff run signoff/mdac.toml` on this machine at commit 3e148e6, on the sized point of this release.
 
 | Check | Result |
 |---|---|
 | drc | no violation of the kit's deck (antenna and density rules not run) |
-| lvs | 39 devices and 8 ports, circuits match uniquely |
-| pex | 404.8 fF of wiring capacitance |
-| area | 84.66 um by 65.96 um, 5584 um2 |
+| lvs | 47 devices and 25 nets on each side, circuits match uniquely |
+| pex | 457.1 fF of wiring capacitance |
+| area | 84.66 um by 64.99 um, 5502 um2 |
 
-| Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) |
+| Pair | p total (fF) | n total (fF) | Mismatch (%) | Mismatch at 96a9a55 (%) |
 |---|---|---|---|---|
-| tt | 78.26 | 73.05 | 297.2 | 1.36 |
-| ss_hot | 73.48 | 72.84 | 284.8 | 2.97 |
-| ss_cold | 77.77 | 75.40 | 282.0 | 1.61 |
-| ff_cold | 79.52 | 71.48 | 311.7 | 0.66 |
+| inp, inn | 8.63 | 8.65 | 0.27 | 29.21 |
+| fold_p, fold_n | 31.44 | 31.61 | 0.53 | 6.11 |
+| first_p, first_n | 20.18 | 20.35 | 0.88 | 0.27 |
+| outp, outn | 29.78 | 29.70 | 0.26 | 2.39 |
+| top_p, top_n | 14.28 | 14.29 | 0.09 | 5.10 |
+| zero_p, zero_n | 10.36 | 10.34 | 0.19 | 0.82 |
 
-The extracted netlist has each finger as its own device (159 transistors against 39 in the schematic), so a transient on it runs about five times longer than on the schematic (12.3 s against 2.7 s for the cmfb bench at ss_hot, each run once through `bakgain.spice.run` on one core of this machine).
+| Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | saturation_margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 77.80 | 63.65 | 297.3 | 2.96 | 0.049 | 26.68 |
+| ss_hot | 74.01 | 64.39 | 284.8 | 0.88 | 0.267 | 23.38 |
+| ss_cold | 76.24 | 65.99 | 282.1 | 1.56 | 0.103 | 23.37 |
+| ff_cold | 80.22 | 62.03 | 311.8 | 1.77 | 0.010 | 28.30 |
+| ff_hot | 74.05 | 64.38 | 297.0 | 2.46 | 0.198 | 21.09 |
+
+Against the same sized point at 96a9a55, the phase margin at ff_cold fell from 62.29 to 62.03 deg and the step error at ss_hot rose from 0.238 to 0.267 mV. The dummies alone (at cf4c118) take 0.13 deg and 0.009 mV of that. The rest comes from the wiring that the balanced routing adds (406.9 fF before, 457.1 fF now).
+
+The extracted netlist has each finger as its own device (169 transistors against 33 in the schematic), so a transient on it runs about five times longer than on the schematic (4.7 s against 1.0 s for the cmfb bench at ss_hot, each run once through `bakgain.spice.run` on one core of this machine at 3e148e6).
 
 ## Special cases
 
 - The planted faults of the sized point (`tests/faults/`) are drawn by the same generator in sign-off's copy, and `tests/test_layout.py` draws each of them.
-- The input pair has no dummy fingers.
-- Wiring does not balance every differential net. Summing the extracted capacitances of the run above, inp carries 12.2 fF against 14.3 fF on inn, fold_p 26.1 fF against 28.8 fF on fold_n and first_p 23.9 fF against 22.4 fF on first_n. Unpaired bias nets run beside one half's track.
+- A unit of the input pair too narrow for the fixed stub points keeps its pins' whole ranges and balances less well. Drawn and extracted once each (no simulation), the two planted faults, the first cut and six changed sizes of the input pair, the drivers and the PMOS sources all stayed within 2 %, the narrowest units included.
+- The extraction leaves each resistor body as a floating node (`net_...`, about 15 fF to vss in all), so the simulations miss that capacitance. `bakgain wiring` counts their couplings to the pairs like any other.
 
