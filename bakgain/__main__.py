@@ -30,6 +30,8 @@ def main(argv=None):
     crossings = commands.add_parser("crossings", help="the op-amp's benches at the crossings that no locked corner holds, run outside CI")
     crossings.add_argument("--netlist", type=Path, default=Path("build") / "signoff" / "mdac" / "netlists" / "ota.spice")
     crossings.add_argument("--output", type=Path, default=Path("build") / "crossings")
+    wiring = commands.add_parser("wiring", help="wiring capacitance of each differential pair of nets in an extracted op-amp netlist")
+    wiring.add_argument("netlist", type=Path, nargs="?", help="default: $SIGNOFF_NETLIST")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -40,6 +42,8 @@ def main(argv=None):
         return check_saturation(arguments)
     if arguments.command == "crossings":
         return run_crossings(arguments)
+    if arguments.command == "wiring":
+        return check_wiring(arguments)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
@@ -143,6 +147,26 @@ def run_crossings(arguments):
     (arguments.output / "table.md").write_text(text + "\n")
     print(text)
     return 0
+
+
+def check_wiring(arguments):
+    """Under signoff a mismatch past the limit still exits 0, since signoff drops every figure of a
+    command that fails and the spec row could then not show how far it misses."""
+    from bakgain import wiring
+
+    signoff = arguments.netlist is None
+    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        print("bakgain: give an extracted netlist, or run under signoff, which sets SIGNOFF_NETLIST", file=sys.stderr)
+        return 2
+    try:
+        figures = wiring.pairs(wiring.totals(netlist))
+        holds = signoff or wiring.holds(figures, wiring.limit())
+    except wiring.WiringError as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    print(wiring.report(figures))
+    return 0 if holds else 1
 
 
 if __name__ == "__main__":
