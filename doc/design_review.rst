@@ -51,7 +51,7 @@ Findings
      - A CMFB on the second stage alone leaves the first stage's output common mode to three mirrored currents. An error of 1 % of 20 µA across about 5 MΩ moves it to a rail, a stuck state at sf, at fs or under mismatch.
      - serious
      - The CMFB senses the output and acts on the first stage's folding sinks, so one compensated loop runs through both stages.
-     - ``benches/loop.sp`` prints first_stage_cm_v, and ``signoff run`` prints it at every locked corner with no limit on it. ``tests/test_startup.py::test_same_state_from_both_rails`` starts every node at 0 V and at vdd and checks that the watched nodes of both starts end at the DC operating point, at all five locked corners. The 40 mismatch samples wait on ``brief:bench:gain_mc``, and sf and fs on ``brief:study:crossings``.
+     - ``benches/loop.sp`` prints first_stage_cm_v, and ``signoff run`` prints it at every locked corner with no limit on it. ``tests/test_startup.py::test_same_state_from_both_rails`` starts every node at 0 V and at vdd and checks that the watched nodes of both starts end at the DC operating point, at all five locked corners. ``bakgain crossings`` prints it at sf and fs, at 0 and 85 C, on the extracted op-amp (note Op-amp second cut, Crossings). The 40 mismatch samples wait on ``brief:bench:gain_mc``.
    * - R8
      - ss at 0 °C and 1.08 V is the worst case for the mid-rail switches and the input pair. A minimum-length switch at 0.54 V has negative overdrive there, and the input ceiling falls from 0.42 to 0.35 V. No CI corner ran it.
      - serious
@@ -66,7 +66,7 @@ Findings
      - Two planted faults could change nothing. An area-minimising sizer may already put the output cascode at 0.13 µm. LVS's 1 % applies to the merged capacitor, so resizing one finger of an n-unit array by less than n % passes.
      - moderate
      - A unit test shows that each patch changes its target, and the cmim patch moves the merged capacitor by more than 1 %. A cascode already at minimum length is listed as a miss, and the design is not changed to catch it.
-     - ``tests/test_faults.py::test_patch_changes_its_target`` shows that cascode_l_min and half_cc change only their target instances in the netlist. The cascode fault catches nothing yet, because dc_gain already fails at ff_hot without it, and ``mdac:faults:cascode_l_min`` holds it. ``tests/test_faults.py::test_solver_patch_changes_its_target`` shows that the solver patch turns the worst-corner pick into the best, and ``tests/test_worst_corner.py`` catches it through its fault entry in ``signoff run``. The cmim patch waits on ``brief:fault:cmim_finger`` and the guard-ring patch on ``brief:fault:guard_ring``.
+     - ``tests/test_faults.py::test_patch_changes_its_target`` shows that cascode_l_min and half_cc change only their target instances in the netlist. Since the second cut holds dc_gain at every locked corner, ``signoff run`` catches the cascode fault on dc_gain and the Miller fault on phase_margin. ``tests/test_faults.py::test_solver_patch_changes_its_target`` shows that the solver patch turns the worst-corner pick into the best, and ``tests/test_worst_corner.py`` catches it through its fault entry in ``signoff run``. The cmim patch waits on ``brief:fault:cmim_finger`` and the guard-ring patch on ``brief:fault:guard_ring``.
    * - R11
      - The planned 180 µA second stage cannot give 60° into 2 pF at ff_cold and settle in 40 ns at ss_hot together. GBW at ss_hot is 1.6 times lower than at ff_cold, where the margin binds, and the best point of a two-pole sweep settles in 40.3 ns.
      - serious

@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables and the op-amp's first cut. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop and CMFB benches, and sign-off in CI. The residue stage and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables and the op-amp's second cut. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -16,6 +16,8 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
 
 `make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
+
+`.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted netlist at the nine crossings of the ranges that no locked corner holds. It takes about a minute on eight cores and is not part of CI.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
@@ -49,8 +51,10 @@ The project needs these on the machine.
 | `bakgain/circuits/ota.py` | netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
 | `bakgain/spice.py` | runs a deck at a locked corner, for the tables and the tests |
+| `bakgain/saturation.py` | the saturation check, run by `signoff` as the saturation bench and as `bakgain saturation` |
 | `bakgain/wiring.py` | the wiring balance of the extracted op-amp's differential nets, run as `bakgain wiring` and by `signoff` |
-| `benches/` | the loop and cmfb benches that `signoff` runs |
+| `bakgain/crossings.py` | the crossings run outside CI, as `bakgain crossings` |
+| `benches/` | the loop, cmfb and step benches that `signoff` runs |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |
 | `tests/` | tests, with our own inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -2,7 +2,7 @@
 
 ## Design
 
-The op-amp `ota` is a fully differential two-stage amplifier on sg13_lv devices. The sized point is `designs/adc10/sizing.toml`, and `bakgain/circuits/ota.py` turns it into `build/cells/ota.spice`.
+The op-amp `ota` is a fully differential two-stage amplifier on sg13_lv devices. The sized point is `designs/adc10/sizing.toml`, and `bakgain/circuits/ota.py` turns it into `build/cells/ota.spice`. This note records the first cut. The sized point has since moved on, and the note "Op-amp second cut" gives what changed.
 
 - First stage: a PMOS input pair (`input_p`, `input_n`) in its own well tied to `tail`, a long-channel PMOS tail, and a folded cascode with NMOS sinks, NMOS cascodes and a PMOS cascode load.
 - Second stage: a class-A PMOS common-source driver on each side with an NMOS current-source load.

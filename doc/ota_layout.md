@@ -41,33 +41,27 @@ We hold the wiring capacitance of the two halves of each differential pair of ne
 
 ## Results
 
-From one `signoff run signoff/mdac.toml` on this machine at commit 3e148e6, on the sized point of this release.
+From one `signoff run signoff/mdac.toml` on this machine at commit df15bd7, on the sized point of this release.
 
 | Check | Result |
 |---|---|
 | drc | no violation of the kit's deck (antenna and density rules not run) |
-| lvs | 47 devices and 25 nets on each side, circuits match uniquely |
-| pex | 457.1 fF of wiring capacitance |
+| lvs | 41 devices and 8 ports match |
+| pex | 468.2 fF of wiring capacitance |
 | area | 84.66 um by 64.99 um, 5502 um2 |
 
 | Pair | p total (fF) | n total (fF) | Mismatch (%) | Mismatch at 96a9a55 (%) |
 |---|---|---|---|---|
-| inp, inn | 8.63 | 8.65 | 0.27 | 29.21 |
-| fold_p, fold_n | 31.44 | 31.61 | 0.53 | 6.11 |
-| first_p, first_n | 20.18 | 20.35 | 0.88 | 0.27 |
-| outp, outn | 29.78 | 29.70 | 0.26 | 2.39 |
-| top_p, top_n | 14.28 | 14.29 | 0.09 | 5.10 |
+| inp, inn | 11.73 | 11.76 | 0.24 | 29.21 |
+| fold_p, fold_n | 32.77 | 31.94 | 2.59 | 6.11 |
+| first_p, first_n | 21.01 | 20.93 | 0.36 | 0.27 |
+| outp, outn | 29.60 | 29.55 | 0.15 | 2.39 |
+| top_p, top_n | 13.46 | 13.49 | 0.22 | 5.10 |
 | zero_p, zero_n | 10.36 | 10.34 | 0.19 | 0.82 |
 
-| Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | saturation_margin (mV) |
-|---|---|---|---|---|---|---|
-| tt | 77.80 | 63.65 | 297.3 | 2.96 | 0.049 | 26.68 |
-| ss_hot | 74.01 | 64.39 | 284.8 | 0.88 | 0.267 | 23.38 |
-| ss_cold | 76.24 | 65.99 | 282.1 | 1.56 | 0.103 | 23.37 |
-| ff_cold | 80.22 | 62.03 | 311.8 | 1.77 | 0.010 | 28.30 |
-| ff_hot | 74.05 | 64.38 | 297.0 | 2.46 | 0.198 | 21.09 |
+At 3e148e6, before the CMFB devices were resized, fold_p and fold_n were within 0.53 % and every other pair within 0.88 %. With the resized devices the fold pair runs 0.8 fF apart. We have not traced which stub moved. The rows of this run are in the note "Op-amp second cut".
 
-Against the same sized point at 96a9a55, the phase margin at ff_cold fell from 62.29 to 62.03 deg and the step error at ss_hot rose from 0.238 to 0.267 mV. The dummies alone (at cf4c118) take 0.13 deg and 0.009 mV of that. The rest comes from the wiring that the balanced routing adds (406.9 fF before, 457.1 fF now).
+The dummies and the balanced routing cost some speed. On the sized point of 96a9a55 the phase margin at ff_cold fell from 62.29 to 62.03 deg and the step error at ss_hot rose from 0.238 to 0.267 mV (sign-off runs at 96a9a55 and 3e148e6). The dummies alone (at cf4c118) take 0.13 deg and 0.009 mV of that. The rest comes from the wiring that the balanced routing adds, 406.9 fF at 96a9a55 against 457.1 fF at 3e148e6.
 
 The extracted netlist has each finger as its own device (169 transistors against 33 in the schematic), so a transient on it runs about five times longer than on the schematic (4.7 s against 1.0 s for the cmfb bench at ss_hot, each run once through `bakgain.spice.run` on one core of this machine at 3e148e6).
 

@@ -53,7 +53,7 @@ Matching sets the unit capacitor at every resolution. At 12 bits it asks for 3.4
 | time constant | at most 5.6 ns with the switches still to come (Bakgain architecture, Budgets) | 5.638 ns before the switches |
 | GBW at ss_hot | 52.3 MHz on the first-cut schematic (Op-amp first cut, Results) | 68.85 MHz |
 
-The first-cut op-amp is about a quarter short of the GBW minimum at its slowest corner. That agrees with the charge-transfer step that missed the settling limit at ss_hot (Bakgain architecture, Budgets), and the second cut of the op-amp must close the gap.
+The first-cut op-amp is about a quarter short of the GBW minimum at its slowest corner. That agrees with the charge-transfer step that missed the settling limit at ss_hot (Bakgain architecture, Budgets). The second cut reaches 65.4 MHz at ss_hot after extraction, still below the minimum, and meets the step with a feedback factor of 0.447 where the solver takes 0.41 (Op-amp second cut, Results).
 
 ## The thesis's 12-bit gain
 
