@@ -66,15 +66,15 @@ The project needs these on the machine.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit 9cced96 with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 134 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
+We ran `.ci/run` on a clean clone at commit b0fe47b with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 194 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
 
 | Check | Time (s) |
 |---|---|
 | lock | 0 |
-| drc | 9 |
+| drc | 10 |
 | lvs | 1 |
 | pex | 1 |
-| spec (loop and cmfb benches, five corners, extracted) | 22 |
-| faults (three planted faults, each rebuilt and run again) | 16 |
+| spec (loop, cmfb, step, saturation and wiring benches, five corners, extracted) | 74 |
+| faults (three planted faults, each rebuilt and run again) | 17 |
 
-The tests took 44 s of the run. One transient on the extracted op-amp (the cmfb bench, 500 ns at ss_hot, run once through `bakgain.spice.run` on one core at commit c6e09f2) took 12.3 s, against 2.7 s on the schematic. The extracted netlist holds each finger as its own transistor, which makes the difference. The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and the 40 mismatch samples will set the real budget.
+The tests took 50 s of the run. The extracted netlist holds each finger as its own transistor, so a transient on it runs about five times longer than on the schematic (note "Op-amp layout"). The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and the 40 mismatch samples will set the real budget.
