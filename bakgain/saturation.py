@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bakgain import spice
-from bakgain.layout.netlist import NetlistError, logical_lines
+from bakgain.layout.netlist import NetlistError, subcircuit
 
 CELL = "ota"
 SCHEMATIC = spice.ROOT / "build" / "cells" / "ota.spice"
@@ -49,34 +49,18 @@ class Point:
 # NETLISTS
 def transistors(path, cell=CELL):
     """The kit MOSFETs of a subcircuit, schematic or extracted, by instance name as ngspice knows it."""
-    path = Path(path)
-    if not path.is_file():
-        raise SaturationError(f"{path}: no such netlist")
     try:
-        lines = logical_lines(path.read_text())
+        _, lines = subcircuit(path, cell)
     except NetlistError as error:
-        raise SaturationError(f"{path}: {error}") from None
-    found, body = None, None
+        raise SaturationError(str(error)) from None
+    found = {}
     for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            if found is not None or body is not None:
-                raise SaturationError(f"{path}: {cell} is defined twice")
-            body = {}
-        elif keyword == ".ends" and body is not None:
-            found, body = body, None
-        elif body is not None:
-            device = transistor(words, f"{path}: {cell}")
-            if device is None:
-                continue
-            if device.name in body:
-                raise SaturationError(f"{path}: {cell} names {device.name} twice")
-            body[device.name] = device
-    if body is not None:
-        raise SaturationError(f"{path}: {cell} has no .ends")
-    if found is None:
-        raise SaturationError(f"{path}: no subcircuit {cell}")
+        device = transistor(line.split(), f"{path}: {cell}")
+        if device is None:
+            continue
+        if device.name in found:
+            raise SaturationError(f"{path}: {cell} names {device.name} twice")
+        found[device.name] = device
     if not found:
         raise SaturationError(f"{path}: {cell} holds no transistor")
     return found

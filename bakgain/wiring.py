@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from bakgain.layout.netlist import NetlistError, logical_lines
+from bakgain.layout.netlist import NetlistError, subcircuit
 
 CELL = "ota"
 CONFIGURATION = Path(__file__).resolve().parents[1] / "signoff" / "mdac.toml"
@@ -38,39 +38,26 @@ def value(text, where):
 
 def totals(path, cell=CELL):
     """{net: F} of every net that a wiring capacitor of the subcircuit touches."""
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path}: no such netlist")
     try:
-        lines = logical_lines(path.read_text())
-    except (NetlistError, UnicodeDecodeError) as error:
-        raise WiringError(f"{path}: {error}") from None
-    found, body = None, None
+        _, lines = subcircuit(path, cell)
+    except NetlistError as error:
+        raise WiringError(str(error)) from None
+    found = {}
     for line in lines:
         words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            if found is not None or body is not None:
-                raise WiringError(f"{path}: {cell} is defined twice")
-            body = {}
-        elif keyword == ".ends" and body is not None:
-            found, body = body, None
-        elif body is not None and keyword.startswith("c"):
-            where = f"{path}: {cell}, {words[0]}"
-            if not keyword.startswith("cw"):
-                raise WiringError(f"{where}: a capacitor that is no wiring capacitor")
-            if len(words) != 4:
-                raise WiringError(f"{where}: wants two nets and a value, not {line!r}")
-            first, second = words[1].lower(), words[2].lower()
-            if first == second:
-                raise WiringError(f"{where}: joins {first} to itself")
-            farads = value(words[3], where)
-            for net in (first, second):
-                body[net] = body.get(net, 0.0) + farads
-    if body is not None:
-        raise WiringError(f"{path}: {cell} has no .ends")
-    if found is None:
-        raise WiringError(f"{path}: no subcircuit {cell}")
+        if not words[0].lower().startswith("c"):
+            continue
+        where = f"{path}: {cell}, {words[0]}"
+        if not words[0].lower().startswith("cw"):
+            raise WiringError(f"{where}: a capacitor that is no wiring capacitor")
+        if len(words) != 4:
+            raise WiringError(f"{where}: wants two nets and a value, not {line!r}")
+        first, second = words[1].lower(), words[2].lower()
+        if first == second:
+            raise WiringError(f"{where}: joins {first} to itself")
+        farads = value(words[3], where)
+        for net in (first, second):
+            found[net] = found.get(net, 0.0) + farads
     return found
 
 

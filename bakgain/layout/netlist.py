@@ -76,30 +76,44 @@ def instance(line, where):
     return Instance(name[1:].lower(), model, dict(zip(terminals, (node.lower() for node in nodes))), parameters)
 
 
-def read(path, cell):
-    """The flat subcircuit cell of a SPICE file, with each kit device's nets and sizes."""
+def subcircuit(path, cell):
+    """The ports and the body lines of the one subcircuit cell of a SPICE file."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
+    try:
+        lines = logical_lines(path.read_text())
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: {error}") from None
     body, ports, found = None, (), None
-    for line in logical_lines(path.read_text()):
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            if found is not None:
+            if found is not None or body is not None:
                 raise NetlistError(f"{path}: {cell} is defined twice")
-            ports, body = tuple(word.lower() for word in words[2:] if "=" not in word), {}
+            ports, body = tuple(word.lower() for word in words[2:] if "=" not in word), []
         elif keyword == ".ends" and body is not None:
             found, body = body, None
         elif body is not None:
-            if keyword[0] != "x":
-                raise NetlistError(f"{path}: {cell} holds {words[0]}, which is not a kit subcircuit instance")
-            item = instance(line, f"{path}: {cell}")
-            if item.name in body:
-                raise NetlistError(f"{path}: {cell} names {item.name} twice")
-            body[item.name] = item
+            body.append(line)
     if body is not None:
         raise NetlistError(f"{path}: {cell} has no .ends")
     if found is None:
         raise NetlistError(f"{path}: no subcircuit {cell}")
+    return ports, found
+
+
+def read(path, cell):
+    """The flat subcircuit cell of a SPICE file, with each kit device's nets and sizes."""
+    ports, lines = subcircuit(path, cell)
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            raise NetlistError(f"{path}: {cell} holds {words[0]}, which is not a kit subcircuit instance")
+        item = instance(line, f"{path}: {cell}")
+        if item.name in found:
+            raise NetlistError(f"{path}: {cell} names {item.name} twice")
+        found[item.name] = item
     return Subcircuit(cell, ports, found)
