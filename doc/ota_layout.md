@@ -68,6 +68,6 @@ The extracted netlist has each finger as its own device (169 transistors against
 ## Special cases
 
 - The planted faults of the sized point (`tests/faults/`) are drawn by the same generator in sign-off's copy, and `tests/test_layout.py` draws each of them.
-- A unit of the input pair too narrow for the fixed stub points keeps its pins' whole ranges and balances less well. Drawn and extracted once each (no simulation), the two planted faults, the first cut and six changed sizes of the input pair, the drivers and the PMOS sources all stayed within 2 %, the narrowest units included.
-- The extraction leaves each resistor body as a floating node (`net_...`, about 15 fF to vss in all), so the simulations miss that capacitance. `bakgain wiring` counts their couplings to the pairs like any other.
+- A unit of the input pair too narrow for the fixed stub points keeps its pins' whole ranges and balances less well. Drawn and extracted once each while the balanced router was written (no simulation, runs not kept and their commit not recorded), the two planted faults, the first cut and six changed sizes of the input pair, the drivers and the PMOS sources all stayed within 2 %, the narrowest units included.
+- The extraction leaves each resistor body as a floating node (`net_...`, 15.0 fF to vss in all in the extraction of the sign-off run at df15bd7), so the simulations miss that capacitance. `bakgain wiring` counts their couplings to the pairs like any other.
 
