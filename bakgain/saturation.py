@@ -12,6 +12,7 @@ CONDITIONS = spice.ROOT / "build" / "cells" / "ota_conditions.spice"
 POINTS = "operating_point.txt"
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PASSIVES = {"cap_cmim", "rhigh", "rppd"}
+SWITCH_GATES = {"rs", "rsb"}
 PRINTED = re.compile(r"^@n\.xota\.(\S+)\.nsg13_lv_[np]mos\[(vds|vdss)\]\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -85,8 +86,10 @@ def transistor(words, where):
 
 
 def saturated(schematic):
-    """The instances meant to be saturated. One whose gate is tied to its source is an off dummy."""
-    return {name: device for name, device in schematic.items() if device.gate != device.source}
+    """The instances meant to be saturated. One whose gate is tied to its source is an off dummy, and
+    one driven by the reset is a switch, held open at this operating point."""
+    return {name: device for name, device in schematic.items()
+            if device.gate != device.source and device.gate not in SWITCH_GATES}
 
 
 def owners(simulated, schematic):
@@ -131,7 +134,7 @@ def operating_point(netlist, header, control):
         "vinjp inp fbp 0",
         "vinjn inn fbn 0",
         "",
-        "xota inp inn outp outn vcm ibias vdd 0 ota",
+        "xota inp inn outp outn vcm ibias 0 vdd vdd 0 ota",
         "",
         ".control",
         "op",

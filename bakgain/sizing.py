@@ -33,6 +33,8 @@ OTA_GROUPS = {
     "ncascode": "nmos",
     "pcascode": "pmos",
     "psource": "pmos",
+    "reset_nmos": "nmos",
+    "reset_pmos": "pmos",
     "driver": "pmos",
     "load": "nmos",
     "miller": "cmim",

@@ -30,7 +30,8 @@ iinjp 0 inp dc 0 ac 0
 iinjn 0 inn dc 0 ac 0
 
 * DEVICE UNDER TEST
-xota inp inn outp outn vcm ibias vdd 0 ota
+* The first-stage reset stays open.
+xota inp inn outp outn vcm ibias 0 vdd vdd 0 ota
 
 .control
 set num_threads=1

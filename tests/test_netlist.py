@@ -23,7 +23,7 @@ def planned():
 
 
 def test_ports(netlist_path):
-    assert read(netlist_path, "ota").ports == ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+    assert read(netlist_path, "ota").ports == ("inp", "inn", "outp", "outn", "vcm", "ibias", "rs", "rsb", "vdd", "vss")
 
 
 def test_planned_devices(netlist_path):
@@ -57,6 +57,14 @@ def test_pair_body_and_bulk(netlist_path):
     assert found["input_n"].nets == {"d": "fold_n", "g": "inn", "s": "tail", "b": "tail"}
     for name in ("nulling_p", "sense_resistor_p"):
         assert found[name].nets["b"] == "vss"
+
+
+def test_reset_gate_across_the_first_stage(netlist_path):
+    found = read(netlist_path, "ota").instances
+    assert found["reset_nmos"].model == "sg13_lv_nmos"
+    assert found["reset_nmos"].nets == {"d": "first_p", "g": "rs", "s": "first_n", "b": "vss"}
+    assert found["reset_pmos"].model == "sg13_lv_pmos"
+    assert found["reset_pmos"].nets == {"d": "first_p", "g": "rsb", "s": "first_n", "b": "vdd"}
 
 
 def test_input_dummies_are_one_off_finger_on_the_tail(netlist_path):

@@ -10,7 +10,7 @@ from ihp_hdl21 import primitives as kit
 
 from bakgain.sizing import SizingError, load
 
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "rs", "rsb", "vdd", "vss")
 
 
 def mos(device):
@@ -70,6 +70,11 @@ def ota(sizing):
     pair("ncascode", "first_{side}", "bias_ncascode", "fold_{side}", "vss")
     pair("pcascode", "first_{side}", "bias_pcascode", "top_{side}", "vdd")
     pair("psource", "top_{side}", "bias_p", "vdd", "vdd")
+
+    # RESET
+    # A transmission gate across the first stage's outputs, closed while the stage samples its input.
+    transistor("reset_nmos", "reset_nmos", "first_p", "rs", "first_n", "vss")
+    transistor("reset_pmos", "reset_pmos", "first_p", "rsb", "first_n", "vdd")
 
     # SECOND STAGE
     transistor("driver_p", "driver", "outp", "first_p", "vdd", "vdd")

@@ -22,7 +22,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * DEVICE UNDER TEST
-xota inp inn outp outn vcm ibias vdd 0 ota
+* The first-stage reset stays open.
+xota inp inn outp outn vcm ibias 0 vdd vdd 0 ota
 
 .control
 set num_threads=1
