@@ -7,6 +7,7 @@ Charge transfer of the residue stage's amplify phase on the op-amp
 .param amplify_end=500n
 .csparam amplify_start={amplify_start}
 .csparam amplify_end={amplify_end}
+.csparam supply={vdd}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -19,11 +20,19 @@ iref vdd ibias {ibias_current}
 vinp inp 0 {vdd/2+0.125}
 vinn inn 0 {vdd/2-0.125}
 
+* OFFSET
+* A differential offset in series with the op-amp's positive input, 0 V unless the offset case sets it.
+.param input_offset=0
+voffset offset_input summing_n {input_offset}
+
 * PHASES
 * The summing nodes open 2 ns before amplify (bottom-plate sampling), the input switches 1 ns before.
+* The first-stage reset closes with input sampling and opens on the rising edge of amplify.
 vearly early 0 pwl(0 1 {amplify_start-2n} 1 {amplify_start-1.9n} 0)
 vsample sample 0 pwl(0 1 {amplify_start-1n} 1 {amplify_start-0.9n} 0)
 vamplify amplify 0 pwl(0 0 {amplify_start-0.1n} 0 {amplify_start} 1)
+vreset rs 0 pwl(0 {vdd} {amplify_start-0.1n} {vdd} {amplify_start} 0)
+vreset_bar rsb 0 pwl(0 0 {amplify_start-0.1n} 0 {amplify_start} {vdd})
 .model ideal aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=1 log=true)
 
 * SAMPLING
@@ -49,9 +58,21 @@ xcf_n summing_n bottom_cf_n cap_cmim w={unit_side} l={unit_side}
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* The summing nodes float in amplify, so the feedback-factor probe needs a DC path. 1 GOhm leaks 0.01 mV in 400 ns.
-rhold_p summing_p vcmi 1g
-rhold_n summing_n vcmi 1g
+* CHARGE AT DC
+* The summing nodes float in amplify. For the feedback-factor probe each capacitor gets a resistor of
+* equal time constant and each summing node the sampled charge as a current, so that the operating
+* point is the amplify phase's own, with the differential loop closed. They are 1e15 Ohm and 0 A in the transient.
+.param dc_time=1m
+.param unit_nominal={1.5e-3*unit_side*unit_side+160e-12*unit_side}
+.csparam dc_resistance={dc_time/unit_nominal}
+.csparam sampled_current_p={2*unit_nominal*(vcmi-vdd/2-0.125)/dc_time}
+.csparam sampled_current_n={2*unit_nominal*(vcmi-vdd/2+0.125)/dc_time}
+rdc_cs_p summing_p bottom_cs_p 1e15
+rdc_cf_p summing_p bottom_cf_p 1e15
+rdc_cs_n summing_n bottom_cs_n 1e15
+rdc_cf_n summing_n bottom_cf_n 1e15
+isampled_p 0 summing_p dc 0
+isampled_n 0 summing_n dc 0
 
 * PROBE
 * A zero source between each output pin and its net, driven only in the feedback-factor probe.
@@ -60,7 +81,7 @@ vbreak_n amplifier_n outn dc 0 ac 0
 
 * DEVICE UNDER TEST
 * outp feeds back to the op-amp's inn, so C1 and C2 of the positive side sit on inn.
-xota summing_n summing_p amplifier_p amplifier_n vcm ibias vdd 0 ota
+xota offset_input summing_p amplifier_p amplifier_n vcm ibias rs rsb vdd 0 ota
 
 .control
 set num_threads=1
@@ -87,6 +108,14 @@ print step_error_mv time_constant_ns
 alter @vearly[pwl] = [ 0 0 1 0 ]
 alter @vsample[pwl] = [ 0 0 1 0 ]
 alter @vamplify[pwl] = [ 0 1 1 1 ]
+alter @vreset[pwl] = [ 0 0 1 0 ]
+alter @vreset_bar[pwl] = [ 0 $&supply 1 $&supply ]
+alter rdc_cs_p = $&dc_resistance
+alter rdc_cf_p = $&dc_resistance
+alter rdc_cs_n = $&dc_resistance
+alter rdc_cf_n = $&dc_resistance
+alter @isampled_p[dc] = $&sampled_current_p
+alter @isampled_n[dc] = $&sampled_current_n
 alter @vbreak_p[acmag] = 0.5
 alter @vbreak_n[acmag] = 0.5
 alter @vbreak_n[acphase] = 180
