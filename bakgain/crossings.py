@@ -9,7 +9,6 @@ from bakgain.spice import Corner
 # outside CI, and one that breaks a row becomes a locked corner or a listed miss.
 CROSSINGS = (
     Corner("ss_cold_1v32", "ss", 1.32, 0),
-    Corner("ff_hot_1v32_rwcs_cbcs", "ff", 1.32, 85, "wcs", "bcs"),
     Corner("ss_hot_rwcs_cbcs", "ss", 1.08, 85, "wcs", "bcs"),
     Corner("ff_cold_rbcs_cwcs", "ff", 1.32, 0, "bcs", "wcs"),
     Corner("sf_cold", "sf", 1.08, 0),

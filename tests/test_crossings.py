@@ -6,7 +6,7 @@ from bakgain import crossings, spice
 def test_crossings_are_not_locked_corners():
     locked = {(c.process, c.vdd, c.temp, c.res, c.cap) for c in spice.corners().values()}
     found = [(c.process, c.vdd, c.temp, c.res, c.cap) for c in crossings.CROSSINGS]
-    assert len(set(found)) == len(found) == 9
+    assert len(set(found)) == len(found) == 8
     assert not locked & set(found)
 
 

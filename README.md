@@ -17,7 +17,7 @@ The solver runs on its own too. After `make test`, `.venv/bin/bakgain requiremen
 
 `make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
 
-`.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted netlist at the nine crossings of the ranges that no locked corner holds. It takes about a minute on eight cores and is not part of CI.
+`.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted netlist at the eight crossings of the ranges that no locked corner holds. It takes about a minute on eight cores and is not part of CI.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
