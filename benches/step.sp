@@ -62,6 +62,8 @@ cloadn outn 0 0.5p
 * The summing nodes float in amplify. For the feedback-factor probe each capacitor gets a resistor of
 * equal time constant and each summing node the sampled charge as a current, so that the operating
 * point is the amplify phase's own, with the differential loop closed. They are 1e15 Ohm and 0 A in the transient.
+* The op-amp's gate capacitance keeps no charge here, so under an offset the probe's output differs from
+* the transient's by the offset times Cgg / C, 4 mV for 20 mV at tt.
 .param dc_time=1m
 .param unit_nominal={1.5e-3*unit_side*unit_side+160e-12*unit_side}
 .csparam dc_resistance={dc_time/unit_nominal}
@@ -116,6 +118,9 @@ alter rdc_cs_n = $&dc_resistance
 alter rdc_cf_n = $&dc_resistance
 alter @isampled_p[dc] = $&sampled_current_p
 alter @isampled_n[dc] = $&sampled_current_n
+op
+let probe_output = v(outp)-v(outn)
+print probe_output
 alter @vbreak_p[acmag] = 0.5
 alter @vbreak_n[acmag] = 0.5
 alter @vbreak_n[acphase] = 180

@@ -54,6 +54,36 @@ def test_time_constant_by_hand(step_run, tmp_path, netlist_path):
     assert figures["time_constant_ns"] == pytest.approx(hand, rel=0.25)
 
 
+def test_probe_reads_the_amplify_phase(step_run, tmp_path, netlist_path):
+    figures, folder = step_run
+    time, output = np.loadtxt(folder / "step_output.txt", unpack=True)
+    assert figures["probe_output"] == pytest.approx(np.interp(AMPLIFY_END, time, output), abs=1e-3)
+
+    # Offset moves the transient's output by the offset over the feedback factor. The probe's DC
+    # network holds the capacitors' charge but not the gate's, so it moves by (Cs + Cf) / Cf = 2 times the offset.
+    offset = 0.02
+    deck = BENCH.read_text().replace(".param input_offset=0", f".param input_offset={offset}")
+    shifted = spice.run(deck, spice.corners()["tt"], tmp_path, [netlist_path])
+    time, moved = np.loadtxt(tmp_path / "step_output.txt", unpack=True)
+    transient_shift = np.interp(AMPLIFY_END, time, moved) - np.interp(AMPLIFY_END, *np.loadtxt(folder / "step_output.txt", unpack=True))
+    assert transient_shift == pytest.approx(offset / figures["feedback_factor"], rel=0.02)
+    assert shifted["probe_output"] - figures["probe_output"] == pytest.approx(2 * offset, rel=0.02)
+    assert shifted["feedback_factor"] == pytest.approx(figures["feedback_factor"], rel=0.005)
+
+
+@pytest.mark.parametrize("bench, measure", [
+    ("step", "meas tran output_40ns find output at=$&at_40ns"),
+    ("loop", "meas ac crossover when loop_db=0"),
+    ("cmfb", "meas tran cm_at_40ns find output_cm at=140n"),
+])
+def test_missing_figure_fails(tmp_path, netlist_path, bench, measure):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert measure in deck
+    broken = deck.replace(measure, measure.split(" find ")[0].split(" when ")[0] + " find nothing at=1")
+    with pytest.raises(spice.SimulationError):
+        spice.run(broken, spice.corners()["tt"], tmp_path, [netlist_path])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(BENCH.read_text(), spice.corners()["tt"], tmp_path, [tmp_path / "absent.spice"])
