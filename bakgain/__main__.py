@@ -32,6 +32,14 @@ def main(argv=None):
     crossings.add_argument("--output", type=Path, default=Path("build") / "crossings")
     wiring = commands.add_parser("wiring", help="wiring capacitance of each differential pair of nets in an extracted op-amp netlist")
     wiring.add_argument("netlist", type=Path, nargs="?", help="default: $SIGNOFF_NETLIST")
+    offsets = commands.add_parser("offset", help="the op-amp's input-referred offset sigma at each locked corner, and its three-sigma step case")
+    offsets.add_argument("sizing", type=Path)
+    offsets.add_argument("--case", action="store_true", help="the step bench at plus and minus three sigma of input offset")
+    offsets.add_argument("--samples", type=int, help="compare with this many mismatch samples at tt, seeds from 1")
+    offsets.add_argument("--output", type=Path, help="default: build/offset/NAME")
+    bodies = commands.add_parser("bodies", help="the loop and cmfb benches with each resistor body's capacitance split onto its terminals")
+    bodies.add_argument("netlist", type=Path)
+    bodies.add_argument("--output", type=Path, required=True, help="the split netlist, a table and a run folder for each run")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -44,6 +52,11 @@ def main(argv=None):
         return run_crossings(arguments)
     if arguments.command == "wiring":
         return check_wiring(arguments)
+    if arguments.command == "offset":
+        from bakgain import offset
+        return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
+    if arguments.command == "bodies":
+        return run_bodies(arguments)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
@@ -167,6 +180,22 @@ def check_wiring(arguments):
         return 2
     print(wiring.report(figures))
     return 0 if holds else 1
+
+
+def run_bodies(arguments):
+    from bakgain import bodies, spice
+
+    split = arguments.output / "ota_split.spice"
+    try:
+        found = bodies.write(arguments.netlist, split)
+        results = bodies.run({"plain": arguments.netlist, "split": split}, arguments.output)
+    except (bodies.BodyError, spice.SimulationError) as error:
+        print(f"bakgain: {error}", file=sys.stderr)
+        return 2
+    text = bodies.table(results, found)
+    (arguments.output / "table.md").write_text(text + "\n")
+    print(text)
+    return 0
 
 
 if __name__ == "__main__":

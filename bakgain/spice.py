@@ -44,12 +44,16 @@ def kit():
     return Path(root, "ihp-sg13g2")
 
 
-def header(corner):
+def header(corner, mismatch=False, seed=None):
+    """The corner's models, temperature and supply. With mismatch, the kit's mismatch sections, which draw
+    once per instance when ngspice reads the deck, from the given seed."""
     models = kit() / "libs.tech" / "ngspice" / "models"
+    drawn = "_mismatch" if mismatch else ""
     return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}{drawn}",
+        f".lib {models}/cornerRES.lib res_{corner.res}{drawn}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}{drawn}",
+        *([f".option seed={seed:d}"] if seed is not None else []),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]) + "\n"
@@ -74,11 +78,11 @@ def simulate(text, folder):
     return log
 
 
-def run(deck, corner, folder, includes=()):
+def run(deck, corner, folder, includes=(), mismatch=False, seed=None):
     """Run a deck's text at a corner in its own folder, one thread. Returns {name: value} of its 'name = number' lines."""
     title, _, body = deck.partition("\n")
     body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(ROOT / m[1]) if not Path(m[1]).is_absolute() else m[1]}", body)
-    text = "\n".join([title, header(corner), *(f".include {Path(path).resolve()}" for path in includes), body])
+    text = "\n".join([title, header(corner, mismatch, seed), *(f".include {Path(path).resolve()}" for path in includes), body])
     log = simulate(text, folder)
     values = {name.lower(): float(number) for name, number in VALUE.findall(log)}
     if not values:

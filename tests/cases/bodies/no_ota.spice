@@ -1,0 +1,6 @@
+* another cell, extracted by hand
+.subckt mdac inp inn outp outn vdd vss
+X1 outp zero_p vss rppd l=14u w=1u b=0
+Cw0 body outp 0.2f
+Rfloat0 body 0 1e15
+.ends mdac
