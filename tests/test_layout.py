@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -11,7 +12,7 @@ from bakgain.layout.cells import cell_name
 from bakgain.sizing import load
 from conftest import ROOT, SIZING
 
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "rs", "rsb", "vdd", "vss")
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
@@ -70,6 +71,62 @@ def test_input_pair_has_a_dummy_at_each_end(gds):
     assert (left.bottom, left.top) == (right.bottom, right.top)
 
 
+def switch_actives(gds):
+    """{cell name: [active box in the top cell]} of each reset switch."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    active = layout.find_layer(1, 0)
+    found = {}
+    walk = db.RecursiveInstanceIterator(layout, layout.cell("ota"))
+    while not walk.at_end():
+        cell = walk.inst_cell()
+        if "_switch_" in cell.name:
+            box = cell.dbbox_per_layer(active).transformed(walk.dtrans() * walk.current_inst_element().inst().dcplx_trans)
+            found.setdefault(cell.name, []).append(box)
+        walk.next()
+    return found
+
+
+def test_reset_switches_sit_on_the_centre_line(gds):
+    sizing = load(SIZING)
+    found = switch_actives(gds)
+    for group in ("reset_nmos", "reset_pmos"):
+        device = sizing[group]
+        name = cell_name(f"{device.kind}_switch", w=device.w, l=device.l, f=device.fingers, s=0.0)
+        assert len(found.get(name, [])) == 1, f"{name} among {sorted(found)}"
+        box = found[name][0]
+        assert box.center().x == pytest.approx(0.0, abs=0.01), group
+        assert box.width() == pytest.approx(device.fingers * (device.l + 0.38) + 0.30, abs=0.01), group
+
+
+RESET_SIZES = {
+    "two fingers": ((4.0, 0.5, 2), (8.0, 0.5, 2)),
+    "shortest": ((1.0, 0.13, 1), (2.0, 0.13, 1)),
+}
+
+
+def resized_reset(text, sizes):
+    for group, (w, l, fingers) in zip(("reset_nmos", "reset_pmos"), sizes):
+        pattern = rf'(\[ota\.{group}\]\nkind = "\w+"\n)w = [\d.]+\nl = [\d.]+\nfingers = \d+'
+        text, count = re.subn(pattern, rf"\g<1>w = {w}\nl = {l}\nfingers = {fingers}", text)
+        assert count == 1, group
+    return text
+
+
+@pytest.mark.parametrize("sizes", RESET_SIZES.values(), ids=RESET_SIZES.keys())
+def test_other_reset_sizes_draw_on_the_centre_line(tmp_path, hdl_python, sizes):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(resized_reset(SIZING.read_text(), sizes))
+    netlist = tmp_path / "ota.spice"
+    subprocess.run([str(hdl_python), "-m", "bakgain.circuits.ota", str(sizing), str(netlist)], cwd=ROOT, check=True)
+    output = tmp_path / "ota.gds"
+    result = generate(output, sizing=sizing, netlist=netlist)
+    assert result.returncode == 0, result.stderr
+    boxes = [box for found in switch_actives(output).values() for box in found]
+    assert len(boxes) == 2
+    assert all(box.center().x == pytest.approx(0.0, abs=0.01) for box in boxes)
+
+
 def test_same_inputs_give_the_same_gds(gds, tmp_path, netlist_path):
     again = tmp_path / "again.gds"
     assert generate(again, netlist=netlist_path).returncode == 0
@@ -110,7 +167,12 @@ def dummy_off_the_well(text):
     return text.replace("xinput_dummy_left\n+ tail tail tail tail", "xinput_dummy_left\n+ tail vdd tail tail", 1)
 
 
-CHANGES = {"unplaced instance": spare_tail, "size disagrees": wider_load, "dummy off the well": dummy_off_the_well}
+def reset_off_the_pair(text):
+    return text.replace("xreset_nmos\n+ first_p rs first_n vss", "xreset_nmos\n+ first_p rs fold_n vss", 1)
+
+
+CHANGES = {"unplaced instance": spare_tail, "size disagrees": wider_load, "dummy off the well": dummy_off_the_well,
+           "reset off the pair": reset_off_the_pair}
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -118,6 +180,7 @@ CHANGES = {"unplaced instance": spare_tail, "size disagrees": wider_load, "dummy
     ("unplaced instance", "no place in the layout: tail_n"),
     ("size disagrees", "load_p has w = 50 but sizing group load says 48"),
     ("dummy off the well", "input_dummy_left must have every terminal on tail"),
+    ("reset off the pair", "reset_nmos must join the two halves of a differential net, not first_p and fold_n"),
 ])
 def test_a_bad_input_fails_and_writes_nothing(tmp_path, netlist_path, fault, message):
     sizing, netlist = SIZING, netlist_path

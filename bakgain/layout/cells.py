@@ -141,6 +141,65 @@ def transistor(kit, kind, w, l, fingers):
     return part
 
 
+# SWITCH
+def switch(kit, kind, w, l, fingers, spread=0.0):
+    """A transistor that bridges the two halves of a differential net from the centre line.
+
+    The drain strap (pin d) rises clear of the gate contacts, so that it and the source strap
+    (pin s) can both run on past the gate contacts to either side. The drain's stub lands
+    left of the gate contacts and the source's right of them, one wire pitch out, so the two
+    stubs are mirror images about the part's middle. The gate's stub lands on the drain's side,
+    so that in a pair of switches that put opposite halves on their drain straps, each half
+    has the gate's stub beside it once. spread moves both stub points further out by half its
+    value each.
+    """
+    key = ("switch", kind, round(w, 4), round(l, 4), fingers, round(spread, 4))
+    if key in kit.parts:
+        return kit.parts[key]
+    finger = w / fingers
+    if abs(snap(finger) - finger) > 1e-9:
+        raise LayoutError(f"{kind} w = {w:g} um over {fingers} fingers is off the {tech.GRID} um grid")
+    pitch = l + tech.FINGER_EXTRA
+    active = fingers * pitch + tech.ACTIV_EXTRA
+    cell = kit.new_cell(cell_name(f"{kind}_switch", w=w, l=l, f=fingers, s=spread))
+    device = kit.pcell(kind, {"w": microns(w), "l": microns(l), "ng": fingers})
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+
+    # Gate bar and contacts
+    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
+    bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
+    pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
+    kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
+    for x in (-pad_middle, active + pad_middle):
+        kit.square(cell, "Cont", x, bar_middle, tech.CONT)
+        kit.square(cell, "Metal1", x, bar_middle, tech.GATE_PAD)
+
+    # Source and drain straps
+    # Both run the same length, out to the stub points plus a landing.
+    out = snap(pad_middle + tech.WIRE_PITCH + spread / 2)
+    left, right = -out - tech.LANDING, active + out + tech.LANDING
+    low = -tech.STRAP_GAP - tech.STRAP
+    raised = snap(bar_middle + tech.GATE_PAD / 2 + tech.METAL1_WIDE_SPACE)
+    high = raised + tech.STRAP
+    for index in range(fingers + 1):
+        x = index * pitch + tech.STRIP_OFFSET
+        if index % 2:
+            kit.box(cell, "Metal1", x, finger - tech.GRID, x + tech.STRIP_WIDTH, high)
+        else:
+            kit.box(cell, "Metal1", x, low, x + tech.STRIP_WIDTH, tech.GRID)
+    kit.box(cell, "Metal1", left, low, right, -tech.STRAP_GAP)
+    kit.box(cell, "Metal1", left, raised, right, high)
+
+    pins = (
+        Pin("g", "Metal1", ((snap(-pad_middle),) * 2,), snap(bar_middle)),
+        Pin("d", "Metal1", ((snap(-out),) * 2,), snap(high - tech.STRAP / 2)),
+        Pin("s", "Metal1", ((snap(active + out),) * 2,), snap(low + tech.STRAP / 2)),
+    )
+    part = Part(cell, pins, db.DBox(left, low, right, high), kind, db.DBox(0, 0, active, finger))
+    kit.parts[key] = part
+    return part
+
+
 # TIES
 def tie_strip(kit, cell, kind, x0, y0, x1, y1):
     """A substrate (kind p) or well (kind n) tie of active, Metal1 and a row of contacts along it."""

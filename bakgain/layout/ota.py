@@ -10,7 +10,7 @@ if str(ROOT) not in sys.path:
 import klayout.db as db
 
 from bakgain.layout import tech
-from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, tie_strip, transistor
+from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, switch, tie_strip, transistor
 from bakgain.layout.netlist import NetlistError, read
 from bakgain.layout.place import Band, BandPin, Row, Slot, band
 from bakgain.layout.route import RoomError, draw, plan
@@ -18,7 +18,7 @@ from bakgain.layout.tech import snap
 from bakgain.sizing import SizingError, load
 
 CELL = "ota"
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "rs", "rsb", "vdd", "vss")
 SUBSTRATE, SUPPLY = "vss", "vdd"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
 
@@ -38,24 +38,34 @@ class RowPlan:
     Pairs go from the outside in, each with its _p half on the left and its _n half mirrored
     on the right. Centre instances sit on the axis, where a (group, pattern) entry is a
     matched pair in its own well. Left and right instances sit beyond the ends.
+
+    An axis entry (name, half) is a switch between the two halves of a differential net. It
+    stands among the centre instances with its middle on the axis, and the net's half (p or
+    n) goes on its strap next to the channel.
     """
     pairs: tuple = ()
     centre: tuple = ()
     left: tuple = ()
     right: tuple = ()
+    axis: tuple = None
 
 
 # FLOORPLAN
 # Bands from the bottom up, each a name, its rail's net, the row below the rail and the row
 # above it. Channels lie between bands, and the passives band comes last.
+# The reset's two switches bridge first_p and first_n, so each sits on the axis: the NMOS in
+# the loads row, since the input pair holds the axis of the mirrors band's upper row, and the
+# PMOS among the CMFB loads. Each half has its near strap in one switch and its far one in the
+# other.
 BANDS = (
-    ("loads", SUBSTRATE, None, RowPlan(pairs=("load",))),
+    ("loads", SUBSTRATE, None, RowPlan(pairs=("load",), axis=("reset_nmos", "p"))),
     ("mirrors", SUBSTRATE,
      RowPlan(pairs=("cmfb_sink", "sink"),
              centre=("bias_pmos_sink", "bias_reference", "bias_pcascode_sink", "cmfb_tail", "cmfb_sense", "cmfb_reference")),
      RowPlan(pairs=("ncascode",), centre=(("input", "ABBA"),), left=("cmfb_diode",), right=("bias_ncascode_diode",))),
     ("sources", SUPPLY,
-     RowPlan(pairs=("driver", "pcascode"), centre=("cmfb_load_sense", "cmfb_load_reference", "cmfb_mirror"), right=("bias_pcascode_diode",)),
+     RowPlan(pairs=("driver", "pcascode"), centre=("cmfb_load_sense", "cmfb_load_reference", "cmfb_mirror"), right=("bias_pcascode_diode",),
+             axis=("reset_pmos", "n")),
      RowPlan(pairs=("psource",), centre=("bias_pmos_diode", "tail", "bias_ncascode_source"))),
 )
 PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
@@ -137,6 +147,26 @@ def transistor_slot(kit, circuit, sizing, name, mirror, bulk, placed, spare):
     return Slot(name, part, nets, mirror, spare=spare.get(group, 0.0))
 
 
+def switch_slot(kit, circuit, sizing, name, half, bulk, placed, spare):
+    """A switch on the axis, with the net's given half on its drain strap next to the channel.
+
+    The other half goes on the source strap. The part is mirrored where the near half is the
+    n one, so that each half's stub lies on its own side of the axis.
+    """
+    item = instance(circuit, name, placed)
+    if item.nets["b"] != bulk:
+        raise LayoutError(f"{name} has its bulk on {item.nets['b']}, but its row sits on {bulk}")
+    ends = (item.nets["d"], item.nets["s"])
+    near = next((net for net in ends if net.endswith(f"_{half}")), None)
+    far = next((net for net in ends if net != near), None)
+    if near is None or far is None or far != near[:-1] + {"p": "n", "n": "p"}[half]:
+        raise LayoutError(f"{name} must join the two halves of a differential net, not {' and '.join(ends)}")
+    group = group_of(name, sizing)
+    device = sizing[group]
+    part = switch(kit, device.kind, device.w, device.l, device.fingers, spare.get(group, 0.0))
+    return Slot(name, part, {"g": item.nets["g"], "d": near, "s": far}, mirror=half == "n")
+
+
 def pair_slot(kit, circuit, sizing, group, pattern, placed, spare):
     halves = [instance(circuit, f"{group}_{side}", placed) for side in ("p", "n")]
     if halves[0].nets["b"] != halves[1].nets["b"]:
@@ -163,12 +193,19 @@ def row(kit, circuit, sizing, spec, bulk, placed, spare):
     slots = [single(name) for name in spec.left]
     start = len(slots)
     slots += [single(f"{group}_p") for group in spec.pairs]
-    for name in spec.centre:
-        slots.append(pair_slot(kit, circuit, sizing, *name, placed, spare) if isinstance(name, tuple) else single(name))
+    centre = [pair_slot(kit, circuit, sizing, *name, placed, spare) if isinstance(name, tuple) else single(name) for name in spec.centre]
+    # The axis switch goes where the centre instances on either side come nearest an even split.
+    axis = None
+    if spec.axis:
+        widths = [slot.part.extent.width() + slot.spare + tech.DEVICE_GAP for slot in centre]
+        split = min(range(len(centre) + 1), key=lambda index: (abs(sum(widths[:index]) - sum(widths[index:])), index))
+        axis = len(slots) + split
+        centre.insert(split, switch_slot(kit, circuit, sizing, *spec.axis, bulk, placed, spare))
+    slots += centre
     slots += [single(f"{group}_n", mirror=True) for group in reversed(spec.pairs)]
     stop = len(slots)
     slots += [single(name) for name in spec.right]
-    return Row(tuple(slots), range(start, stop))
+    return Row(tuple(slots), range(start, stop), axis)
 
 
 # PASSIVES

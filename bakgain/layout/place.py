@@ -27,9 +27,15 @@ class Slot:
 
 @dataclass(frozen=True)
 class Row:
-    """Slots from left to right. The slots in core are centred on x = 0."""
+    """Slots from left to right. The slots in core are centred on x = 0.
+
+    With an axis, the slot of that index sits on x = 0 instead, and the narrower side of the
+    core gets the room that it lacks beside that slot, so that the core still spans the same
+    distance either side of x = 0.
+    """
     slots: tuple
     core: range
+    axis: int = None
 
 
 @dataclass(frozen=True)
@@ -52,8 +58,17 @@ class Band:
 
 def row_transforms(row, facing):
     widths = [slot.part.extent.width() + slot.spare for slot in row.slots]
+    room = [0.0] * (len(row.slots) + 1)
+    if row.axis is not None:
+        before = sum(widths[index] + tech.DEVICE_GAP for index in range(row.core.start, row.axis))
+        after = sum(widths[index] + tech.DEVICE_GAP for index in range(row.axis + 1, row.core.stop))
+        if before < after:
+            room[row.axis] = after - before
+        else:
+            room[row.axis + 1] = before - after
     lefts, x = [], 0.0
-    for width in widths:
+    for index, width in enumerate(widths):
+        x += room[index]
         lefts.append(x)
         x += width + tech.DEVICE_GAP
     last = row.core.stop - 1
