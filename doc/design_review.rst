@@ -1,9 +1,9 @@
 Design review
 =============
 
-This is our table of the fifteen findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table and R13 to R15 from its section "Second reading". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
+This is our table of the findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table, R13 to R15 from its section "Second reading", R16 and R17 from its section "Review runs" and R18 to R24 from its section "Review of the reset and the sizer". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
 
-The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8. Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage is not built yet, so its fixes stand only in the plan and, for R13 to R15, in our note "Residue stage".
+The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results for R1 to R15 are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8, and for R16 to R24 those named in our note "Op-amp first-stage reset". Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage is not built yet, so its fixes stand only in the plan and, for R13 to R15, in our note "Residue stage".
 
 Findings
 --------
@@ -92,3 +92,48 @@ Findings
      - moderate
      - The driver gates the selects, exactly one on during amplify and all off outside it.
      - Nothing yet. The bench that drives the selects so, and the case holding a select into resample that must fail it, wait on ``brief:bench:residue``. The rule stands in our note "Residue stage", section "DAC selects".
+   * - R16
+     - With the outputs shorted during input sampling the differential loop is open, and the op-amp's offset times its first-stage gain drives the first stage to a rail. Fresh samples of the second cut missed 0.5 mV at 40 ns in the step bench at ss_hot (13 of 40, worst 2.09 mV) and at ff_hot.
+     - serious
+     - A first-stage reset rs, rsb across the first-stage outputs, closed during input sampling. settling_mc at tt, ss_hot and ff_hot. A deterministic three-sigma offset case.
+     - The reset is in the op-amp's netlist and layout, and ``benches/step.sp`` drives it as the stage will. ``signoff run`` holds our own row offset_step_error, the step bench at plus and minus three sigma of offset, at every locked corner. ``tests/test_offset.py::test_reset_held_open_misses_the_row_at_ss_hot`` shows that a copy of the bench with the reset held open misses it. settling_mc waits on ``mdac:spec:settling_mc`` and ``brief:bench:gain_mc``, and the residue bench's offset case on ``brief:bench:residue``.
+   * - R17
+     - At ff, 85 °C, 1.32 V with res wcs and cap bcs the phase margin was 60.09°, and 12 of 40 fresh samples fell below 60°.
+     - moderate
+     - Locked corner ff_hot_hv, and room for mismatch in the phase margin at every locked corner.
+     - ``signoff run`` holds phase_margin at ff_hot_hv, and our own row phase_margin_mc runs the loop bench over 40 fixed-seed samples at ff_cold and ff_hot_hv and holds every sample to 60°. The Miller capacitor and the nulling resistor were resized for it (note "Op-amp first-stage reset").
+   * - R18
+     - A reset released before amplify lets the offset build up again through the non-overlap gap, and the port table said both "while the loop is open" and "before amplify".
+     - serious
+     - rs opens at the rising edge of pa, and its injection settles inside amplify.
+     - ``benches/step.sp`` opens the reset on the rising edge of amplify, and the offset case includes its injection. A copy opened 10 ns early was run once (note "Op-amp first-stage reset"). The residue stage's phases wait on ``brief:step:generators`` and ``brief:bench:residue``.
+   * - R19
+     - The offset case took three sigma of the input pair alone, while the NMOS folding sinks with the kit's larger NMOS mismatch can dominate.
+     - serious
+     - Three sigma of the whole gm-weighted input-referred offset of pair, sinks and loads, both signs, checked once against a 40-sample run.
+     - ``bakgain offset`` (``bakgain/offset.py``). ``tests/test_offset.py::test_sink_part_by_hand`` checks one group against a hand calculation, and ``tests/test_offset.py::test_estimate_against_40_samples`` the whole against 40 fixed-seed samples within 25 %. The offset case stands in ``signoff run`` as above. Its use in the sizer waits on ``brief:step:sizer``.
+   * - R20
+     - With no early amplify end the DAC select opens while C1 still sits on the summing node, and its level-dependent channel charge moves the residue about 11 mV for D = ±1.
+     - serious
+     - An early amplify end pae, paeb opens C1's inner plate before pa turns the select off.
+     - Nothing yet. It waits on ``brief:step:generators`` and ``brief:bench:residue``.
+   * - R21
+     - With no stage laid out, the sizer's extraction margins would be zero, and 20 fF of wiring a summing node turns 0.50 mV of settling error into 0.62 mV.
+     - serious
+     - A stated default margin until the stage has been extracted, then the last extracted point, never below zero.
+     - Nothing yet. It waits on ``brief:step:sizer``.
+   * - R22
+     - settling_mc ran at tt and ss_hot, but fresh samples missed at ff_hot, and the reset gate is weakest at ss_cold.
+     - moderate
+     - settling_mc at tt, ss_hot and ff_hot, and ss_cold held by the offset case at every locked corner.
+     - The locked row settling_mc names the three corners and waits on ``mdac:spec:settling_mc``. The offset case runs at ss_cold among the locked corners, and the reset gate was sized with runs there (note "Op-amp first-stage reset").
+   * - R23
+     - The crossings came last, after layout, so a crossing that breaks the sized point would throw away the point and its layout.
+     - moderate
+     - The stage's crossings run before sizing, and every sized point runs them before it is committed.
+     - The op-amp's crossings run with ``bakgain crossings``. The stage's wait on ``brief:study:crossings``.
+   * - R24
+     - With no feasible trial, the sizer's best candidate by area is the most infeasible one, and optuna's best trial is undefined there.
+     - moderate
+     - The candidate with the least total violation, written as best_infeasible.toml with its misses.
+     - Nothing yet. It waits on ``brief:step:sizer``.
