@@ -159,8 +159,12 @@ def spare_tail(text):
     return text.replace(".ENDS", tail[:tail.index("\n\n")].replace("xtail", "xtail_n", 1) + "\n\n.ENDS")
 
 
+LOAD = load(SIZING)["load"]
+
+
 def wider_load(text):
-    return text.replace("w='48u' l='2u' ng='16'", "w='50u' l='2u' ng='16'", 1)
+    drawn = f"l='{LOAD.l:g}u' ng='{LOAD.fingers}'"
+    return text.replace(f"w='{LOAD.w:g}u' {drawn}", f"w='{LOAD.w + 2:g}u' {drawn}", 1)
 
 
 def dummy_off_the_well(text):
@@ -178,7 +182,7 @@ CHANGES = {"unplaced instance": spare_tail, "size disagrees": wider_load, "dummy
 @pytest.mark.parametrize("fault, message", [
     ("no sizing", "no such sizing file"),
     ("unplaced instance", "no place in the layout: tail_n"),
-    ("size disagrees", "load_p has w = 50 but sizing group load says 48"),
+    ("size disagrees", f"load_p has w = {LOAD.w + 2:g} but sizing group load says {LOAD.w:g}"),
     ("dummy off the well", "input_dummy_left must have every terminal on tail"),
     ("reset off the pair", "reset_nmos must join the two halves of a differential net, not first_p and fold_n"),
 ])
