@@ -88,6 +88,8 @@ With two fingers, the source strap has two strips against the drain strap's one,
 
 From the whole `signoff run signoff/mdac.toml --out build/signoff-full` at 30c4307, the extracted op-amp's phase margin at ff_hot_hv is 59.14 deg, under its 60. We ran that run's loop deck again with ngspice by hand at ff_hot_hv (runs not kept). With every wiring capacitor of `first_p` and `first_n` scaled so that each net totals 21.0 fF, as before the reset, the margin is 59.92 deg. On the schematic it is 61.03 deg. The reset's wiring so costs about 0.8 deg at that corner.
 
+On the final sized point of this release (Miller 16.5 um square, nulling resistor 18 um, 17 load fingers, note "Op-amp first-stage reset") the whole `signoff run signoff/mdac.toml` in `make` at c12f053 gave clean drc, 43 devices and 10 ports matched by lvs, 484.1 fF of wiring, 92.93 um by 67.08 um (6234 um2), and a worst pair of 1.28 % (top, 13.42 against 13.25 fF). `first_p` and `first_n` carry 41.15 and 41.11 fF.
+
 The dummies and the balanced routing cost some speed. On the sized point of 96a9a55 the phase margin at ff_cold fell from 62.29 to 62.03 deg and the step error at ss_hot rose from 0.238 to 0.267 mV (sign-off runs at 96a9a55 and 3e148e6). The dummies alone (at cf4c118) take 0.13 deg and 0.009 mV of that. The rest comes from the wiring that the balanced routing adds, 406.9 fF at 96a9a55 against 457.1 fF at 3e148e6.
 
 The extracted netlist has each finger as its own device (169 transistors against 33 in the schematic), so a transient on it runs about five times longer than on the schematic (4.7 s against 1.0 s for the cmfb bench at ss_hot, each run once through `bakgain.spice.run` on one core of this machine at 3e148e6).
@@ -97,5 +99,5 @@ The extracted netlist has each finger as its own device (169 transistors against
 - The planted faults of the sized point (`tests/faults/`) are drawn by the same generator in sign-off's copy, and `tests/test_layout.py` draws each of them.
 - `tests/test_layout.py` checks that each reset device's active has its middle on the centre line, on the sized point and on the two other reset sizes of the table above.
 - A unit of the input pair too narrow for the fixed stub points keeps its pins' whole ranges and balances less well. Drawn and extracted once each while the balanced router was written (no simulation, runs not kept and their commit not recorded), the two planted faults, the first cut and six changed sizes of the input pair, the drivers and the PMOS sources all stayed within 2 %, the narrowest units included.
-- The extraction leaves each resistor body as a floating node (`net_...`, 15.0 fF to vss in all in the extraction of the sign-off run at df15bd7), so the simulations miss that capacitance. `bakgain wiring` counts their couplings to the pairs like any other.
+- The extraction leaves each resistor body as a floating node (`net_...`, 15.0 fF to vss in all in the extraction of the sign-off run at df15bd7), so the simulations miss that capacitance. `bakgain wiring` counts their couplings to the pairs like any other, and `bakgain bodies` runs the loop and cmfb benches with each body split onto its resistor's terminals (note "Op-amp first-stage reset", section Resistor bodies).
 

@@ -42,11 +42,27 @@ The first-stage common mode sits at 0.535 V at ss_cold and 0.574 V at ss_hot in 
 
 - Each device's current error comes from the kit's mismatch parameters, read from the kit's own mismatch file: delvto through gm and factuo as a relative current, both over the square root of W L, and dw and dl as Id dw / W and Id dl / L.
 - It takes the input pair, the folding sinks (`sink` and `cmfb_sink`) and the PMOS loads (`psource`), both halves of each. The cascodes, the tail, the second stage and the CMFB pair reach the input through a gain and are left out.
-- On an extracted netlist each finger is its own device and is mapped to its instance as the saturation check does.
+- On an extracted netlist each finger is its own device and is mapped to its instance as the saturation check does. Each finger then draws its own dl and dw, so the dl term averages down and the dw term grows, and the sigma differs a little from the schematic's.
+- `bakgain offset SIZING --samples 40` compares the estimate at tt with `benches/offset.sp`, the loop bench's DC circuit with its 1/2 feedback, run once for each of the seeds 1 to 40 with the kit's MOS, resistor and capacitor mismatch on the schematic. On the sized point of c12f053 the 40 samples gave a sigma of 3.037 mV (mean −0.314 mV) against the estimate's 3.312 mV, 9.0 % high. A 40-sample sigma is itself uncertain by about 11 %. `tests/test_offset.py` holds the two within 25 %.
+- `cmfb_sink` dominates, at 2.67 mV of the 3.31 mV at tt. It is 2 / 0.5 um in 4 fingers, 1 um2, and carries part of the folding current at the kit's larger NMOS mismatch. This is the hazard of review R19, where an area objective shrinks exactly these sinks.
 
 ## Offset case
 
 `bakgain offset SIZING --case` runs the step bench at plus and minus three sigma of input offset and keeps the worse sign. Under signoff it runs as the command bench `offset` on the extracted netlist at each locked corner, and our own row offset_step_error holds the worse sign to 0.35 mV, the step bench's own row. The sizer will use the same case.
+
+We ran the case once on the schematic of c12f053 with two copies of the step bench, one that opens the reset 10 ns before amplify and one that holds it open (a script outside the project, not kept). `tests/test_offset.py` holds the held-open copy to a miss of the row at ss_hot.
+
+| Corner | Bench | 3 sigma (mV) | step_error, no offset (mV) | +3 sigma (mV) | −3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | as built | 9.94 | 0.064 | 0.067 | 0.061 |
+| tt | opened 10 ns early | 9.94 | 0.064 | 0.056 | 0.073 |
+| tt | held open | 9.94 | 0.064 | 0.006 | 0.464 |
+| ss_hot | as built | 9.27 | 0.292 | 0.307 | 0.278 |
+| ss_hot | opened 10 ns early | 9.27 | 0.291 | 0.268 | 0.317 |
+| ss_hot | held open | 9.27 | 0.291 | 0.045 | 1.883 |
+
+- Opened 10 ns early, the reset lets the offset build up again and costs 0.010 mV at ss_hot on the worse sign, as review R18 foresaw for a node of this capacitance.
+- Held open, the first stage rails and the worse sign misses the row six times over at ss_hot.
 
 ## Phase margin over mismatch
 
@@ -69,6 +85,15 @@ We mended the compensation within the current budget. Each line is the schematic
 
 - The nulling resistor buys phase margin and costs settling, and a smaller Miller capacitor buys settling and costs phase margin. Together they move the margin by 1.6 deg at the cost of 0.02 mV of step error, with no more current.
 - More second-stage current raises the margin too, but 18 load fingers take 22 uA of the 38 uA left under the supply row.
+- The layout's reset costs the margin about 0.8 deg at ff_hot_hv, since `first_p` and `first_n` now also run down to the loads band (note "Op-amp layout", section Reset). With the Miller and nulling change alone the extracted op-amp kept 60.45 deg at ff_hot_hv and its least sample 60.07 deg (signoff run at 533adff). We so added a 17th load finger for 11 uA, which gives the least sample a degree of room.
+
+| Group | Second cut | This release |
+|---|---|---|
+| miller | 17 um square | 16.5 um square |
+| nulling | 1 / 14 um | 1 / 18 um |
+| load | 48 / 2 um, 16 fingers | 51 / 2 um, 17 fingers |
+| reset_nmos | | 2 / 0.3 um, 1 finger |
+| reset_pmos | | 4 / 0.3 um, 1 finger |
 
 ## Feedback-factor probe
 
@@ -82,3 +107,39 @@ signoff's extraction leaves each resistor body as a floating node tied off by 1e
 
 - A body belongs to the free resistor that couples most to it, settled one to one with the strongest claim first, and only when that coupling is at least 1.2 times the next free resistor's. The simpler rule of the strongest coupling alone gave one nulling resistor two bodies, since the `zero_n` wiring runs beside a sense resistor's body.
 - A body's capacitor to one of its own resistor's terminals becomes half its value between the two terminals. The other half would join a net to itself and is dropped.
+
+`bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies/final` on the extraction of the signoff run in `make` at c12f053 gave these figures.
+
+| Corner | dc_gain (dB) | phase_margin (deg) | cm_settling (mV) | supply_current (uA) |
+|---|---|---|---|---|
+| ff_cold, as extracted | 79.80 | 63.24 | 0.69 | 323.2 |
+| ff_cold, bodies split | 79.80 | 63.19 | 0.72 | 323.2 |
+| ss_hot, as extracted | 73.58 | 66.05 | 0.92 | 295.4 |
+| ss_hot, bodies split | 73.58 | 66.03 | 1.14 | 295.4 |
+
+The bodies moved are 3.61 fF on each rppd and 5.60 fF on each rhigh. They cost 0.05 deg of phase margin and at most 0.22 mV of cm_settling, with the CM overshoot up from 33 % to 35 % at ff_cold.
+
+## Results
+
+From the `signoff run signoff/mdac.toml` in `make` on this machine at commit c12f053, on the extracted netlist.
+
+| Corner | dc_gain (dB) | phase_margin (deg) | least phase_margin of 40 samples (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | offset sigma (mV) | offset step_error +3 sigma (mV) | offset step_error −3 sigma (mV) | saturation_margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 77.36 | 65.31 | | 308.3 | 1.36 | 0.069 | 3.265 | 0.073 | 0.066 | 26.72 |
+| ss_hot | 73.58 | 66.05 | | 295.4 | 0.92 | 0.307 | 3.026 | 0.323 | 0.292 | 23.42 |
+| ss_cold | 75.83 | 67.85 | | 292.6 | 0.25 | 0.129 | 3.128 | 0.135 | 0.123 | 20.79 |
+| ff_cold | 79.80 | 63.24 | 62.59 | 323.2 | 0.69 | 0.018 | 3.447 | 0.020 | 0.017 | 28.35 |
+| ff_hot | 73.77 | 66.14 | | 308.0 | 1.58 | 0.235 | 3.154 | 0.249 | 0.223 | 21.19 |
+| ff_hot_hv | 76.94 | 61.48 | 61.02 | 321.2 | 3.35 | 0.050 | 3.291 | 0.053 | 0.048 | 24.78 |
+
+- wiring_match is 1.28 % (top), and the cell is 6234 um2 (note "Op-amp layout").
+- Two more draws of the 40 samples, `signoff sim signoff/mdac.toml loop --seed 101` and `--seed 202` on the same netlist, gave least samples of 61.22 and 61.00 deg at ff_hot_hv.
+
+## Weaknesses
+
+- The step bench under mismatch misses our own 0.35 mV row. `signoff sim tests/cases/samples.toml step` on the extracted netlist of the sized point of c12f053, 40 samples at tt, ss_hot and ff_hot, gave 0.394 mV at ss_hot (sample 33), with 4 of the 40 samples at ss_hot over 0.35 mV, 0.302 mV at ff_hot and 0.092 mV at tt. The spread follows the time constant (5.15 to 5.41 ns at ss_hot) and not the offset, which the offset case covers. We take it to come from mismatch in the bias mirrors that set the tail current, but have not traced it. The miss stands in the pending row of settling_mc, which will judge the whole stage.
+- The same case held cm_settling to 3.85 mV at ff_hot_hv over 40 samples (`signoff sim tests/cases/samples.toml cmfb`), against 3.35 mV without mismatch.
+- The offset case keeps only 0.028 mV of room at ss_hot.
+- The reset's NMOS sits in the loads band and doubles the wiring of `first_p` and `first_n`. A place in the channel the two nets already use would give back about 0.8 deg.
+- The offset estimate leaves out the kit's threshold change with length, so its dl term is likely high.
+- The body of each resistor goes to its owner by the strongest coupling, with a clear margin of 1.2 that is our own choice. The closest call on this netlist is 0.362 against 0.274 fF.
