@@ -91,6 +91,41 @@ def via_stack(kit, cell, bottom, top, x, y):
 
 
 # TRANSISTOR
+def device_cell(kit, name, kind, w, l, fingers):
+    """A new cell holding the kit's PCell, with its finger width, finger pitch and active length."""
+    finger = w / fingers
+    if abs(snap(finger) - finger) > 1e-9:
+        raise LayoutError(f"{kind} w = {w:g} um over {fingers} fingers is off the {tech.GRID} um grid")
+    pitch = l + tech.FINGER_EXTRA
+    active = fingers * pitch + tech.ACTIV_EXTRA
+    cell = kit.new_cell(name)
+    device = kit.pcell(kind, {"w": microns(w), "l": microns(l), "ng": fingers})
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    return cell, finger, pitch, active
+
+
+def strips(kit, cell, fingers, pitch, finger, low, high):
+    """Metal1 strips from every other diffusion up to high (drains) and the rest down to low (sources)."""
+    for index in range(fingers + 1):
+        x = index * pitch + tech.STRIP_OFFSET
+        if index % 2:
+            kit.box(cell, "Metal1", x, finger - tech.GRID, x + tech.STRIP_WIDTH, high)
+        else:
+            kit.box(cell, "Metal1", x, low, x + tech.STRIP_WIDTH, tech.GRID)
+
+
+def gate(kit, cell, finger, active):
+    """The poly bar over the fingers with a contact pad at each end. Returns the bar's and the pads' middles."""
+    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
+    bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
+    pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
+    kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
+    for x in (-pad_middle, active + pad_middle):
+        kit.square(cell, "Cont", x, bar_middle, tech.CONT)
+        kit.square(cell, "Metal1", x, bar_middle, tech.GATE_PAD)
+    return bar_middle, pad_middle
+
+
 def transistor(kit, kind, w, l, fingers):
     """One kit MOS with a poly gate bar, a gate contact at each end and Metal1 straps.
 
@@ -101,35 +136,18 @@ def transistor(kit, kind, w, l, fingers):
     key = (kind, round(w, 4), round(l, 4), fingers)
     if key in kit.parts:
         return kit.parts[key]
-    finger = w / fingers
-    if abs(snap(finger) - finger) > 1e-9:
-        raise LayoutError(f"{kind} w = {w:g} um over {fingers} fingers is off the {tech.GRID} um grid")
-    pitch = l + tech.FINGER_EXTRA
-    active = fingers * pitch + tech.ACTIV_EXTRA
-    cell = kit.new_cell(cell_name(kind, w=w, l=l, f=fingers))
-    device = kit.pcell(kind, {"w": microns(w), "l": microns(l), "ng": fingers})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    cell, finger, pitch, active = device_cell(kit, cell_name(kind, w=w, l=l, f=fingers), kind, w, l, fingers)
 
     # Source and drain straps
     low, high = -tech.STRAP_GAP - tech.STRAP, finger + tech.STRAP_GAP + tech.STRAP
-    for index in range(fingers + 1):
-        x = index * pitch + tech.STRIP_OFFSET
-        if index % 2:
-            kit.box(cell, "Metal1", x, finger - tech.GRID, x + tech.STRIP_WIDTH, high)
-        else:
-            kit.box(cell, "Metal1", x, low, x + tech.STRIP_WIDTH, tech.GRID)
+    strips(kit, cell, fingers, pitch, finger, low, high)
     left, right = tech.STRIP_OFFSET, active - tech.STRIP_OFFSET
     reach = tech.GATE_PAD_GAP + tech.GATE_PAD
     kit.box(cell, "Metal1", -reach, low, active + reach, -tech.STRAP_GAP)
     kit.box(cell, "Metal1", left, finger + tech.STRAP_GAP, right, high)
 
     # Gate bar and contacts
-    bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
-    pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
-    kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
-    for x in (-pad_middle, active + pad_middle):
-        kit.square(cell, "Cont", x, bar_middle, tech.CONT)
-        kit.square(cell, "Metal1", x, bar_middle, tech.GATE_PAD)
+    bar_middle, pad_middle = gate(kit, cell, finger, active)
 
     pins = (
         Pin("g", "Metal1", ((snap(-pad_middle),) * 2, (snap(active + pad_middle),) * 2), snap(bar_middle)),
@@ -156,23 +174,10 @@ def switch(kit, kind, w, l, fingers, spread=0.0):
     key = ("switch", kind, round(w, 4), round(l, 4), fingers, round(spread, 4))
     if key in kit.parts:
         return kit.parts[key]
-    finger = w / fingers
-    if abs(snap(finger) - finger) > 1e-9:
-        raise LayoutError(f"{kind} w = {w:g} um over {fingers} fingers is off the {tech.GRID} um grid")
-    pitch = l + tech.FINGER_EXTRA
-    active = fingers * pitch + tech.ACTIV_EXTRA
-    cell = kit.new_cell(cell_name(f"{kind}_switch", w=w, l=l, f=fingers, s=spread))
-    device = kit.pcell(kind, {"w": microns(w), "l": microns(l), "ng": fingers})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    cell, finger, pitch, active = device_cell(kit, cell_name(f"{kind}_switch", w=w, l=l, f=fingers, s=spread), kind, w, l, fingers)
 
     # Gate bar and contacts
-    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
-    bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
-    pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
-    kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
-    for x in (-pad_middle, active + pad_middle):
-        kit.square(cell, "Cont", x, bar_middle, tech.CONT)
-        kit.square(cell, "Metal1", x, bar_middle, tech.GATE_PAD)
+    bar_middle, pad_middle = gate(kit, cell, finger, active)
 
     # Source and drain straps
     # Both run the same length, out to the stub points plus a landing.
@@ -181,12 +186,7 @@ def switch(kit, kind, w, l, fingers, spread=0.0):
     low = -tech.STRAP_GAP - tech.STRAP
     raised = snap(bar_middle + tech.GATE_PAD / 2 + tech.METAL1_WIDE_SPACE)
     high = raised + tech.STRAP
-    for index in range(fingers + 1):
-        x = index * pitch + tech.STRIP_OFFSET
-        if index % 2:
-            kit.box(cell, "Metal1", x, finger - tech.GRID, x + tech.STRIP_WIDTH, high)
-        else:
-            kit.box(cell, "Metal1", x, low, x + tech.STRIP_WIDTH, tech.GRID)
+    strips(kit, cell, fingers, pitch, finger, low, high)
     kit.box(cell, "Metal1", left, low, right, -tech.STRAP_GAP)
     kit.box(cell, "Metal1", left, raised, right, high)
 

@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables and the op-amp's second cut. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables and the op-amp with its first-stage reset. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -18,6 +18,8 @@ The solver runs on its own too. After `make test`, `.venv/bin/bakgain requiremen
 `make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
 
 `.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted netlist at the eight crossings of the ranges that no locked corner holds. It takes about a minute on eight cores and is not part of CI.
+
+`.venv/bin/bakgain offset designs/adc10/sizing.toml` prints the op-amp's input-referred offset sigma at each locked corner with each device group's part. With `--case` it also runs the step bench at plus and minus three sigma of offset, and with `--samples 40` it compares the estimate with 40 mismatch samples at tt. After `make`, `.venv/bin/bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies` runs the loop and cmfb benches at ff_cold and ss_hot with each resistor body's capacitance put back on its resistor's terminals, since signoff's extraction leaves it on a floating node (note "Op-amp first-stage reset").
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
@@ -54,7 +56,9 @@ The project needs these on the machine.
 | `bakgain/saturation.py` | the saturation check, run by `signoff` as the saturation bench and as `bakgain saturation` |
 | `bakgain/wiring.py` | the wiring balance of the extracted op-amp's differential nets, run as `bakgain wiring` and by `signoff` |
 | `bakgain/crossings.py` | the crossings run outside CI, as `bakgain crossings` |
-| `benches/` | the loop, cmfb and step benches that `signoff` runs |
+| `bakgain/offset.py` | the op-amp's offset estimate and its offset case, run as `bakgain offset` and by `signoff` as the offset bench |
+| `bakgain/bodies.py` | the resistor-body stand-in for signoff's extraction, run as `bakgain bodies` |
+| `benches/` | the loop, cmfb and step benches that `signoff` runs, and the offset bench of the 40-sample check |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |
 | `tests/` | tests, with our own inputs in `tests/cases/` and planted faults in `tests/faults/` |
