@@ -114,7 +114,10 @@ def test_fingers_add_up_to_their_instances(at_tt, netlist_path, tmp_path):
 
 
 def test_netlist_that_differs_from_the_sized_point_fails(netlist_path, tmp_path):
-    text = netlist_path.read_text().replace("w='15u' l='2u' ng='5'", "w='12u' l='2u' ng='5'")
+    sink = load(SIZING)["sink"]
+    drawn = f"l='{sink.l:g}u' ng='{sink.fingers}'"
+    text = netlist_path.read_text().replace(f"w='{sink.w:g}u' {drawn}", f"w='{sink.w - 3:g}u' {drawn}")
+    assert text != netlist_path.read_text()
     changed = tmp_path / "ota.spice"
     changed.write_text(text)
     with pytest.raises(offset.OffsetError, match="xsink"):

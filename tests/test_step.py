@@ -71,15 +71,16 @@ def test_probe_reads_the_amplify_phase(step_run, tmp_path, netlist_path):
     assert shifted["feedback_factor"] == pytest.approx(figures["feedback_factor"], rel=0.005)
 
 
-@pytest.mark.parametrize("bench, measure", [
-    ("step", "meas tran output_40ns find output at=$&at_40ns"),
-    ("loop", "meas ac crossover when loop_db=0"),
-    ("cmfb", "meas tran cm_at_40ns find output_cm at=140n"),
+@pytest.mark.parametrize("bench, measure, broken", [
+    ("step", "meas tran output_40ns find output at=$&at_40ns", "meas tran output_40ns find nothing at=1"),
+    ("loop", "meas ac crossover when loop_db=0", "meas ac crossover find nothing at=1"),
+    ("cmfb", "meas tran cm_at_40ns find output_cm at=140n", "meas tran cm_at_40ns find nothing at=1"),
+    ("offset", "let input_offset_mv = 1000*(v(outp)-v(outn))/2", "let input_offset_mv = 1000*(v(outp)-v(nothing))/2"),
 ])
-def test_missing_figure_fails(tmp_path, netlist_path, bench, measure):
+def test_missing_figure_fails(tmp_path, netlist_path, bench, measure, broken):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert measure in deck
-    broken = deck.replace(measure, measure.split(" find ")[0].split(" when ")[0] + " find nothing at=1")
+    broken = deck.replace(measure, broken)
     with pytest.raises(spice.SimulationError):
         spice.run(broken, spice.corners()["tt"], tmp_path, [netlist_path])
 

@@ -117,5 +117,5 @@ Every row holds at every crossing. The phase margin has least room where the pas
 - The common-mode loop keeps 48 to 54 deg of phase margin after extraction and overshoots by up to 35 %. cm_settling holds, but the CMFB nets' wiring is the next lever (a shorter route for `cmfb_gate` and `reference_drain`).
 - The phase margin at the crossings with bcs cmim is 0.1 to 0.5 deg above the row. A change that adds output load or wiring on the Miller path can break it there first.
 - The step bench's switches are ideal. The real stage's switches and their 0.15 mV of the settling row are judged by the residue bench, which is not built yet.
-- The input pair is smaller, so its offset is larger. Its effect on settling under mismatch waits for the gain_mc bench.
+- The input pair is smaller, so its offset is larger. The note "Op-amp first-stage reset" gives the offset, the reset that keeps it from railing the first stage, and the sizes that changed since this cut. The stage's settling under mismatch waits for the gain_mc bench.
 - The solver's settling minimum still takes the first cut's feedback factor of 0.41, where the second cut measures 0.441 after extraction.
