@@ -81,4 +81,4 @@ We ran `.ci/run` on a clean clone at commit b2d6123 with an empty HOME, held to 
 | spec (loop, cmfb, step, offset, saturation and wiring benches at six corners, and the loop bench over 40 mismatch samples at two, extracted) | 291 |
 | faults (three planted faults, each rebuilt and run again) | 22 |
 
-The tests took 92 s of the run. On all eight cores the same run at 6fe9165 took 244 s, with 88 s for the spec check. The extracted netlist holds each finger as its own transistor, so a transient on it runs about five times longer than on the schematic (note "Op-amp layout"). The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and their 40 mismatch samples will set the real budget.
+The tests took 92 s of the run. The run on all eight cores at 6fe9165 took 244 s, with 88 s for the spec check. The extracted netlist holds each finger as its own transistor, so a transient on it runs about five times longer than on the schematic (note "Op-amp layout"). The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and their 40 mismatch samples will set the real budget.
