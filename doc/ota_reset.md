@@ -20,7 +20,7 @@ During input sampling the residue stage shorts the op-amp's outputs together. Th
 
 ## Sizing the gate
 
-The first-stage common mode sits at 0.535 V at ss_cold and 0.574 V at ss_hot in the step bench at the end of sampling, so the NMOS has about 0.55 V of gate drive at ss_cold and the PMOS little more than its threshold. We ran the step bench with the gate at several sizes and a fixed input offset of plus and minus 9 mV, about three sigma (section Offset), on the schematic of the sized point below. The runs used a script outside the project, not kept.
+The first-stage common mode sits at 0.535 V at ss_cold and 0.574 V at ss_hot in the step bench at the end of sampling, so the NMOS has about 0.55 V of gate drive at ss_cold and the PMOS little more than its threshold. We ran the step bench with the gate at several sizes and a fixed input offset of plus and minus 9 mV, about three sigma (section Offset), on the schematic of the sized point of ce39dad (Miller 16.5 um square, nulling resistor 18 um, 16 load fingers), changing only the reset groups. The runs used a script outside the project, not kept.
 
 | Gate | Corner | first_p − first_n at the end of sampling, +9 mV (mV) | step_error at +9 mV (mV) | step_error at −9 mV (mV) |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ We ran the case once on the schematic of c12f053 with two copies of the step ben
 
 At ff, 85 C, 1.32 V with res wcs and cap bcs (now the locked corner ff_hot_hv) 12 of 40 fresh samples of the second cut fell below 60 deg (review R17). Our own row phase_margin_mc runs the loop bench over 40 fixed-seed samples at ff_cold and ff_hot_hv and holds every sample to 60 deg.
 
-We mended the compensation within the current budget. Each line is the schematic at the worst corner, one ngspice run a bench and corner through `bakgain.spice.run`, with the sized point edited by a script outside the project, not kept.
+We mended the compensation within the current budget. Each line changes the sized point of 9d559d8 (the second cut with the reset) and gives the schematic at the corners named, one ngspice run a bench and corner through `bakgain.spice.run`, with the sized point edited by a script outside the project, not kept.
 
 | Change | phase_margin at ff_hot_hv (deg) | phase_margin at ff_cold (deg) | step_error at ss_hot (mV) | supply at ff_cold (uA) |
 |---|---|---|---|---|
