@@ -196,19 +196,9 @@ def deck(netlist, conditions, header, found):
 def printed(log, names):
     """{name: (gm, ids)} as magnitudes, since PSP reports a PMOS, or a finger drawn with drain and source
     swapped, with either sign."""
-    values = {}
-    for name, quantity, text in PRINTED.findall(log):
-        if (name, quantity) in values:
-            raise OffsetError(f"ngspice printed {quantity} of {name} twice")
-        try:
-            values[name, quantity] = abs(float(text))
-        except ValueError:
-            raise OffsetError(f"ngspice printed {quantity} of {name} as {text!r}") from None
     found = {}
-    for name in names:
-        if (name, "gm") not in values or (name, "ids") not in values:
-            raise OffsetError(f"ngspice printed no gm or no ids of {name}")
-        gm, ids = values[name, "gm"], values[name, "ids"]
+    for name, values in saturation.printed(log, names, PRINTED, ("gm", "ids")).items():
+        gm, ids = (abs(value) for value in values)
         if not all(math.isfinite(value) and value > 0 for value in (gm, ids)):
             raise OffsetError(f"{name} has gm {gm:g} S and ids {ids:g} A, not a device that conducts")
         found[name] = (gm, ids)

@@ -151,10 +151,11 @@ def deck(netlist, header, fingers):
     return operating_point(netlist, header, control)
 
 
-def printed(log, fingers):
-    """{name: (vds, vdss)} from the log. PSP gives both as magnitudes for either kind and either orientation."""
+def printed(log, fingers, pattern=PRINTED, quantities=("vds", "vdss")):
+    """{name: values in the order of quantities} from the log, each printed once for every finger and
+    for nothing else. PSP gives vds and vdss as magnitudes for either kind and either orientation."""
     values = {}
-    for name, quantity, text in PRINTED.findall(log):
+    for name, quantity, text in pattern.findall(log):
         if (name, quantity) in values:
             raise SaturationError(f"ngspice printed {quantity} of {name} twice")
         try:
@@ -163,9 +164,9 @@ def printed(log, fingers):
             raise SaturationError(f"ngspice printed {quantity} of {name} as {text!r}") from None
     found = {}
     for name in fingers:
-        if (name, "vds") not in values or (name, "vdss") not in values:
-            raise SaturationError(f"ngspice printed no vds or no vdss of {name}")
-        found[name] = (values[name, "vds"], values[name, "vdss"])
+        if any((name, quantity) not in values for quantity in quantities):
+            raise SaturationError(f"ngspice printed no {' or no '.join(quantities)} of {name}")
+        found[name] = tuple(values[name, quantity] for quantity in quantities)
     extra = {name for name, _ in values} - set(fingers)
     if extra:
         raise SaturationError(f"ngspice printed {', '.join(sorted(extra))}, which the deck did not ask for")

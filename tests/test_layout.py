@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import tempfile
@@ -11,6 +10,7 @@ import pytest
 from bakgain.layout.cells import cell_name
 from bakgain.sizing import load
 from conftest import ROOT, SIZING
+from test_sizing import change
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "rs", "rsb", "vdd", "vss")
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
@@ -107,9 +107,8 @@ RESET_SIZES = {
 
 def resized_reset(text, sizes):
     for group, (w, l, fingers) in zip(("reset_nmos", "reset_pmos"), sizes):
-        pattern = rf'(\[ota\.{group}\]\nkind = "\w+"\n)w = [\d.]+\nl = [\d.]+\nfingers = \d+'
-        text, count = re.subn(pattern, rf"\g<1>w = {w}\nl = {l}\nfingers = {fingers}", text)
-        assert count == 1, group
+        for key, value in (("w", w), ("l", l), ("fingers", fingers)):
+            text = change(text, group, key, str(value))
     return text
 
 
