@@ -36,10 +36,13 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 	touch $@
 
 # VIEWS
-netlist: build/cells/ota.spice
+netlist: build/cells/ota.spice build/cells/mdac.spice
 
 build/cells/ota.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/ota.py $(HDL_VENV)/ready
 	$(HDL_VENV)/bin/python -m bakgain.circuits.ota $(SIZING) $@
+
+build/cells/mdac.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/mdac.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+	$(HDL_VENV)/bin/python -m bakgain.circuits.mdac $(SIZING) $@
 
 layout: build/gds/ota.gds
 

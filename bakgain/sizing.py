@@ -48,6 +48,13 @@ OTA_GROUPS = {
     "cmfb_diode": "nmos",
 }
 
+# Switch groups of the residue stage. Each is a transmission gate, read from
+# GROUP_nmos and GROUP_pmos.
+MDAC_SWITCHES = ("input", "feedback", "dac", "summing_reset", "summing", "short", "resample")
+
+# The four capacitors of the stage, each a whole number of units.
+MDAC_CAPACITORS = ("c1", "c2", "c3", "c4")
+
 # Smallest drawable sizes in um, from the kit's PCell limits.
 MINIMUM = {
     "nmos": {"w": 0.15, "l": 0.13},
@@ -76,11 +83,28 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Switch:
+    nmos: Device
+    pmos: Device
+
+
+@dataclass(frozen=True)
+class MdacSizing:
+    unit: Device
+    units: dict
+    switches: dict
+
+    def __getitem__(self, group):
+        return self.switches[group]
+
+
+@dataclass(frozen=True)
 class OtaSizing:
     path: Path
     vcmi: float
     ibias_ua: float
     devices: dict
+    mdac: MdacSizing
 
     def __getitem__(self, group):
         return self.devices[group]
@@ -151,4 +175,44 @@ def load(path):
     unknown = sorted(set(ota) - set(OTA_GROUPS) - {"vcmi", "ibias_ua"})
     if unknown:
         raise SizingError(f"{path}: [ota] has unknown entries: {', '.join(unknown)}")
-    return OtaSizing(path, vcmi, ibias, devices)
+    unknown = sorted(set(data) - {"ota", "mdac"})
+    if unknown:
+        raise SizingError(f"{path}: unknown tables: {', '.join(unknown)}")
+    return OtaSizing(path, vcmi, ibias, devices, _mdac(data.get("mdac"), path))
+
+
+def _mdac(table, path):
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: missing table [mdac]")
+    unit = _device("unit", table.get("unit"), "cmim", f"{path}: mdac.unit")
+    units = table.get("units")
+    if not isinstance(units, dict):
+        raise SizingError(f"{path}: missing table [mdac.units]")
+    counts = {}
+    for name in MDAC_CAPACITORS:
+        count = units.get(name)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SizingError(f"{path}: mdac.units.{name} must be a whole number of at least 1, not {count!r}")
+        counts[name] = count
+    unknown = sorted(set(units) - set(MDAC_CAPACITORS))
+    if unknown:
+        raise SizingError(f"{path}: [mdac.units] has unknown entries: {', '.join(unknown)}")
+
+    # The RSD stage needs a gain of two on each side and equal sides.
+    if not counts["c1"] == counts["c2"] == counts["c3"] == counts["c4"]:
+        raise SizingError(f"{path}: mdac.units must give C1 to C4 the same count for a gain of two, not "
+                          + ", ".join(f"{name} = {counts[name]}" for name in MDAC_CAPACITORS))
+    switches = {}
+    for group in MDAC_SWITCHES:
+        sides = {}
+        for kind in ("nmos", "pmos"):
+            name = f"{group}_{kind}"
+            if name not in table:
+                raise SizingError(f"{path}: missing table [mdac.{name}]")
+            sides[kind] = _device(name, table[name], kind, f"{path}: mdac.{name}")
+        switches[group] = Switch(**sides)
+    known = {"unit", "units"} | {f"{group}_{kind}" for group in MDAC_SWITCHES for kind in ("nmos", "pmos")}
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise SizingError(f"{path}: [mdac] has unknown entries: {', '.join(unknown)}")
+    return MdacSizing(unit, counts, switches)
