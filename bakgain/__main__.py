@@ -36,7 +36,8 @@ def main(argv=None):
     offsets.add_argument("sizing", type=Path)
     offsets.add_argument("--case", action="store_true", help="the step bench at plus and minus three sigma of input offset")
     offsets.add_argument("--samples", type=int, help="compare with this many mismatch samples at tt, seeds from 1")
-    offsets.add_argument("--output", type=Path, help="default: build/offset/NAME")
+    offsets.add_argument("--stage", action="store_true", help="the residue bench's worst sequence at plus and minus three sigma, in the stage")
+    offsets.add_argument("--output", type=Path, help="default: build/offset/NAME, or build/stage_offset/NAME with --stage")
     bodies = commands.add_parser("bodies", help="the loop and cmfb benches with each resistor body's capacitance split onto its terminals")
     bodies.add_argument("netlist", type=Path)
     bodies.add_argument("--output", type=Path, required=True, help="the split netlist, a table and a run folder for each run")
@@ -53,6 +54,9 @@ def main(argv=None):
     if arguments.command == "wiring":
         return check_wiring(arguments)
     if arguments.command == "offset":
+        if arguments.stage:
+            from bakgain import stage
+            return stage.command(arguments.sizing, arguments.output)
         from bakgain import offset
         return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
     if arguments.command == "bodies":

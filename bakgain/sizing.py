@@ -92,6 +92,7 @@ class Switch:
 class MdacSizing:
     unit: Device
     units: dict
+    load: Device
     switches: dict
 
     def __getitem__(self, group):
@@ -185,6 +186,9 @@ def _mdac(table, path):
     if not isinstance(table, dict):
         raise SizingError(f"{path}: missing table [mdac]")
     unit = _device("unit", table.get("unit"), "cmim", f"{path}: mdac.unit")
+    if "load" not in table:
+        raise SizingError(f"{path}: missing table [mdac.load]")
+    load = _device("load", table["load"], "cmim", f"{path}: mdac.load")
     units = table.get("units")
     if not isinstance(units, dict):
         raise SizingError(f"{path}: missing table [mdac.units]")
@@ -211,8 +215,8 @@ def _mdac(table, path):
                 raise SizingError(f"{path}: missing table [mdac.{name}]")
             sides[kind] = _device(name, table[name], kind, f"{path}: mdac.{name}")
         switches[group] = Switch(**sides)
-    known = {"unit", "units"} | {f"{group}_{kind}" for group in MDAC_SWITCHES for kind in ("nmos", "pmos")}
+    known = {"unit", "units", "load"} | {f"{group}_{kind}" for group in MDAC_SWITCHES for kind in ("nmos", "pmos")}
     unknown = sorted(set(table) - known)
     if unknown:
         raise SizingError(f"{path}: [mdac] has unknown entries: {', '.join(unknown)}")
-    return MdacSizing(unit, counts, switches)
+    return MdacSizing(unit, counts, load, switches)

@@ -2,7 +2,8 @@ Residue of the stage over sample, amplify, resample and amplify again
 .include build/cells/ota_conditions.spice
 .include build/cells/mdac_conditions.spice
 
-* The residue is read to a few microvolts, which the default tolerance does not hold.
+* At the default tolerance the residue moves by tens of microvolts with the time step. With this one and
+* 0.5 ns steps it stays within 5 uV of 0.02 ns steps at tt and ss_hot.
 .option reltol=1e-4
 
 * SEQUENCE
@@ -184,6 +185,7 @@ foreach name $names
   tran 0.5n $&first_end
   let output = v(voutp)-v(voutn)
   meas tran first_long find output at=$&first_end
+  wrdata residue_{$name}_first_long.txt output
   set first_long = "$&first_long"
 
   * SECOND AMPLIFY TEN TIMES LONGER
@@ -193,6 +195,7 @@ foreach name $names
   tran 0.5n $&second_end
   let output = v(voutp)-v(voutn)
   meas tran second_long find output at=$&second_end
+  wrdata residue_{$name}_second_long.txt output
 
   * FIGURES OF THE SEQUENCE
   let settle_first = 1000*abs({$first_value}-{$first_long})

@@ -3,7 +3,7 @@ Design review
 
 This is our table of the findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table, R13 to R15 from its section "Second reading", R16 and R17 from its section "Review runs" and R18 to R24 from its section "Review of the reset and the sizer". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
 
-The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results for R1 to R15 are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8, and for R16 to R24 those named in our note "Op-amp first-stage reset". Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage is not built yet, so its fixes stand only in the plan and, for R13 to R15, in our note "Residue stage".
+The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results for the op-amp's rows under R1 to R15 are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8, for R16 to R24 those named in our note "Op-amp first-stage reset", and for the residue stage's rows those of our note "Residue stage", section Figures. Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage has a schematic and its benches but no layout yet, so signoff holds its rows to the schematic.
 
 Findings
 --------
@@ -21,12 +21,12 @@ Findings
      - With C1's inner plate reset to vcm in resample, the summing node's common mode climbs half-way to vcm every cycle. By the third or fourth cycle the PMOS pair's tail leaves saturation. A two-cycle bench never shows it.
      - serious
      - C1's inner plate goes to vcmi in resample.
-     - Nothing yet. The 10-cycle case that prints the summing-node common mode after each amplify waits on ``brief:bench:conversion``, and the residue bench's second amplify on ``brief:bench:residue``.
+     - ``bakgain/circuits/mdac.py`` resamples C1's inner plate to vcmi, and ``tests/test_mdac_netlist.py::test_inner_plate_resamples_to_vcmi`` checks it. ``tests/test_conversion.py`` runs ``tests/cases/conversion.sp``, ten cycles at tt and ss_hot, and fails when the input pair's tail leaves saturation. A copy resampled to vcm climbs and fails it at both corners. The summing node still drifts 27 mV at tt, a listed miss of that test (note "Residue stage", Weaknesses).
    * - R2
      - With no early resample phase, both of C1's switches open together. The inner-plate switch then injects a signal-dependent charge of about 14 mV differential at full residue, many times the settling row, and no planned figure saw it.
      - serious
      - An early resample phase (pre, preb) opens the inner-plate switch first.
-     - Nothing yet. The second amplify's residue against its ideal value at tt waits on ``brief:bench:residue`` and the row ``mdac:spec:recycled_error``.
+     - The stage opens C1's inner plate on pre before its outer plate on pr. ``benches/residue.sp`` holds the second amplify against its ideal residue, and ``signoff run`` meets recycled_error on the schematic at every locked corner. The row waits on ``mdac:spec:recycled_error`` for the layout.
    * - R3
      - The sizer never ran the cmfb bench, so it could shrink the CMFB bypass capacitors until the common-mode loop rings and only fail cm_settling at sign-off. A deck cannot probe the common-mode loop inside the cell.
      - serious
@@ -41,7 +41,7 @@ Findings
      - A full-scale input at each DAC code asked for residues of 1.0 V and 1.5 V, beyond the rails. A clipped output lies flat and could pass the settling row by accident, and the largest in-range second step was never run.
      - serious
      - Each code gets the input of its own largest in-range step, and the second code follows from the first residue. The deck refuses an input whose ideal residue lies beyond ±Vref.
-     - Nothing yet. The bench, its ideal residue printed next to each measured one and the over-range case that must fail it wait on ``brief:bench:residue``. The settling row waits on ``mdac:spec:settling``.
+     - ``benches/residue.sp`` runs each code at its largest in-range step, prints each sequence's ideal residues beside its measured ones, and refuses an ideal residue beyond Vref. ``tests/test_residue.py::test_residue_beyond_reference_fails`` shows two over-range copies refused. The settling row is met on the schematic and waits on ``mdac:spec:settling`` for the layout.
    * - R6
      - The loop bench's crossover is the loop gain's (β about 0.49), so an 80 MHz GBW reads about 37 MHz and a correct prediction misses the proof's 25 %.
      - moderate
@@ -56,7 +56,7 @@ Findings
      - ss at 0 °C and 1.08 V is the worst case for the mid-rail switches and the input pair. A minimum-length switch at 0.54 V has negative overdrive there, and the input ceiling falls from 0.42 to 0.35 V. No CI corner ran it.
      - serious
      - ss_cold is a locked corner. Switch width and length are sizer variables, since a long lv device has a lower threshold in this kit.
-     - ``signoff run`` checks dc_gain, phase_margin, supply_current and cm_settling at ss_cold, and each passes there. ``tests/test_startup.py`` runs at ss_cold too. The residue-stage rows at ss_cold and the switch on-resistance print wait on ``brief:bench:residue``, and the switch sizing on ``brief:step:sizer``.
+     - ``signoff run`` checks every op-amp row and every residue-stage row at ss_cold, and each passes there, the stage's on the schematic. ``benches/residue.sp`` prints the input and feedback gates' on-resistance at each corner (2.65 and 1.76 kOhm at ss_cold). ``tests/test_startup.py`` runs at ss_cold too. The switch sizing in the sizer waits on ``brief:step:sizer``.
    * - R9
      - Clamping both outputs to vcm during sampling opens both loops. A 3σ offset times the first stage's gain saturates it, and the recovery of about 6 ns shows in no corner run. The settling budget also came to 40.2 ns, over the 40 ns of the phase.
      - moderate
@@ -71,7 +71,7 @@ Findings
      - The planned 180 µA second stage cannot give 60° into 2 pF at ff_cold and settle in 40 ns at ss_hot together. GBW at ss_hot is 1.6 times lower than at ff_cold, where the margin binds, and the best point of a two-pole sweep settles in 40.3 ns.
      - serious
      - About 120 µA a side in the second stage and 20 µA of bias. The settling budget is judged as a pair of corners with slewing plus linear settling, and indirect Miller compensation is the lever.
-     - ``tests/test_requirements.py::test_settling_by_hand`` checks the solver's settling formula against a hand calculation at one point. ``signoff run`` checks phase_margin at ff_cold and ss_hot, and it passes at both. Settling at ss_hot waits on ``brief:bench:residue`` and ``mdac:spec:settling``.
+     - ``tests/test_requirements.py::test_settling_by_hand`` checks the solver's settling formula against a hand calculation at one point. ``signoff run`` checks phase_margin at ff_cold and ss_hot, and it passes at both. ``signoff run`` meets settling at ss_hot on the stage's schematic, and the row waits on ``mdac:spec:settling`` for the layout.
    * - R12
      - With no matching floor in the solver, an area-minimising sizer could pick Cu = 0.1 pF, where the gain sigma fails the 0.05 % row. The array budget was also smaller than the matched 4×4 array with its dummies.
      - moderate
@@ -81,22 +81,22 @@ Findings
      - In the residue bench's three sequences the second residue equals the first, so C1 never moves in the second amplify and a stage that never reconnects C1 still passes.
      - serious
      - Two more sequences from a zero first residue, with the second code forced to +1 and to -1.
-     - Nothing yet. The sequences wait on ``brief:bench:residue``, and their rows on ``mdac:spec:settling`` and ``mdac:spec:recycled_error``. The rule stands in our note "Residue stage", section "Residue bench".
+     - ``benches/residue.sp`` runs forced_plus and forced_minus, and they set the worst settling at every locked corner. ``tests/test_residue.py::test_forced_code_steps_a_full_reference`` reads the 0.5 V step of each from the waveform. Their rows wait on ``mdac:spec:settling`` and ``mdac:spec:recycled_error`` for the layout.
    * - R14
      - Only settling was limited. Input switches of 40 kΩ into 0.21 pF at ss_cold leave the sampled value 8.6 mV short after 40 ns, a 17 mV residue error, while the output settles cleanly. An area-minimising sizer drifts towards such switches.
      - serious
      - Binding rows residue_error and recycled_error against the ideal residue of the input, with the capacitors started from the opposite full scale. The sizer applies both rows.
-     - Nothing yet. Both rows are in the locked limits, and ``signoff run`` reports them not measured. They wait on ``mdac:spec:residue_error``, ``mdac:spec:recycled_error`` and ``brief:bench:residue``. The sizer case with undersized input switches waits on ``brief:step:sizer``.
+     - ``signoff run`` meets residue_error and recycled_error on the schematic at every locked corner, and both wait on their ``mdac:spec`` rows for the layout. ``tests/test_residue.py`` shows that input gates of a tenth of the drawn widths fail residue_error at ss_cold (4.3 mV). The sizer case with undersized input switches waits on ``brief:step:sizer``.
    * - R15
      - Nothing gated the DAC selects. A latched one-hot code leaves a select on into resample and input sampling, where C1's outer plate fights the op-amp or shorts the input to a reference.
      - moderate
      - The driver gates the selects, exactly one on during amplify and all off outside it.
-     - Nothing yet. The bench that drives the selects so, and the case holding a select into resample that must fail it, wait on ``brief:bench:residue``. The rule stands in our note "Residue stage", section "DAC selects".
+     - ``benches/residue.sp`` drives the selects so. ``tests/test_residue.py`` shows that a select held through resample fails recycled_error in the forced_plus sequence. A hold of only 3.3 ns into resample fails no row, a listed miss of that test (note "Residue stage", Weaknesses).
    * - R16
      - With the outputs shorted during input sampling the differential loop is open, and the op-amp's offset times its first-stage gain drives the first stage to a rail. Fresh samples of the second cut missed 0.5 mV at 40 ns in the step bench at ss_hot (13 of 40, worst 2.09 mV) and at ff_hot.
      - serious
      - A first-stage reset rs, rsb across the first-stage outputs, closed during input sampling. settling_mc at tt, ss_hot and ff_hot. A deterministic three-sigma offset case.
-     - The reset is in the op-amp's netlist and layout, and ``benches/step.sp`` drives it as the stage will. ``signoff run`` holds our own row offset_step_error, the step bench at plus and minus three sigma of offset, at every locked corner. ``tests/test_offset.py::test_reset_held_open_misses_the_row_at_ss_hot`` shows that a copy of the bench with the reset held open misses it. settling_mc waits on ``mdac:spec:settling_mc`` and ``brief:bench:gain_mc``, and the residue bench's offset case on ``brief:bench:residue``.
+     - The reset is in the op-amp's netlist and layout, and ``benches/step.sp`` drives it as the stage will. ``signoff run`` holds our own row offset_step_error, the step bench at plus and minus three sigma of offset, at every locked corner. ``tests/test_offset.py::test_reset_held_open_misses_the_row_at_ss_hot`` shows that a copy of the bench with the reset held open misses it. Our own row stage_offset_settling runs the residue bench's worst sequence at plus and minus three sigma in the stage with the extracted op-amp at every locked corner (``bakgain offset --stage``). settling_mc waits on ``mdac:spec:settling_mc`` and ``brief:bench:gain_mc``.
    * - R17
      - At ff, 85 °C, 1.32 V with res wcs and cap bcs the phase margin was 60.09°, and 12 of 40 fresh samples fell below 60°.
      - moderate
@@ -106,7 +106,7 @@ Findings
      - A reset released before amplify lets the offset build up again through the non-overlap gap, and the port table said both "while the loop is open" and "before amplify".
      - serious
      - rs opens at the rising edge of pa, and its injection settles inside amplify.
-     - ``benches/step.sp`` opens the reset on the rising edge of amplify, and the offset case includes its injection. A copy opened 10 ns early was run once (note "Op-amp first-stage reset"). The residue stage's phases wait on ``brief:step:generators`` and ``brief:bench:residue``.
+     - ``benches/step.sp`` opens the reset on the rising edge of amplify, and the offset case includes its injection. A copy opened 10 ns early was run once (note "Op-amp first-stage reset"). ``benches/residue.sp`` drives the stage's rs the same way, and the stage's offset case includes its injection.
    * - R19
      - The offset case took three sigma of the input pair alone, while the NMOS folding sinks with the kit's larger NMOS mismatch can dominate.
      - serious
@@ -116,7 +116,7 @@ Findings
      - With no early amplify end the DAC select opens while C1 still sits on the summing node, and its level-dependent channel charge moves the residue about 11 mV for D = ±1.
      - serious
      - An early amplify end pae, paeb opens C1's inner plate before pa turns the select off.
-     - Nothing yet. It waits on ``brief:step:generators`` and ``brief:bench:residue``.
+     - The stage opens C1's inner plate on pae before the select opens. Copies of ``benches/residue.sp`` run once at tt with pae as pa, and with the select tail removed as well, gave recycled_error of about 12 mV for D = ±1 only in the second (note "Residue stage", section Early amplify end).
    * - R21
      - With no stage laid out, the sizer's extraction margins would be zero, and 20 fF of wiring a summing node turns 0.50 mV of settling error into 0.62 mV.
      - serious

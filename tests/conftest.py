@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 SIZING = ROOT / "designs" / "adc10" / "sizing.toml"
 NETLIST = ROOT / "build" / "cells" / "ota.spice"
+MDAC_NETLIST = ROOT / "build" / "cells" / "mdac.spice"
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
@@ -16,6 +17,13 @@ def netlist_path():
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make views first")
     return NETLIST
+
+
+@pytest.fixture(scope="session")
+def mdac_netlist_path():
+    if not MDAC_NETLIST.is_file():
+        pytest.fail(f"{MDAC_NETLIST} is missing: run make views first")
+    return MDAC_NETLIST
 
 
 @pytest.fixture(scope="session")

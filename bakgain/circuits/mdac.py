@@ -81,6 +81,12 @@ def mdac(sizing):
 
     gate("short", "short", "voutp", "voutn", "ps", "psb")
 
+    # LOAD
+    # Two capacitors across the outputs, one each way round, damp the op-amp at the stage's light load and
+    # narrow its noise band. Each plate sees both outputs alike.
+    module.add(capacitor(stage.load)(p=net("voutp"), n=net("voutn")), name="load_p")
+    module.add(capacitor(stage.load)(p=net("voutn"), n=net("voutp")), name="load_n")
+
     # OP-AMP
     # voutp feeds back through C2 to the op-amp's inn, so the positive side's summing node is inn.
     module.add(OTA(NoParameters())(

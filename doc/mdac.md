@@ -2,24 +2,170 @@
 
 ## Design
 
-The residue stage `mdac` is not built yet. The Bakgain architecture plan (section "Residue stage") describes it. This note holds the rules that the second review of the plan added, so that the stage and its benches are built to them.
+The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakgain architecture plan (section "Residue stage"). Each side has a sampling capacitor C1 (C3 on the negative side) and a feedback capacitor C2 (C4), one unit each, around the op-amp `ota`. `bakgain/circuits/mdac.py` writes it from the sized point into `build/cells/mdac.spice`, with the op-amp as one instance of its own netlist. Every switch is a transmission gate of sg13_lv_nmos and sg13_lv_pmos, its NMOS on the phase and its PMOS on the complement.
+
+| Phase | C1 outer plate | C2 outer plate | C1 inner plate | Output |
+|---|---|---|---|---|
+| sample input (ps, early end pse) | vin | vin | vcmi, opens first | outp shorted to outn |
+| amplify (pa, early end pae) | vrefp, vcm or vrefn by the select | output | summing node | 2·vin − D·Vref |
+| resample (pr, early end pre) | output | output | vcmi, opens first | holds |
+
+- C2's outer plate goes to the output through the feedback gate, which is closed whenever ps is low. C2 so stays in feedback through amplify, resample and the gaps between them, and the op-amp never runs with its loop open outside input sampling.
+- C1's inner plate has its own gate to vcmi in input sampling (on pse) and in resample (on pre), and reaches the summing node only through the gate on pae. So pae ends C1's part in amplify before the select opens (review R20), and resample puts C1 on vcmi rather than vcm (review R1).
+- The summing node itself is held at vcmi through input sampling on pse, and both inner plates open before the outer ones (bottom-plate sampling).
+- The stage drives the op-amp's first-stage reset through `rs` and `rsb` from its ports. The driver holds rs high from the start of input sampling to the rising edge of pa (review R16, R18).
+- Two capacitors lie across the outputs, one each way round. Without them the op-amp rings at the stage's light load and its noise band reaches far past the loop's (section First cut).
+- No gate in the cell uses pa or pab. The driver gates the selects with pa, and the feedback gate follows psb. Both ports stay for the clock generator of the next release.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vinp, vinn | in | differential input |
+| voutp, voutn | out | differential residue |
+| vrefp, vrefn, vcm | in | DAC levels and output common mode |
+| vcmi | in | op-amp input common mode, 0.3 V in the sized point |
+| ibias | in | the op-amp's reference current |
+| ps, psb, pse, pseb | in | input sampling and its early end |
+| rs, rsb | in | op-amp first-stage reset |
+| pa, pab, pae, paeb | in | amplify and its early end |
+| pr, prb, pre, preb | in | resample and its early end |
+| dp, dpb, dz, dzb, dn, dnb | in | one-hot DAC select (+1, 0, −1), gated by the driver |
+| vdd, vss | supply | |
 
 ## DAC selects
 
 The stage does not gate its DAC selects. Its driver does.
 
-| Port | Direction | Meaning |
-|---|---|---|
-| dp, dpb, dz, dzb, dn, dnb | in | one-hot DAC select (+1, 0, -1), gated by the driver |
-
 - During each amplify phase exactly one of dp, dz and dn is high.
-- That select opens just after pa ends, and before pr or ps closes.
+- That select opens just after pa ends, and before pr or ps closes. Our benches open it 0.3 ns after pa.
 - Outside amplify all three are low, so C1's outer plate never sees a DAC level while it samples.
-- The residue bench drives the selects this way, and a case that holds a select high into pr must fail the bench.
+- For D = +1 the positive side's C1 goes to vrefp and the negative side's C3 to vrefn, and the other way round for D = −1.
+
+## First cut
+
+The sized point's `[mdac]` part is a hand first cut. The sizer will start from it.
+
+| Group | Gate on | NMOS W / L (um), fingers | PMOS W / L (um), fingers |
+|---|---|---|---|
+| input | ps | 4 / 0.3, 2 | 8 / 0.3, 4 |
+| summing_reset (summing node and C1's inner plate to vcmi) | pse, pre | 1 / 0.13, 1 | 0.5 / 0.13, 1 |
+| short | ps | 2 / 0.3, 1 | 4 / 0.3, 2 |
+| feedback | psb | 6 / 0.3, 3 | 12 / 0.3, 6 |
+| dac | dp, dz, dn | 6 / 0.3, 3 | 12 / 0.3, 6 |
+| summing (C1's inner plate to the summing node) | pae | 4 / 0.13, 2 | 2 / 0.13, 1 |
+| resample | pr | 4 / 0.3, 2 | 8 / 0.3, 4 |
+
+| Capacitor | Size | Value |
+|---|---|---|
+| unit (one each for C1 to C4) | 11.83 × 11.83 um | 211.8 fF |
+| load (two across the outputs) | 10 × 10 um | 151.6 fF each |
+
+- Cu is the solver's larger minimum for the 10-bit specification, 139.9 um2 from matching against 61.8 fF from kT/C (`bakgain requirements specs/adc10.toml`).
+- The gates that pass a signal sit near mid-rail, where ss_cold leaves a short device little overdrive, so they are 0.3 um long. The kit's threshold falls with length. A 1 / 2 um gate at 0.54 V and ss_cold measures 54 kOhm at 0.13 um and 11.8 kOhm at 0.3 um, and 0.5 um gains nothing more.
+- The input gate was sized from residue_error at ss_cold. The zero sequence samples 0.125 V from mid-rail on each side, where the gate conducts least. With the gate at 0.3 / 0.6 um it gave 14.4 mV there, and with a tenth of the drawn widths 4.3 mV (review R14). At the drawn size the bench's replica reads 2.65 kOhm at ss_cold.
+- The gates to vcmi pass 0.3 V, where the NMOS has full drive. Each sits on the summing node or C1's inner plate, so they are small and short.
+- The feedback, DAC and summing gates are in the amplify loop. Doubling or halving them moved settling at ss_hot by less than 0.04 mV, with the larger gates worse for their capacitance on the loop's nodes.
+
+We reached this point in three steps, with the residue and noise benches on the schematic. Each step changed only the groups named. The runs used scripts outside the project, not kept.
+
+| Step | settle_error at ss_hot (mV) | total_noise at ff_hot_hv (mV) |
+|---|---|---|
+| Cu at the minimum, no load, summing_reset 2 / 1 um (ef315df) | 0.583 | not run |
+| Cu 16 um square, no load, summing_reset 1 / 0.5 um | 0.389 | 0.428 |
+| Cu at the minimum, load 300 fF across the outputs, summing_reset 1 / 0.5 um (kept) | 0.249 | 0.366 |
+
+- Larger units helped settling at ss_hot (0.452 mV at 14 um, 0.339 mV at 18 um, 0.324 mV at 20 um). They raise the feedback factor over the summing node's parasitics.
+- The noise of the unloaded stage came mostly from the op-amp's first stage, pair, folding sinks and PMOS sources alike, over a band far wider than the loop's. A differential load cut the noise and the settling error together. With 200 fF the settle error at ss_hot was 0.237 mV and the noise at ff_hot_hv 0.345 mV, with 300 fF 0.175 mV and 0.329 mV, both on 16 um units. We kept the minimum Cu with 300 fF, which costs less area than larger units.
 
 ## Residue bench
 
-- The second amplify must move C1. Besides the three largest in-range steps, the bench runs sequences with a zero first residue (vin = +0.25 V with D = +1) and then forces the second code to +1 and to -1. Each gives a 0.5 V step, and both count in settle_error_mv.
-- residue_error_mv gets a binding row against the ideal residue, at most 0.98 mV after the first amplify and 1.95 mV after the second.
-- The capacitors start from the opposite full scale (held at -0.5 V before a +0.5 V input), never from an operating point taken in the sample phase, which would charge them fully.
-- The sizer applies the residue_error_mv row to the input and resample switches.
+`benches/residue.sp` runs the stage as a 12 MHz clock does, over input sampling, amplify, resample and amplify again. Each phase is 40 ns with 1.67 ns of non-overlap, each early phase ends 0.5 ns before its own, and the selects follow the rules above.
+
+| Sequence | Input (V) | First code | Second code | Ideal residues (V) |
+|---|---|---|---|---|
+| plus | +0.5 | +1 | +1 from the residue | +0.5, +0.5 |
+| zero | +0.25 | 0 | +1 from the residue | +0.5, +0.5 |
+| minus | −0.5 | −1 | −1 from the residue | −0.5, −0.5 |
+| forced_plus | +0.25 | +1 | forced +1 | 0, −0.5 |
+| forced_minus | +0.25 | +1 | forced −1 | 0, +0.5 |
+
+- The capacitors start from the opposite full scale. The operating point is taken with the input at minus its value, and the input steps as sampling begins.
+- The second code follows from the first ideal residue at thresholds of a quarter of Vref. The forced sequences move C1 by a full step in the second amplify (review R13).
+- The deck refuses a sequence whose ideal residue lies beyond Vref. It prints an error line and no figure (review R5).
+- Each sequence runs three times, as clocked, with the first amplify ten times longer and with the second amplify ten times longer. settle_error_mv is the worst of the 40 ns values against their long ones. residue_error_mv holds the first amplify against 2·vin − D·Vref and recycled_error_mv the second against the ideal two-cycle residue. Each is read at the end of pa, after pae has opened C1.
+- Replicas of the input and feedback gates in the deck print their on-resistance at the corner, the largest over vdd/2 ± 0.25 V (review R8).
+- 0.5 ns steps at a relative tolerance of 1e-4 hold the residue within 5 uV of 0.02 ns steps at tt and ss_hot. One corner's run takes about 30 s on one core.
+
+## Noise bench
+
+`benches/noise.sp` holds the stage in each phase and runs `.noise` from 1 Hz to 100 GHz.
+
+- The sampled part is the noise of the charge that C1 and C2 hold when the inner plates open, read as the differential voltage across C1 and C2 in parallel. Each voltage is read inside cap_cmim, past the kit's 55 mOhm series resistor, whose white noise never rolls off.
+- The amplify part is the output noise with D = 0, halved to refer it to the stage input.
+- In amplify the summing nodes float. A noiseless 100 MOhm resistor across each capacitor closes the loop at DC with the capacitors' own ratio, and a tenth of it moves no figure. A common-mode servo holds the summing nodes at vcmi.
+- The deck refuses an amplify operating point that puts a summing node more than 5 mV from vcmi or leaves more than 1 mV across the outputs, and a part of zero. ngspice takes an unknown output node for a new and silent one.
+- At tt the sampled part is 4 to 6 % above kT/Cu worked by hand, which `tests/test_noise.py` holds within 15 %.
+
+## Offset case
+
+`bakgain offset SIZING --stage` runs the residue bench with plus and minus three sigma of the op-amp's input-referred offset (`bakgain offset`) in series with the op-amp's positive input inside the stage, as the step bench places it. It runs all sequences without offset first, then the worst of them at each sign.
+
+- Under signoff it is the command bench `stage_offset` on the extracted op-amp, with the stage's schematic written from the sized point around it. The stage has no layout yet, and signoff fails every own row on a cell with no layout, so our own row stage_offset_settling is written on the op-amp. It holds the worse sign to 0.5 mV at every locked corner.
+- `tests/test_stage_offset.py` checks the source's place with a second simulation. 20 mV of offset moves the long first amplify's residue by 1.8 to 2.7 times the offset, the inverse of the feedback factor.
+
+## Early amplify end
+
+We ran copies of the residue bench once at tt on the sized point of this note, with pae driven as pa, and with pae as pa and the selects opening together with pa as well (a script outside the project, not kept). The design keeps its early amplify end.
+
+| Sequence | First code | residue_error as built (mV) | recycled_error as built (mV) | recycled_error, pae as pa (mV) | recycled_error, pae as pa and no select tail (mV) |
+|---|---|---|---|---|---|
+| plus | +1 | 0.053 | 0.320 | 0.506 | 12.325 |
+| zero | 0 | 0.040 | 0.457 | 0.640 | 0.586 |
+| minus | −1 | 0.054 | 0.321 | 0.504 | 12.319 |
+
+- Without either guard the select's channel charge moves the residue about 12 mV for D = ±1 and not for D = 0, as review R20 found.
+- The first amplify's residue_error was 0.245 mV for D = ±1 with pae as pa, against 0.053 mV as built.
+
+## Conversion case
+
+`tests/cases/conversion.sp` runs one whole conversion of ten cycles with an input of 0.3172 V, which takes the codes 1 1 −1 0 0 1 −1 0 1 0. After each amplify it prints the summing node's common mode and the tail transistor's |Vds| − Vdsat, the input pair's headroom, at its least over the phase. `tests/test_conversion.py` runs it at tt and ss_hot and fails when the margin goes below zero (review R1).
+
+| Corner | Summing cm, cycle 1 (V) | Summing cm, cycle 10 (V) | Least tail margin (mV) |
+|---|---|---|---|
+| tt | 0.2866 | 0.3140 | 268.9 |
+| ss_hot | 0.2964 | 0.2952 | 134.4 |
+
+A copy of the stage with C1's inner plate resampled to vcm climbs cycle by cycle towards vcm and takes the margin below zero at both corners, which the test shows. The figures are from `tests/cases/conversion.sp` on the sized point of this note, run by a script outside the project.
+
+## Figures
+
+From the `signoff run` inside `.ci/run` on a clean clone at RUNCOMMIT, on the stage's schematic. stage_offset_settling has the extracted op-amp inside the stage's schematic.
+
+| Corner | settle_error (mV) | residue_error (mV) | recycled_error (mV) | sampled noise (mV) | amplify noise (mV) | total_noise (mV) | offset case, worse sign (mV) | input gate (kOhm) | feedback gate (kOhm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.058 | 0.054 | 0.457 | 0.146 | 0.272 | 0.308 | 0.073 | 1.06 | 0.70 |
+| ss_hot | 0.249 | 0.364 | 0.793 | 0.153 | 0.270 | 0.310 | 0.298 | 2.01 | 1.34 |
+| ss_cold | 0.106 | 0.131 | 0.481 | 0.132 | 0.245 | 0.278 | 0.132 | 2.65 | 1.76 |
+| ff_cold | 0.016 | 0.048 | 0.570 | 0.146 | 0.294 | 0.328 | 0.039 | 0.73 | 0.49 |
+| ff_hot | 0.186 | 0.285 | 0.716 | 0.153 | 0.272 | 0.312 | 0.231 | 1.04 | 0.69 |
+| ff_hot_hv | 0.043 | 0.088 | 0.547 | 0.169 | 0.325 | 0.366 | 0.083 | 0.76 | 0.51 |
+
+- The worst settling comes from a forced sequence's second amplify at every corner.
+- The offset case's three sigma is 9.1 mV at ss_hot to 10.3 mV at ff_cold.
+- Every row of the stage is met on the schematic. Each waits in `signoff/pending` for the layout, and settling_mc for the Monte Carlo bench.
+
+| Bench | One corner's run (s) |
+|---|---|
+| residue | 25 to 30 |
+| noise | 1.3 to 2.8 |
+| stage_offset (extracted op-amp) | 92 to 103 |
+
+The times are each run's own, with signoff running the six corners of each bench side by side on eight cores.
+
+## Weaknesses
+
+- The summing node's common mode drifts 27 mV over ten cycles at tt and settles 14 mV above vcmi. The op-amp's output common mode sits about 20 mV below vcm there, and C1's outer plate carries that step from resample into amplify each cycle. The drift stops at a fixed point far inside the pair's range, but `tests/test_conversion.py` holds it to 5 mV and lists tt as a miss. At ss_hot it is 1.3 mV.
+- A select held high through resample fails the bench through the zero and forced sequences, but not through plus, whose first residue equals its select's level. A select held only 3.3 ns into resample fails no row, since the resample gate restores C1 within the phase. Both are listed misses in `tests/test_residue.py`.
+- The noise bench integrates to 100 GHz. Above it the integral still grows by 1 to 2 % a decade.
+- The sampled noise counts the charge on C1 and C2 only. The op-amp's gate capacitance on the summing node holds kT·Cp more, about 2 to 3 % of the sampled part.
+- With pae tied to pa the selects' 0.3 ns tail still lets C1 leave the summing node first, so the bench sees the early amplify end only through a fraction of a millivolt (section Early amplify end).
+- The load across the outputs and the output common mode were chosen on the schematic. The stage's own layout and its wiring on the summing nodes will lower the feedback factor (review R21).
