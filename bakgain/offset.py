@@ -112,12 +112,12 @@ def parameters(path=None):
 
 
 # NETLISTS
-def generate(sizing, folder):
-    """The sized point's netlist and conditions, written by the generator into folder."""
+def generate(sizing, folder, cell="ota"):
+    """The sized point's netlist of cell and its conditions, written by the generator into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = folder / "ota.spice"
-    command = [str(GENERATOR), "-m", "bakgain.circuits.ota", str(Path(sizing.path).resolve()), str(output)]
+    output = folder / f"{cell}.spice"
+    command = [str(GENERATOR), "-m", f"bakgain.circuits.{cell}", str(Path(sizing.path).resolve()), str(output)]
     try:
         result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     except OSError as error:

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,17 +23,7 @@ class StageError(Exception):
 # NETLISTS
 def generate(sizing, folder):
     """The op-amp's and the stage's netlists and conditions of the sized point, written into folder."""
-    folder = Path(folder)
-    ota = offset.generate(sizing, folder)
-    output = folder / "mdac.spice"
-    command = [str(offset.GENERATOR), "-m", "bakgain.circuits.mdac", str(Path(sizing.path).resolve()), str(output)]
-    try:
-        result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise StageError(f"the stage's generator did not start: {error}") from None
-    if result.returncode != 0 or not output.is_file():
-        raise StageError(f"the stage's generator failed on {sizing.path}: {result.stderr.strip()[-300:]}")
-    return ota, output
+    return offset.generate(sizing, folder), offset.generate(sizing, folder, "mdac")
 
 
 def first_definitions(text):

@@ -8,7 +8,6 @@ from bakgain import spice
 from conftest import ROOT
 
 CASE = ROOT / "tests" / "cases" / "conversion.sp"
-STAGE = ROOT / "build" / "cells" / "mdac.spice"
 CORNERS = ("tt", "ss_hot")
 CYCLES = 10
 REFERENCE = 0.5
@@ -84,20 +83,13 @@ def synthetic(margins, cms, **changes):
 
 
 @pytest.fixture(scope="module")
-def stage_netlist():
-    if not STAGE.is_file():
-        pytest.fail(f"{STAGE} is missing: run make views first")
-    return STAGE
-
-
-@pytest.fixture(scope="module")
-def conversions(tmp_path_factory, netlist_path, stage_netlist):
+def conversions(tmp_path_factory, netlist_path, mdac_netlist_path):
     done = {}
 
     def conversion(corner):
         if corner not in done:
             folder = tmp_path_factory.mktemp(f"conversion_{corner}")
-            done[corner] = read(convert(CASE.read_text(), corner, folder, netlist_path, stage_netlist))
+            done[corner] = read(convert(CASE.read_text(), corner, folder, netlist_path, mdac_netlist_path))
         return done[corner]
     return conversion
 
@@ -135,8 +127,8 @@ def test_summing_cm_does_not_climb(conversions, corner):
 
 # PLANTED RESAMPLE TO VCM
 @pytest.mark.parametrize("corner", CORNERS)
-def test_resample_to_vcm_climbs_out_of_range(tmp_path, netlist_path, stage_netlist, corner):
-    text, count = PLATE_RESAMPLE.subn(r"\1vcm ", stage_netlist.read_text())
+def test_resample_to_vcm_climbs_out_of_range(tmp_path, netlist_path, mdac_netlist_path, corner):
+    text, count = PLATE_RESAMPLE.subn(r"\1vcm ", mdac_netlist_path.read_text())
     assert count == 4
     planted = tmp_path / "mdac.spice"
     planted.write_text("* Deliberate test bug: C1's inner plate resamples to vcm, not vcmi (review R1).\n" + text)
@@ -148,21 +140,21 @@ def test_resample_to_vcm_climbs_out_of_range(tmp_path, netlist_path, stage_netli
 
 
 # BROKEN DECKS
-def test_broken_measure_fails(tmp_path, netlist_path, stage_netlist):
+def test_broken_measure_fails(tmp_path, netlist_path, mdac_netlist_path):
     _, _, body = CASE.read_text().partition("\n")
     assert MARGIN_MEASURE in body
     deck = "Deliberate test bug: the tail margin reads a vector that does not exist\n" + \
         body.replace(MARGIN_MEASURE, "meas tran tail_margin_value min nothing from=$&amplify_start to=$&amplify_end")
     with pytest.raises(spice.SimulationError):
-        convert(deck, "tt", tmp_path, netlist_path, stage_netlist)
+        convert(deck, "tt", tmp_path, netlist_path, mdac_netlist_path)
 
 
-def test_garbled_figure_is_refused(tmp_path, netlist_path, stage_netlist):
+def test_garbled_figure_is_refused(tmp_path, netlist_path, mdac_netlist_path):
     _, _, body = CASE.read_text().partition("\n")
     assert MARGIN_ECHO in body
     deck = "Deliberate test bug: each cycle's tail margin prints with its unit\n" + \
         body.replace(MARGIN_ECHO, MARGIN_ECHO + "mV")
-    figures = convert(deck, "tt", tmp_path, netlist_path, stage_netlist)
+    figures = convert(deck, "tt", tmp_path, netlist_path, mdac_netlist_path)
     with pytest.raises(ReadingError, match="cycle_1_tail_margin_mv"):
         read(figures)
 

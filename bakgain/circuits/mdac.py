@@ -1,13 +1,10 @@
-import argparse
 import io
 import sys
-from pathlib import Path
 
 import hdl21 as h
 
 from bakgain.circuits.ota import PORTS as OTA_PORTS
-from bakgain.circuits.ota import capacitor, mos
-from bakgain.sizing import SizingError, load
+from bakgain.circuits.ota import capacitor, command, mos
 
 PORTS = ("vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "vcmi", "ibias",
          "ps", "psb", "pse", "pseb", "rs", "rsb", "pa", "pab", "pae", "paeb",
@@ -114,21 +111,7 @@ def conditions(sizing):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bakgain-mdac-netlist")
-    parser.add_argument("sizing")
-    parser.add_argument("output")
-    args = parser.parse_args(argv)
-    try:
-        sizing = load(args.sizing)
-        text = netlist(sizing)
-    except SizingError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    output.with_name(output.stem + "_conditions.spice").write_text(conditions(sizing))
-    return 0
+    return command("bakgain-mdac-netlist", netlist, conditions, argv)
 
 
 if __name__ == "__main__":

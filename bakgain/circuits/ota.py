@@ -120,8 +120,9 @@ def conditions(sizing):
     ]) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bakgain-ota-netlist")
+def command(prog, netlist, conditions, argv=None):
+    """Read a sized point and write a cell's netlist and its conditions beside it, or nothing on an error."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("sizing")
     parser.add_argument("output")
     args = parser.parse_args(argv)
@@ -136,6 +137,10 @@ def main(argv=None):
     output.write_text(text)
     output.with_name(output.stem + "_conditions.spice").write_text(conditions(sizing))
     return 0
+
+
+def main(argv=None):
+    return command("bakgain-ota-netlist", netlist, conditions, argv)
 
 
 if __name__ == "__main__":
