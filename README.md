@@ -74,15 +74,15 @@ The project needs these on the machine.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit b2d6123 with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 461 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
+We ran `.ci/run` on a clean clone at commit c2f346c with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 971 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
 
 | Check | Time (s) |
 |---|---|
 | lock | 0 |
-| drc | 13 |
+| drc | 10 |
 | lvs | 1 |
 | pex | 1 |
-| spec (loop, cmfb, step, offset, saturation and wiring benches at six corners, and the loop bench over 40 mismatch samples at two, extracted) | 291 |
-| faults (three planted faults, each rebuilt and run again) | 22 |
+| spec (the op-amp's loop, cmfb, step, offset, saturation and wiring benches at six corners on the extracted netlist, its loop bench over 40 mismatch samples at two, and the stage's residue, noise and stage_offset benches at six corners) | 664 |
+| faults (three planted faults, each rebuilt and run again) | 26 |
 
-The tests took 92 s of the run. The run on all eight cores at 6fe9165 took 244 s, with 88 s for the spec check. The extracted netlist holds each finger as its own transistor, so a transient on it runs about five times longer than on the schematic (note "Op-amp layout"). The op-amp so uses a small part of the plan's 60 minutes. The residue-stage transients and their 40 mismatch samples will set the real budget.
+The tests took 214 s of the run. On all eight cores the same tree's `signoff run` took 239 s, with 214 s for the spec check. The stage's offset case is the largest part, 88 to 113 s a corner, since it runs the residue bench with the extracted op-amp inside, whose transients take about five times longer than the schematic's (note "Op-amp layout"). The residue bench takes 20 to 25 s a corner and the noise bench 1 to 2 s (note "Residue stage").

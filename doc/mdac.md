@@ -93,7 +93,7 @@ We reached this point in three steps, with the residue and noise benches on the 
 - The deck refuses a sequence whose ideal residue lies beyond Vref. It prints an error line and no figure (review R5).
 - Each sequence runs three times, as clocked, with the first amplify ten times longer and with the second amplify ten times longer. settle_error_mv is the worst of the 40 ns values against their long ones. residue_error_mv holds the first amplify against 2·vin − D·Vref and recycled_error_mv the second against the ideal two-cycle residue. Each is read at the end of pa, after pae has opened C1.
 - Replicas of the input and feedback gates in the deck print their on-resistance at the corner, the largest over vdd/2 ± 0.25 V (review R8).
-- 0.5 ns steps at a relative tolerance of 1e-4 hold the residue within 5 uV of 0.02 ns steps at tt and ss_hot. One corner's run takes about 30 s on one core.
+- 0.5 ns steps at a relative tolerance of 1e-4 hold the residue within 5 uV of 0.02 ns steps at tt and ss_hot. One corner's run takes 20 to 25 s (section Figures).
 
 ## Noise bench
 
@@ -138,7 +138,7 @@ A copy of the stage with C1's inner plate resampled to vcm climbs cycle by cycle
 
 ## Figures
 
-From the `signoff run` inside `.ci/run` on a clean clone at RUNCOMMIT, on the stage's schematic. stage_offset_settling has the extracted op-amp inside the stage's schematic.
+From the `signoff run` inside `.ci/run` on a clean clone at c2f346c, on the stage's schematic. stage_offset_settling has the extracted op-amp inside the stage's schematic.
 
 | Corner | settle_error (mV) | residue_error (mV) | recycled_error (mV) | sampled noise (mV) | amplify noise (mV) | total_noise (mV) | offset case, worse sign (mV) | input gate (kOhm) | feedback gate (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -153,13 +153,13 @@ From the `signoff run` inside `.ci/run` on a clean clone at RUNCOMMIT, on the st
 - The offset case's three sigma is 9.1 mV at ss_hot to 10.3 mV at ff_cold.
 - Every row of the stage is met on the schematic. Each waits in `signoff/pending` for the layout, and settling_mc for the Monte Carlo bench.
 
-| Bench | One corner's run (s) |
-|---|---|
-| residue | 25 to 30 |
-| noise | 1.3 to 2.8 |
-| stage_offset (extracted op-amp) | 92 to 103 |
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_hv |
+|---|---|---|---|---|---|---|
+| residue | 23.8 | 20.5 | 21.4 | 23.2 | 21.3 | 24.2 |
+| noise | 2.1 | 1.3 | 1.2 | 2.0 | 0.9 | 2.3 |
+| stage_offset (extracted op-amp) | 89.0 | 88.4 | 113.4 | 105.6 | 87.8 | 91.1 |
 
-The times are each run's own, with signoff running the six corners of each bench side by side on eight cores.
+Each run's time in seconds in the same run on two cores, from its folder's file times, with signoff running two at once.
 
 ## Weaknesses
 
