@@ -4,7 +4,7 @@ import sys
 import hdl21 as h
 
 from bakgain.circuits.ota import PORTS as OTA_PORTS
-from bakgain.circuits.ota import capacitor, command, mos
+from bakgain.circuits.ota import capacitor, cell, command, mos
 
 PORTS = ("vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "vcmi", "ibias",
          "ps", "psb", "pse", "pseb", "rs", "rsb", "pa", "pab", "pae", "paeb",
@@ -22,15 +22,7 @@ OTA = h.ExternalModule(name="ota", port_list=[h.Port(name=port) for port in OTA_
 
 def mdac(sizing):
     stage = sizing.mdac
-    module = h.Module(name="mdac")
-    for port in PORTS:
-        setattr(module, port, h.Port())
-    nets = {port: getattr(module, port) for port in PORTS}
-
-    def net(name):
-        if name not in nets:
-            nets[name] = module.add(h.Signal(name=name))
-        return nets[name]
+    module, net = cell("mdac", PORTS)
 
     def gate(name, group, a, b, on, on_bar):
         """A transmission gate between a and b, closed while on is high."""

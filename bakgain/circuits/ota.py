@@ -27,16 +27,23 @@ def capacitor(device):
     return kit.CAP_CMIM(ihp_hdl21.IhpCapParams(w=device.w * µ, l=device.l * µ))
 
 
-def ota(sizing):
-    module = h.Module(name="ota")
-    for port in PORTS:
+def cell(name, ports):
+    """An empty module with its ports, and a function that gives a net by name, made on first use."""
+    module = h.Module(name=name)
+    for port in ports:
         setattr(module, port, h.Port())
-    nets = {port: getattr(module, port) for port in PORTS}
+    nets = {port: getattr(module, port) for port in ports}
 
-    def net(name):
-        if name not in nets:
-            nets[name] = module.add(h.Signal(name=name))
-        return nets[name]
+    def net(net_name):
+        if net_name not in nets:
+            nets[net_name] = module.add(h.Signal(name=net_name))
+        return nets[net_name]
+
+    return module, net
+
+
+def ota(sizing):
+    module, net = cell("ota", PORTS)
 
     def transistor(name, group, d, g, s, b):
         device = mos(sizing[group])(d=net(d), g=net(g), s=net(s), b=net(b))
