@@ -27,9 +27,11 @@ def main(argv=None):
     saturation.add_argument("--corner", action="append", help="a locked corner, again for more, default: all")
     saturation.add_argument("--netlist", type=Path, help="default: build/cells/ota.spice")
     saturation.add_argument("--output", type=Path, default=Path("build") / "saturation", help="a run folder for each corner in it")
-    crossings = commands.add_parser("crossings", help="the op-amp's benches at the crossings that no locked corner holds, run outside CI")
+    crossings = commands.add_parser("crossings", help="the op-amp's and the stage's benches at the crossings that no locked corner holds, run outside CI")
     crossings.add_argument("--netlist", type=Path, default=Path("build") / "signoff" / "mdac" / "netlists" / "ota.spice")
+    crossings.add_argument("--stage", type=Path, help="the stage's schematic, the op-amp of --netlist standing in it, default: build/cells/mdac.spice")
     crossings.add_argument("--output", type=Path, default=Path("build") / "crossings")
+    crossings.add_argument("--workers", type=int, help="crossings run side by side, default: one a core")
     wiring = commands.add_parser("wiring", help="wiring capacitance of each differential pair of nets in an extracted op-amp netlist")
     wiring.add_argument("netlist", type=Path, nargs="?", help="default: $SIGNOFF_NETLIST")
     offsets = commands.add_parser("offset", help="the op-amp's input-referred offset sigma at each locked corner, and its three-sigma step case")
@@ -153,11 +155,11 @@ def check_saturation_under_signoff(told):
 
 
 def run_crossings(arguments):
-    from bakgain import crossings, saturation, spice
+    from bakgain import crossings, saturation, spice, stage
 
     try:
-        results = crossings.run(arguments.netlist, arguments.output)
-    except (crossings.CrossingError, saturation.SaturationError, spice.SimulationError) as error:
+        results = crossings.run(arguments.netlist, arguments.output, arguments.stage or crossings.STAGE, arguments.workers)
+    except (crossings.CrossingError, saturation.SaturationError, spice.SimulationError, stage.StageError) as error:
         print(f"bakgain: {error}", file=sys.stderr)
         return 2
     text = crossings.table(results)
