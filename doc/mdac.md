@@ -136,6 +136,34 @@ We ran copies of the residue bench once at tt on the sized point of this note, w
 
 A copy of the stage with C1's inner plate resampled to vcm climbs cycle by cycle towards vcm and takes the margin below zero at both corners, which the test shows. The figures are from `tests/cases/conversion.sp` on the sized point of this note, run by a script outside the project.
 
+## Crossings
+
+`bakgain crossings --netlist build/extracted/ota.spice --workers 3` at ae32919 runs the op-amp's loop, cmfb and step benches and its saturation check, and the stage's residue and noise benches, at each crossing of the specification's ranges that no locked corner holds. The op-amp is the extracted one from `signoff extract signoff/mdac.toml ota`, standing in the stage's schematic. A crossing of the passives against the transistors is a locked corner with its rhigh and rppd and its cmim corners the other way round, one for each locked corner that sets them. res and cap are the rhigh and rppd and the cmim corners.
+
+- The residue bench runs in a short form, the sequences zero and forced_minus. With the extracted op-amp in the whole bench at tt, ss_hot and ss_cold, forced_minus gave the worst settling, 1 to 4 % above forced_plus. Zero gave the worst recycled_error at all three and the worst residue_error at ss_hot and ss_cold.
+- The whole bench at fs_hot and ff_cold_rbcs_cwcs gave the short form's settling and recycled_error. Its residue_error was larger, from plus at fs_hot (0.265 against 0.259 mV) and from minus at ff_cold_rbcs_cwcs (0.059 against 0.037 mV). These whole-bench runs, those below and the noise run at ff_hot_hv used scripts outside the project, not kept.
+- The run took 243 s on six cores, three crossings side by side.
+
+| Crossing | MOS | vdd (V) | T (C) | res | cap | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | saturation_margin (mV) | first-stage CM (V) | settling (mV) | residue_error (mV) | recycled_error (mV) | noise (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v32 | ss | 1.32 | 0 | typ | typ | 79.07 | 65.73 | 309.18 | 0.342 | 0.046 | 29.66 (psource_p) | 0.771 | 0.041 (forced_minus) | 0.042 | 0.424 | 0.297 |
+| ss_cold_rwcs_cbcs | ss | 1.08 | 0 | wcs | bcs | 76.45 | 63.49 | 292.63 | 0.969 | 0.040 | 20.79 (cmfb_tail) | 0.531 | 0.043 (forced_minus) | 0.085 | 0.411 | 0.318 |
+| ss_hot_rwcs_cbcs | ss | 1.08 | 85 | wcs | bcs | 74.41 | 61.78 | 295.43 | 1.10 | 0.098 | 23.42 (psource_p) | 0.569 | 0.096 (forced_minus) | 0.236 | 0.624 | 0.352 |
+| ff_cold_rbcs_cwcs | ff | 1.32 | 0 | bcs | wcs | 79.13 | 67.89 | 323.19 | 1.10 | 0.061 | 28.35 (psource_p) | 0.865 | 0.050 (forced_minus) | 0.037 | 0.566 | 0.284 |
+| ff_hot_rwcs_cbcs | ff | 1.08 | 85 | wcs | bcs | 74.59 | 61.75 | 308.01 | 3.48 | 0.073 | 21.19 (psource_p) | 0.668 | 0.072 (forced_minus) | 0.191 | 0.624 | 0.355 |
+| ff_hot_hv_rbcs_cwcs | ff | 1.32 | 85 | bcs | wcs | 76.03 | 65.95 | 321.24 | 2.02 | 0.164 | 24.78 (psource_p) | 0.907 | 0.126 (forced_minus) | 0.167 | 0.645 | 0.320 |
+| sf_cold | sf | 1.08 | 0 | typ | typ | 76.59 | 65.92 | 298.44 | 0.629 | 0.064 | 24.63 (psource_p) | 0.603 | 0.061 (forced_minus) | 0.102 | 0.423 | 0.296 |
+| sf_hot | sf | 1.08 | 85 | typ | typ | 74.29 | 64.17 | 300.47 | 0.644 | 0.158 | 21.40 (psource_p) | 0.644 | 0.142 (forced_minus) | 0.271 | 0.656 | 0.330 |
+| fs_cold | fs | 1.08 | 0 | typ | typ | 76.51 | 66.22 | 301.07 | 1.26 | 0.066 | 26.21 (psource_p) | 0.552 | 0.062 (forced_minus) | 0.088 | 0.467 | 0.295 |
+| fs_hot | fs | 1.08 | 85 | typ | typ | 74.43 | 64.39 | 302.87 | 1.66 | 0.163 | 23.69 (psource_p) | 0.592 | 0.144 (forced_minus) | 0.259 | 0.703 | 0.329 |
+| tt_hot_1v08 | tt | 1.08 | 85 | typ | typ | 74.40 | 64.28 | 301.69 | 1.19 | 0.161 | 22.70 (psource_p) | 0.617 | 0.143 (forced_minus) | 0.263 | 0.674 | 0.329 |
+
+Every row holds at every crossing. No crossing is worse than the locked corners on any of the stage's rows. With the same extracted op-amp the whole residue bench at ss_hot gave 0.255 mV of settling, 0.399 mV of residue_error and 0.827 mV of recycled_error, and the noise bench at ff_hot_hv 0.365 mV.
+
+- The noise comes nearest its row at the hot crossings with the smallest cmim, 0.355 mV at ff_hot_rwcs_cbcs.
+- Settling is worst at the hot crossings with typical passives, 0.144 mV at fs_hot, and forced_minus sets it at every crossing.
+- Of the op-amp's rows cm_settling has least room, 3.48 mV at ff_hot_rwcs_cbcs.
+
 ## Figures
 
 From the `signoff run` inside `.ci/run` on a clean clone at RUNCOMMIT, on the stage's schematic. stage_offset_settling has the extracted op-amp inside the stage's schematic.
@@ -168,4 +196,5 @@ The times are each run's own, with signoff running the six corners of each bench
 - The noise bench integrates to 100 GHz. Above it the integral still grows by 1 to 2 % a decade.
 - The sampled noise counts the charge on C1 and C2 only. The op-amp's gate capacitance on the summing node holds kT·Cp more, about 2 to 3 % of the sampled part.
 - With pae tied to pa the selects' 0.3 ns tail still lets C1 leave the summing node first, so the bench sees the early amplify end only through a fraction of a millivolt (section Early amplify end).
+- The crossings read residue_error from the residue bench's short form, which gave up to 0.022 mV less than the whole bench (section Crossings).
 - The load across the outputs and the output common mode were chosen on the schematic. The stage's own layout and its wiring on the summing nodes will lower the feedback factor (review R21).
