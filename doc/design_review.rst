@@ -36,7 +36,7 @@ Findings
      - As an AC ratio, gain_mc measures C1/C2 (about 1) instead of the stage gain 1 + C1/C2. It then reports twice the real gain sigma and pushes the capacitors to four times their size. The capacitive loop has no DC path either, so any offset saturates the AC operating point.
      - moderate
      - gain_mc samples and amplifies two input levels and takes the change in output over the change in input.
-     - Nothing yet. The bench and its one check at tt without mismatch against (C1 + C2)/C2 of the drawn capacitors, to 0.1 %, wait on ``brief:bench:gain_mc``.
+     - ``benches/gain_mc.sp`` takes the gain as the change of the settled residue over the change of the sampled input. ``tests/test_gain_mc.py`` holds it at tt without mismatch within 0.1 % of (C1 + C2)/C2 of the drawn capacitors with the finite-gain factor worked by hand (2.00003 against 1.99937).
    * - R5
      - A full-scale input at each DAC code asked for residues of 1.0 V and 1.5 V, beyond the rails. A clipped output lies flat and could pass the settling row by accident, and the largest in-range second step was never run.
      - serious
@@ -51,7 +51,7 @@ Findings
      - A CMFB on the second stage alone leaves the first stage's output common mode to three mirrored currents. An error of 1 % of 20 µA across about 5 MΩ moves it to a rail, a stuck state at sf, at fs or under mismatch.
      - serious
      - The CMFB senses the output and acts on the first stage's folding sinks, so one compensated loop runs through both stages.
-     - ``benches/loop.sp`` prints first_stage_cm_v, and ``signoff run`` prints it at every locked corner with no limit on it. ``tests/test_startup.py::test_same_state_from_both_rails`` starts every node at 0 V and at vdd and checks that the watched nodes of both starts end at the DC operating point, at all five locked corners. ``bakgain crossings`` prints it at sf and fs, at 0 and 85 C, on the extracted op-amp (note Op-amp second cut, Crossings). The 40 mismatch samples wait on ``brief:bench:gain_mc``.
+     - ``benches/loop.sp`` prints first_stage_cm_v, and ``signoff run`` prints it at every locked corner with no limit on it. ``tests/test_startup.py::test_same_state_from_both_rails`` starts every node at 0 V and at vdd and checks that the watched nodes of both starts end at the DC operating point, at all five locked corners. ``bakgain crossings`` prints it at sf and fs, at 0 and 85 C, on the extracted op-amp (note Op-amp second cut, Crossings). ``benches/gain_mc.sp`` prints it in the stage over 40 mismatch samples at tt, ss_hot and ff_hot, within a few millivolts of its nominal (note "Residue stage", section Monte Carlo bench).
    * - R8
      - ss at 0 °C and 1.08 V is the worst case for the mid-rail switches and the input pair. A minimum-length switch at 0.54 V has negative overdrive there, and the input ceiling falls from 0.42 to 0.35 V. No CI corner ran it.
      - serious
@@ -61,7 +61,7 @@ Findings
      - Clamping both outputs to vcm during sampling opens both loops. A 3σ offset times the first stage's gain saturates it, and the recovery of about 6 ns shows in no corner run. The settling budget also came to 40.2 ns, over the 40 ns of the phase.
      - moderate
      - The outputs are shorted together during sampling, and a full-scale step is 0.5 V (a 37 ns budget). A new binding row settling_mc holds the settling row over 40 mismatch samples.
-     - Nothing yet. settling_mc is in the locked limits, and ``signoff run`` reports it not measured. It waits on ``mdac:spec:settling_mc`` and ``brief:bench:gain_mc``.
+     - The stage shorts its outputs in input sampling (``tests/test_mdac_netlist.py``). ``signoff run`` meets settling_mc on the stage's schematic in every one of 40 samples at tt, ss_hot and ff_hot, and the row waits on ``mdac:spec:settling_mc`` for the layout.
    * - R10
      - Two planted faults could change nothing. An area-minimising sizer may already put the output cascode at 0.13 µm. LVS's 1 % applies to the merged capacitor, so resizing one finger of an n-unit array by less than n % passes.
      - moderate
@@ -76,7 +76,7 @@ Findings
      - With no matching floor in the solver, an area-minimising sizer could pick Cu = 0.1 pF, where the gain sigma fails the 0.05 % row. The array budget was also smaller than the matched 4×4 array with its dummies.
      - moderate
      - A fourth solver minimum from matching, at least 140 µm² per capacitor, is the sizer's lower bound on Cu. The array budget is about 2500 µm².
-     - ``tests/test_requirements.py::test_matching_by_hand`` checks the matching minimum against the hand value. The bound on Cu in the sizer waits on ``brief:step:sizer``. The stretch row gain_sigma has no pending row, and ``signoff run`` reports it not measured until ``brief:bench:gain_mc`` is built. Nothing checks the array budget before the stage is laid out (``brief:layout:mdac``).
+     - ``tests/test_requirements.py::test_matching_by_hand`` checks the matching minimum against the hand value. The bound on Cu in the sizer waits on ``brief:step:sizer``. ``signoff run`` meets the stretch row gain_sigma on the schematic at tt, 3.40e-4 over 40 samples, against 4.2e-4 by hand from the kit's capacitor mismatch. Nothing checks the array budget before the stage is laid out (``brief:layout:mdac``).
    * - R13
      - In the residue bench's three sequences the second residue equals the first, so C1 never moves in the second amplify and a stage that never reconnects C1 still passes.
      - serious
@@ -96,7 +96,7 @@ Findings
      - With the outputs shorted during input sampling the differential loop is open, and the op-amp's offset times its first-stage gain drives the first stage to a rail. Fresh samples of the second cut missed 0.5 mV at 40 ns in the step bench at ss_hot (13 of 40, worst 2.09 mV) and at ff_hot.
      - serious
      - A first-stage reset rs, rsb across the first-stage outputs, closed during input sampling. settling_mc at tt, ss_hot and ff_hot. A deterministic three-sigma offset case.
-     - The reset is in the op-amp's netlist and layout, and ``benches/step.sp`` drives it as the stage will. ``signoff run`` holds our own row offset_step_error, the step bench at plus and minus three sigma of offset, at every locked corner. ``tests/test_offset.py::test_reset_held_open_misses_the_row_at_ss_hot`` shows that a copy of the bench with the reset held open misses it. Our own row stage_offset_settling runs the residue bench's worst sequence at plus and minus three sigma in the stage with the extracted op-amp at every locked corner (``bakgain offset --stage``). settling_mc waits on ``mdac:spec:settling_mc`` and ``brief:bench:gain_mc``.
+     - The reset is in the op-amp's netlist and layout, and ``benches/step.sp`` drives it as the stage will. ``signoff run`` holds our own row offset_step_error, the step bench at plus and minus three sigma of offset, at every locked corner. ``tests/test_offset.py::test_reset_held_open_misses_the_row_at_ss_hot`` shows that a copy of the bench with the reset held open misses it. Our own row stage_offset_settling runs the residue bench's worst sequence at plus and minus three sigma in the stage with the extracted op-amp at every locked corner (``bakgain offset --stage``). settling_mc is met on the stage's schematic in every sample at tt, ss_hot and ff_hot and waits on ``mdac:spec:settling_mc`` for the layout.
    * - R17
      - At ff, 85 °C, 1.32 V with res wcs and cap bcs the phase margin was 60.09°, and 12 of 40 fresh samples fell below 60°.
      - moderate
@@ -126,12 +126,12 @@ Findings
      - settling_mc ran at tt and ss_hot, but fresh samples missed at ff_hot, and the reset gate is weakest at ss_cold.
      - moderate
      - settling_mc at tt, ss_hot and ff_hot, and ss_cold held by the offset case at every locked corner.
-     - The locked row settling_mc names the three corners and waits on ``mdac:spec:settling_mc``. The offset case runs at ss_cold among the locked corners, and the reset gate was sized with runs there (note "Op-amp first-stage reset").
+     - The locked row settling_mc names the three corners, and ``signoff run`` meets it on the stage's schematic in every sample there. It waits on ``mdac:spec:settling_mc`` for the layout. The op-amp's and the stage's offset cases run at ss_cold among the locked corners, and the reset gate was sized with runs there (note "Op-amp first-stage reset").
    * - R23
      - The crossings came last, after layout, so a crossing that breaks the sized point would throw away the point and its layout.
      - moderate
      - The stage's crossings run before sizing, and every sized point runs them before it is committed.
-     - The op-amp's crossings run with ``bakgain crossings``. The stage's wait on ``brief:study:crossings``.
+     - ``bakgain crossings`` runs the op-amp's benches and the stage's residue and noise benches, on the stage's schematic with the extracted op-amp, at eleven crossings, and every row holds (note "Residue stage", section Crossings). Their run on the stage's extraction and the sized points' runs wait on ``brief:study:crossings`` and ``brief:step:sizer``.
    * - R24
      - With no feasible trial, the sizer's best candidate by area is the most infeasible one, and optuna's best trial is undefined there.
      - moderate

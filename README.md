@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue and noise benches, its offset case and a ten-cycle conversion case, and signoff holds its rows to the schematic. Its layout, its Monte Carlo bench and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. Its layout and the sizer are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -17,7 +17,7 @@ The solver runs on its own too. After `make test`, `.venv/bin/bakgain requiremen
 
 `make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
 
-`.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted netlist at the eight crossings of the ranges that no locked corner holds. It takes about a minute on eight cores and is not part of CI.
+`.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted op-amp that signoff wrote, and the stage's residue and noise benches on the stage's schematic with that op-amp inside, at the eleven crossings of the ranges that no locked corner holds. The run took 243 s on six cores with three crossings side by side and is not part of CI (note "Residue stage", section Crossings).
 
 `.venv/bin/bakgain offset designs/adc10/sizing.toml` prints the op-amp's input-referred offset sigma at each locked corner with each device group's part. With `--case` it also runs the step bench at plus and minus three sigma of offset, and with `--samples 40` it compares the estimate with 40 mismatch samples at tt. After `make`, `.venv/bin/bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies` runs the loop and cmfb benches at ff_cold and ss_hot with each resistor body's capacitance put back on its resistor's terminals, since signoff's extraction leaves it on a floating node (note "Op-amp first-stage reset").
 
@@ -62,7 +62,7 @@ The project needs these on the machine.
 | `bakgain/offset.py` | the op-amp's offset estimate and its offset case, run as `bakgain offset` and by `signoff` as the offset bench |
 | `bakgain/bodies.py` | the resistor-body stand-in for signoff's extraction, run as `bakgain bodies` |
 | `bakgain/stage.py` | the stage's offset case, run as `bakgain offset --stage` and by `signoff` as the stage_offset bench |
-| `benches/` | the loop, cmfb, step, residue and noise benches that `signoff` runs, and the offset bench of the 40-sample check |
+| `benches/` | the loop, cmfb, step, residue, noise and gain_mc benches that `signoff` runs, and the offset bench of the 40-sample check |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |
 | `tests/` | tests, with our own inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -112,6 +112,28 @@ We reached this point in three steps, with the residue and noise benches on the 
 - Under signoff it is the command bench `stage_offset` on the extracted op-amp, with the stage's schematic written from the sized point around it. The stage has no layout yet, and signoff fails every own row on a cell with no layout, so our own row stage_offset_settling is written on the op-amp. It holds the worse sign to 0.5 mV at every locked corner.
 - `tests/test_stage_offset.py` checks the source's place with a second simulation. 20 mV of offset moves the long first amplify's residue by 1.8 to 2.7 times the offset, the inverse of the feedback factor.
 
+## Monte Carlo bench
+
+`benches/gain_mc.sp` samples and amplifies two input levels, +0.25 V and −0.25 V with D = 0, each from the opposite level, with the residue bench's drive. Each level runs as clocked and with its amplify ten times longer. signoff runs it over 40 fixed-seed mismatch samples for settling_mc at tt, ss_hot and ff_hot and for gain_sigma at tt, on the stage's schematic with the op-amp's schematic inside, since a deck bench on the stage can't take the extracted op-amp.
+
+- closed_loop_gain is the change of the settled residue over the change of the sampled input, a charge transfer (review R4).
+- settle_error_mv is the larger of the two levels' 40 ns values against their long ones, each a full-scale 0.5 V step.
+- first_stage_cm_v is the op-amp's first-stage common mode at the end of the first level's long amplify (review R7).
+- Without mismatch at tt the gain is 2.00003, 0.033 % above the hand value of 1.99937, (C1 + C2)/C2 with the finite-gain factor from the loop bench's dc_gain and a feedback factor of 0.429. `tests/test_gain_mc.py` holds the two within 0.1 %. The gain is read 0.5 ns after pae opens C1, whose step lifts it by about 0.04 %, so the test also holds 2 minus the gain read just before pae to the hand value's finite-gain share within 30 %.
+
+From the `signoff run` inside `.ci/run` on a clean clone at MCCOMMIT:
+
+| Corner | Worst settle_error of 40 (mV) | Sample | Gain mean | Gain sigma / mean | first_stage_cm_v least to greatest (V) | first_stage_cm_v sigma (mV) | One sample's run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.071 | 36 | 2.00011 | 3.40e-4 | 0.7027 to 0.7086 | 1.38 | 4.0 to 7.6 |
+| ss_hot | 0.279 | 34 | 1.99954 | 3.40e-4 | 0.5639 to 0.5697 | 1.37 | 3.6 to 6.8 |
+| ff_hot | 0.196 | 34 | 1.99960 | 3.40e-4 | 0.6623 to 0.6682 | 1.36 | 3.7 to 7.0 |
+
+- Every sample holds settling_mc. signoff judges gain_sigma at tt, 3.40e-4 against the stretch row's 5e-4.
+- The three corners give the same gain sigma, since they share seeds and the capacitors set it. The kit's capacitor mismatch (1 % over the square root of each capacitor's area in um2) gives 4.2e-4 by hand for the two sides averaged, so the row has less room than the 40 samples show.
+- The first-stage common mode moves a few millivolts across the samples and stays far from a rail (review R7).
+- Run times are each sample's own, from its folder's file times, with signoff running two at once on two cores.
+
 ## Early amplify end
 
 We ran copies of the residue bench once at tt on the sized point of this note, with pae driven as pa, and with pae as pa and the selects opening together with pa as well (a script outside the project, not kept). The design keeps its early amplify end.
