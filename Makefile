@@ -38,15 +38,15 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 # VIEWS
 netlist: build/cells/ota.spice build/cells/mdac.spice
 
-build/cells/ota.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+build/cells/ota.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/circuits/ota.py $(HDL_VENV)/ready
 	$(HDL_VENV)/bin/python -m bakgain.circuits.ota $(SIZING) $@
 
-build/cells/mdac.spice: $(SIZING) bakgain/sizing.py bakgain/circuits/mdac.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+build/cells/mdac.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/circuits/mdac.py bakgain/circuits/ota.py $(HDL_VENV)/ready
 	$(HDL_VENV)/bin/python -m bakgain.circuits.mdac $(SIZING) $@
 
 layout: build/gds/ota.gds
 
-build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing.py $(wildcard bakgain/layout/*.py)
+build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(wildcard bakgain/layout/*.py)
 	# The kit's PCell library writes and deletes a fixed file in the temp folder, so two KLayout
 	# runs at once (signoff builds its fault copies in parallel) break each other. Each run gets its own.
 	temporary=$$(mktemp -d) && \

@@ -51,7 +51,7 @@ The project needs these on the machine.
 | `bakgain/requirements.py` | the requirement solver, run as `bakgain requirements` |
 | `bakgain/gmid/` | the gm/ID sweeps, run as `bakgain tables`, the table reader and the figures |
 | `designs/adc10/sizing.toml` | the sized point of the op-amp and the residue stage |
-| `bakgain/sizing.py` | the reader of a sized point |
+| `bakgain/sizing/` | the reader of a sized point (`__init__.py`) |
 | `bakgain/circuits/ota.py` | the op-amp's netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/circuits/mdac.py` | the residue stage's netlist generator, writes `build/cells/mdac.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
