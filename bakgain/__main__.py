@@ -43,6 +43,10 @@ def main(argv=None):
     bodies = commands.add_parser("bodies", help="the loop and cmfb benches with each resistor body's capacitance split onto its terminals")
     bodies.add_argument("netlist", type=Path)
     bodies.add_argument("--output", type=Path, required=True, help="the split netlist, a table and a run folder for each run")
+    predict = commands.add_parser("predict", help="the sized point's figures at every locked corner by the two-stage hand model on the gm/ID tables")
+    predict.add_argument("sizing", type=Path)
+    predict.add_argument("--tables", type=Path, default=Path("build") / "gmid")
+    predict.add_argument("--agreement", action="store_true", help="also run the loop and noise benches at tt and hold the prediction against them")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -63,6 +67,9 @@ def main(argv=None):
         return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
     if arguments.command == "bodies":
         return run_bodies(arguments)
+    if arguments.command == "predict":
+        from bakgain.sizing import predict
+        return predict.command(arguments.sizing, arguments.tables, arguments.agreement)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
