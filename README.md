@@ -74,15 +74,18 @@ The project needs these on the machine.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit c2f346c with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 971 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
+We ran `.ci/run` on a clean clone at commit b981205 with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 1150 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
 
 | Check | Time (s) |
 |---|---|
 | lock | 0 |
-| drc | 10 |
+| drc | 15 |
 | lvs | 1 |
 | pex | 1 |
-| spec (the op-amp's loop, cmfb, step, offset, saturation and wiring benches at six corners on the extracted netlist, its loop bench over 40 mismatch samples at two, and the stage's residue, noise and stage_offset benches at six corners) | 664 |
-| faults (three planted faults, each rebuilt and run again) | 26 |
+| spec (the op-amp's loop, cmfb, step, offset, saturation and wiring benches at six corners on the extracted netlist, its loop bench over 40 mismatch samples at two, and the stage's residue, noise and stage_offset benches at six corners and gain_mc over 40 samples at three) | 878 |
+| faults (three planted faults, each rebuilt and run again) | 20 |
 
-The tests took 214 s of the run. On all eight cores the same tree's `signoff run` took 239 s, with 214 s for the spec check. The stage's offset case is the largest part, 88 to 113 s a corner, since it runs the residue bench with the extracted op-amp inside, whose transients take about five times longer than the schematic's (note "Op-amp layout"). The residue bench takes 20 to 25 s a corner and the noise bench 1 to 2 s (note "Residue stage").
+The tests took 181 s of the run.
+
+- The stage's Monte Carlo is 120 runs of gain_mc, 3.3 to 6.6 s each and 475 s of run time in all, two at once. It added 214 s to the spec check against the run at c2f346c, which had everything else, a fifth of the whole run.
+- The stage's offset case is the next largest part, 88 to 113 s a corner at c2f346c, since it runs the residue bench with the extracted op-amp inside, whose transients take about five times longer than the schematic's (note "Op-amp layout"). The residue bench takes 20 to 25 s a corner and the noise bench 1 to 2 s (note "Residue stage").

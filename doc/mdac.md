@@ -121,13 +121,13 @@ We reached this point in three steps, with the residue and noise benches on the 
 - first_stage_cm_v is the op-amp's first-stage common mode at the end of the first level's long amplify (review R7).
 - Without mismatch at tt the gain is 2.00003, 0.033 % above the hand value of 1.99937, (C1 + C2)/C2 with the finite-gain factor from the loop bench's dc_gain and a feedback factor of 0.429. `tests/test_gain_mc.py` holds the two within 0.1 %. The gain is read 0.5 ns after pae opens C1, whose step lifts it by about 0.04 %, so the test also holds 2 minus the gain read just before pae to the hand value's finite-gain share within 30 %.
 
-From the `signoff run` inside `.ci/run` on a clean clone at MCCOMMIT:
+From the `signoff run` inside `.ci/run` on a clean clone at b981205, on two cores:
 
 | Corner | Worst settle_error of 40 (mV) | Sample | Gain mean | Gain sigma / mean | first_stage_cm_v least to greatest (V) | first_stage_cm_v sigma (mV) | One sample's run (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.071 | 36 | 2.00011 | 3.40e-4 | 0.7027 to 0.7086 | 1.38 | 4.0 to 7.6 |
-| ss_hot | 0.279 | 34 | 1.99954 | 3.40e-4 | 0.5639 to 0.5697 | 1.37 | 3.6 to 6.8 |
-| ff_hot | 0.196 | 34 | 1.99960 | 3.40e-4 | 0.6623 to 0.6682 | 1.36 | 3.7 to 7.0 |
+| tt | 0.071 | 36 | 2.00011 | 3.40e-4 | 0.7027 to 0.7086 | 1.38 | 3.4 to 5.1 |
+| ss_hot | 0.279 | 34 | 1.99954 | 3.40e-4 | 0.5639 to 0.5697 | 1.37 | 3.3 to 6.6 |
+| ff_hot | 0.196 | 34 | 1.99960 | 3.40e-4 | 0.6623 to 0.6682 | 1.36 | 3.3 to 5.4 |
 
 - Every sample holds settling_mc. signoff judges gain_sigma at tt, 3.40e-4 against the stretch row's 5e-4.
 - The three corners give the same gain sigma, since they share seeds and the capacitors set it. The kit's capacitor mismatch (1 % over the square root of each capacitor's area in um2) gives 4.2e-4 by hand for the two sides averaged, so the row has less room than the 40 samples show.
