@@ -43,6 +43,10 @@ def main(argv=None):
     bodies = commands.add_parser("bodies", help="the loop and cmfb benches with each resistor body's capacitance split onto its terminals")
     bodies.add_argument("netlist", type=Path)
     bodies.add_argument("--output", type=Path, required=True, help="the split netlist, a table and a run folder for each run")
+    area = commands.add_parser("area", help="the op-amp's and the stage's estimated layout area with their parts")
+    area.add_argument("sizing", type=Path)
+    area.add_argument("--drawn", type=Path, help="the op-amp's GDS, whose bounding box the estimate is held against")
+    area.add_argument("--output", type=Path, help="also write the tables here")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -63,6 +67,9 @@ def main(argv=None):
         return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
     if arguments.command == "bodies":
         return run_bodies(arguments)
+    if arguments.command == "area":
+        from bakgain.sizing import area
+        return area.command(arguments.sizing, arguments.drawn, arguments.output)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))

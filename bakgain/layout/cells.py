@@ -82,7 +82,7 @@ def via_stack(kit, cell, bottom, top, x, y):
         via = tech.VIAS[(lower, upper)]
         if via == "TopVia1":
             kit.square(cell, via, x, y, tech.TOPVIA1)
-            kit.square(cell, "Metal5", x, y, tech.TOPVIA1 + 2 * tech.TOPVIA1_IN_METAL5)
+            kit.square(cell, "Metal5", x, y, tech.STACK_ISLAND)
             kit.square(cell, "TopMetal1", x, y, tech.TOPMETAL1_WIDTH)
         else:
             kit.square(cell, via, x, y, tech.VIA)
@@ -116,7 +116,7 @@ def strips(kit, cell, fingers, pitch, finger, low, high):
 
 def gate(kit, cell, finger, active):
     """The poly bar over the fingers with a contact pad at each end. Returns the bar's and the pads' middles."""
-    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
+    reach = tech.GATE_REACH
     bar_middle = finger + tech.BAR_GAP + tech.BAR / 2
     pad_middle = tech.GATE_PAD_GAP + tech.GATE_PAD / 2
     kit.box(cell, "GatPoly", -reach, bar_middle - tech.BAR / 2, active + reach, bar_middle + tech.BAR / 2)
@@ -139,10 +139,10 @@ def transistor(kit, kind, w, l, fingers):
     cell, finger, pitch, active = device_cell(kit, cell_name(kind, w=w, l=l, f=fingers), kind, w, l, fingers)
 
     # Source and drain straps
-    low, high = -tech.STRAP_GAP - tech.STRAP, finger + tech.STRAP_GAP + tech.STRAP
+    low, high = -tech.STRAP_REACH, finger + tech.STRAP_REACH
     strips(kit, cell, fingers, pitch, finger, low, high)
     left, right = tech.STRIP_OFFSET, active - tech.STRIP_OFFSET
-    reach = tech.GATE_PAD_GAP + tech.GATE_PAD
+    reach = tech.GATE_REACH
     kit.box(cell, "Metal1", -reach, low, active + reach, -tech.STRAP_GAP)
     kit.box(cell, "Metal1", left, finger + tech.STRAP_GAP, right, high)
 
@@ -183,7 +183,7 @@ def switch(kit, kind, w, l, fingers, spread=0.0):
     # Both run the same length, out to the stub points plus a landing.
     out = snap(pad_middle + tech.WIRE_PITCH + spread / 2)
     left, right = -out - tech.LANDING, active + out + tech.LANDING
-    low = -tech.STRAP_GAP - tech.STRAP
+    low = -tech.STRAP_REACH
     raised = snap(bar_middle + tech.GATE_PAD / 2 + tech.METAL1_WIDE_SPACE)
     high = raised + tech.STRAP
     strips(kit, cell, fingers, pitch, finger, low, high)
@@ -340,15 +340,15 @@ def capacitor(kit, w, l):
     device = kit.pcell("cmim", {"w": microns(w), "l": microns(l)})
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     plate = tech.METAL5_OVER_MIM
-    island = tech.TOPVIA1 + 2 * tech.TOPVIA1_IN_METAL5
-    y = snap(-(plate + tech.STACK_TO_PLATE + island / 2))
+    island = tech.STACK_ISLAND
+    y = snap(-tech.STACK_BELOW_MIM)
     apart = (tech.TOPMETAL1_WIDTH + island) / 2 + tech.STACK_TO_PLATE
     top_x, bottom_x = snap((w - apart) / 2), snap((w + apart) / 2)
 
     # Top plate
     # The strip runs one strip width into the plate, past the PCell's own TopMetal1 inset.
     half = tech.TOPMETAL1_WIDTH / 2
-    low = y - tech.TOPVIA1 / 2 - tech.TOPVIA1_IN_TOPMETAL1
+    low = -tech.REACH_BELOW_MIM
     kit.box(cell, "TopMetal1", top_x - half, low, top_x + half, tech.TOPMETAL1_WIDTH)
     via_stack(kit, cell, "Metal2", "TopMetal1", top_x, y)
 
@@ -375,6 +375,11 @@ def resistor(kit, kind, w, l, lying):
     cell = kit.new_cell(cell_name(f"{kind}_{'lying' if lying else 'standing'}", w=w, l=l))
     device = kit.pcell(kind, {"w": microns(w), "l": microns(l)})
     bounds = device.dbbox()
+    reaches = (-bounds.left, -bounds.bottom, bounds.right - w, bounds.top - l)
+    wanted = (tech.RESISTOR_SIDE, tech.RESISTOR_HEAD, tech.RESISTOR_SIDE, tech.RESISTOR_HEAD)
+    if any(abs(reach - want) > tech.DBU / 2 for reach, want in zip(reaches, wanted)):
+        raise LayoutError(f"the {kind} PCell reaches {', '.join(f'{reach:.3f}' for reach in reaches)} um past its body "
+                          f"(left, bottom, right, top), not the {tech.RESISTOR_SIDE:g} and {tech.RESISTOR_HEAD:g} um of tech.py")
     metal = db.Region(device.begin_shapes_rec(kit.layers["Metal1"])).merged()
     ends = [polygon.bbox().to_dtype(kit.layout.dbu) for polygon in metal.each() if polygon.bbox().top <= 0]
     if len(ends) != 1:

@@ -87,6 +87,14 @@ STRIP_OFFSET = 0.07
 STRIP_WIDTH = 0.16
 # The kit's note puts via stacks about 0.8 um from a MIM's edge.
 STACK_TO_PLATE = 0.8
+# The rhigh and rppd PCells reach past each end of the body by the contact, the poly around it,
+# the contact's space to SalBlock (Rhi_d, Sal_e) and the pSD over that (Rhi_c, Rppd_b). Past
+# each side they reach by SalBlock's enclosure (Sal_c).
+CONT_TO_SALBLOCK = 0.20
+PSD_OVER_RESISTOR = 0.18
+SALBLOCK_OVER_RESISTOR = 0.20
+RESISTOR_HEAD = CONT + CONT_IN_POLY + CONT_TO_SALBLOCK + PSD_OVER_RESISTOR
+RESISTOR_SIDE = SALBLOCK_OVER_RESISTOR
 
 # DRAWING CHOICES
 STRAP = 0.30
@@ -117,6 +125,15 @@ CAP_SPACE = 2.0
 
 # A transistor's active starts this far from its row's rail centre line.
 TRANSISTOR_BASE = RAIL / 2 + RAIL_TO_STRAP + STRAP + STRAP_GAP
+
+# PART REACHES
+# How far a drawn part reaches past its device, read by the layout and the area model alike
+GATE_REACH = GATE_PAD_GAP + GATE_PAD
+STRAP_REACH = STRAP_GAP + STRAP
+STACK_ISLAND = TOPVIA1 + 2 * TOPVIA1_IN_METAL5
+# A capacitor's via stacks sit this far below its MIM, and its part reaches REACH_BELOW_MIM below it.
+STACK_BELOW_MIM = METAL5_OVER_MIM + STACK_TO_PLATE + STACK_ISLAND / 2
+REACH_BELOW_MIM = STACK_BELOW_MIM + TOPVIA1 / 2 + TOPVIA1_IN_TOPMETAL1
 
 # Each drawing choice against the kit rule it has to meet, as (what, drawn, least allowed).
 MARGINS = [
