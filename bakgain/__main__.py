@@ -47,6 +47,10 @@ def main(argv=None):
     predict.add_argument("sizing", type=Path)
     predict.add_argument("--tables", type=Path, default=Path("build") / "gmid")
     predict.add_argument("--agreement", action="store_true", help="also run the loop and noise benches at tt and hold the prediction against them")
+    area = commands.add_parser("area", help="the op-amp's and the stage's estimated layout area with their parts")
+    area.add_argument("sizing", type=Path)
+    area.add_argument("--drawn", type=Path, help="the op-amp's GDS, whose bounding box the estimate is held against")
+    area.add_argument("--output", type=Path, help="also write the tables here")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -70,6 +74,9 @@ def main(argv=None):
     if arguments.command == "predict":
         from bakgain.sizing import predict
         return predict.command(arguments.sizing, arguments.tables, arguments.agreement)
+    if arguments.command == "area":
+        from bakgain.sizing import area
+        return area.command(arguments.sizing, arguments.drawn, arguments.output)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
