@@ -5,9 +5,9 @@ HDL_VENV := .venv-hdl21
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all requirements tables views netlist layout signoff test clean
+.PHONY: all requirements tables guess views netlist layout signoff test clean
 
-all: requirements tables signoff
+all: requirements tables guess signoff
 
 # VENVS
 $(VENV)/ready: pyproject.toml
@@ -34,6 +34,12 @@ tables: build/gmid/ready
 build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main__.py signoff/mdac.limits.toml $(VENV)/ready
 	$(VENV)/bin/python -m bakgain tables --output build/gmid
 	touch $@
+
+# FIRST GUESS
+guess: $(patsubst specs/%.toml,build/sizer/%/first_guess.toml,$(SPECS))
+
+build/sizer/%/first_guess.toml: specs/%.toml bakgain/sizing/guess.py bakgain/sizing/__init__.py bakgain/requirements.py bakgain/__main__.py build/gmid/ready
+	$(VENV)/bin/python -m bakgain guess $< --output $@
 
 # VIEWS
 netlist: build/cells/ota.spice build/cells/mdac.spice

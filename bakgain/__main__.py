@@ -43,6 +43,10 @@ def main(argv=None):
     bodies = commands.add_parser("bodies", help="the loop and cmfb benches with each resistor body's capacitance split onto its terminals")
     bodies.add_argument("netlist", type=Path)
     bodies.add_argument("--output", type=Path, required=True, help="the split netlist, a table and a run folder for each run")
+    guesses = commands.add_parser("guess", help="a hand-style first sized point from a specification, its minimums and the gm/ID tables")
+    guesses.add_argument("spec", type=Path)
+    guesses.add_argument("--output", type=Path, help="default: build/sizer/NAME/first_guess.toml")
+    guesses.add_argument("--tables", type=Path, default=Path("build") / "gmid")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -63,6 +67,9 @@ def main(argv=None):
         return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
     if arguments.command == "bodies":
         return run_bodies(arguments)
+    if arguments.command == "guess":
+        from bakgain.sizing import guess
+        return guess.command(arguments.spec, arguments.output, arguments.tables)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))

@@ -1,0 +1,98 @@
+# First guess
+
+## Design
+
+`bakgain guess SPEC` turns a converter specification into a hand-style sized point, the sizer's starting point. It takes the solver's minimums (`bakgain/requirements.py`) and reads the gm/ID tables at ss_hot for the op-amp and at ss_cold for the switches. `make guess` writes `build/sizer/NAME/first_guess.toml` for every specification under `specs/`, and the generators and `make views SIZING=...` read it as they read a committed point. Its first comment lines give its targets and its own figures. `bakgain/sizing/guess.py` holds every rule below as a named constant.
+
+We follow the first cut's method (note "Op-amp first cut"). Each group gets a gm/ID, an L and a current, and the table's ID/W at that point gives its width. Widths go into fingers of at most 5 um on a 0.01 um grid, and the input pair takes an even count for its ABBA row.
+
+| Part | Rule |
+|---|---|
+| NMOS sinks, PMOS sources | mirror families in units of 5 uA (NMOS, L = 2 um, gm/ID 10) and 2.5 uA (PMOS, L = 1 um, gm/ID 10.5), so every ratio is a whole number of fingers |
+| input pair | the specification's gm/ID at L = 0.3 um, current from gm1 = 2 pi GBW Cc with GBW the solver's minimum |
+| Cc | the larger of three times the first stage's own node (driver gate, cascode drains) and the noise minimum below |
+| cascodes | the second cut's gm/ID (12.5 and 13.5) at L = 1 um, each branch 1.15 times half the tail |
+| second stage | gm2/CL at 2.2 times the loop bench's crossover, beta times GBW, with CL the bench's 2.5 pF or the stage's load, whichever is larger, plus the output's own capacitance |
+| nulling resistor | 1/gm2 plus what puts a left-half-plane zero at ten times the crossover |
+| Cu | the larger of the solver's kT/C and matching minimums and what keeps the specification's feedback factor against the input pair's gate and 20 fF of wiring |
+| load across the outputs | brings each output's load in amplify up to the hand point's 0.73 pF (note "Residue stage") |
+| CMFB | the hand point's sizes, scaled in half steps by the current its sink steers, a quarter of the folding current |
+| bias diodes, sense network | the hand point's, since their currents do not follow the specification |
+
+- The amplify-phase noise of a Miller op-amp in a loop of feedback factor beta is gamma n kT / (2 beta Cc) at the stage input, with n one plus the sinks' and sources' gm over gm1. We take gamma as one and give this part 0.7 of what the row leaves after the sampled kT/C part, since the formula leaves out the second stage and the switches.
+- The DC gain target is the solver's minimum plus 6 dB. The guess reads its own gain from the tables at ss_hot, the folded cascode's output resistance into gm1 and the driver, load and sense resistors into gm2. A gain short of its target lengthens the NMOS cascode to 2 um, then the driver to 0.5 um, then the PMOS cascode and the PMOS sources to 2 um, each kept only while every width stays within the reader's 1000 um and the gain rises.
+
+### Switches
+
+A gate's conductance is the table's saturation gm at the same gate voltage, the square-law channel conductance at zero VDS, read at the table's lowest VDS. Each gate is sized at ss_cold over the levels it passes, vdd/2 ± Vref/2 for the signal gates and vcmi for the gates on the summing side, with the PMOS half twice (signal) or half (vcmi) the NMOS width as on the hand point. Of the lengths allowed, the one of least gate area wins.
+
+| Gate | Limit on its resistance |
+|---|---|
+| input, resample | three quarters of the sampling network, whose time constant settles a full-scale step to a tenth of the residue_error row within the phase |
+| summing_reset | the other quarter |
+| short | the same time constant on the capacitance across the outputs |
+| feedback, dac, summing | R Cu at most a tenth of the solver's closed-loop time constant |
+| reset (op-amp) | gm1 R at most one half, so that an offset does not build up across the first stage |
+
+The tables have no body effect, which costs a short mid-rail NMOS most. The hand point's 1 / 2 um gate measured 54 kOhm at 0.13 um and 11.8 kOhm at 0.3 um (note "Residue stage"), so the gates that pass mid-rail levels start at 0.3 um.
+
+## Results
+
+`bakgain guess specs/NAME.toml` printed these figures. The DC gain and GBW are the guess's own, from the tables at ss_hot, and the currents are those drawn in whole units.
+
+| Figure | adc8 | adc10 | adc12 |
+|---|---|---|---|
+| Cu | 110.7 fF (feedback factor binds) | 211.8 fF (matching) | 3366 fF (matching) |
+| stage feedback factor | 0.410 | 0.432 | 0.470 |
+| GBW target | 55.40 MHz | 68.85 MHz | 82.31 MHz |
+| GBW | 70.25 MHz | 80.41 MHz | 83.92 MHz |
+| DC gain target | 55.89 dB | 67.93 dB | 79.97 dB |
+| DC gain | 72.97 dB | 73.99 dB | 77.21 dB |
+| Cc | 0.385 pF | 0.505 pF | 3.788 pF (noise binds) |
+| nulling resistor | 2.50 kOhm | 1.74 kOhm | 0.90 kOhm |
+| tail | 20 uA | 30 uA | 235 uA |
+| each cascode branch | 12.5 uA | 17.5 uA | 137.5 uA |
+| each side of the second stage | 90 uA | 110 uA | 115 uA |
+| CMFB | 20 uA | 20 uA | 130 uA |
+| supply, counted | 275 uA | 335 uA | 900 uA |
+
+- At 8 bits the input pair's gate and the wiring would take the feedback factor below the specification's 0.41 with the minimum Cu of 13.6 fF, so the feedback factor sets Cu.
+- At 12 bits the noise row sets Cc, and the first stage follows. With every length step taken (both cascodes and the PMOS sources at 2 um, the driver at 0.5 um) the guess gives 77.2 dB against its 80.0 dB target.
+
+### The 10-bit guess on its schematic
+
+We ran the adc10 guess at the six locked corners with the loop, cmfb and step benches on the op-amp and the residue (all sequences) and noise benches on the stage, one ngspice run a bench and corner through `bakgain.spice.run`, with each bench's conditions includes pointed at the guess's own (a script outside the project, not kept).
+
+| Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | settling (mV) | residue_error (mV) | recycled_error (mV) | noise (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 78.68 | 63.90 | **362.18** | 0.839 | 0.030 | 0.027 | 0.154 | 0.476 | 0.264 |
+| ss_hot | 75.05 | 65.65 | 347.80 | 0.295 | 0.252 | 0.247 | 0.415 | 0.823 | 0.274 |
+| ss_cold | 77.30 | 66.10 | 344.42 | 1.47 | 0.069 | 0.074 | 0.199 | 0.529 | 0.238 |
+| ff_cold | 80.97 | 61.73 | **378.78** | 0.330 | 0.006 | 0.005 | 0.149 | 0.481 | 0.271 |
+| ff_hot | 75.02 | 65.64 | **362.23** | 1.34 | 0.191 | 0.159 | 0.349 | 0.736 | 0.275 |
+| ff_hot_hv | 77.89 | 61.22 | **377.26** | 2.38 | 0.024 | 0.017 | 0.197 | 0.506 | 0.312 |
+
+- Every row holds except supply_current at four corners, 3 to 8 % above the row. The simulated supply is 3 to 13 % above the guess's own count of 335 uA, as the first cut's was 8 to 13 % above its unit count.
+- The GBW at ss_hot is 63.9 MHz against the guess's 80.4 MHz, in part because ss_hot's cmim corner is 10 % high where the guess takes typical.
+- `make views SIZING=build/sizer/adc10/first_guess.toml` in a copy of the work tree drew the op-amp at 116.73 x 69.84 um (8153 um2).
+
+### Nulling resistor
+
+The nulling resistor was tried at three rules on the adc10 guess, the rest unchanged, with the same script. The first line is the first cut's placement of the zero near the output pole, a quarter above it, and its figures are the worst of the six corners. The others ran at ss_hot, ff_cold and ff_hot_hv.
+
+| Nulling resistor | least phase_margin (deg) | step_error at ss_hot (mV) |
+|---|---|---|
+| 4.21 kOhm, zero a quarter above the output pole | 72.89 | 1.03 |
+| 0.79 kOhm, 1/gm2 | 55.75 | 0.101 |
+| 1.74 kOhm, zero at ten times the crossover (kept) | 61.22 | 0.252 |
+
+The zero near the output pole of the 2.5 pF bench sits far below the output pole at the stage's light load, and the doublet it leaves settles slowly. At 1/gm2 the margin misses at ff_cold and ff_hot_hv.
+
+## Weaknesses
+
+- The guess's count of supply current is 4 % below the row at 10 bits, and the simulated current misses it. The second stage at 2.2 times the crossover takes 220 uA, where the hand point takes 170 uA.
+- The rule for the nulling resistor comes from the three runs above on one guess, not from a derivation.
+- The switch conductance has no body effect and reads saturation gm for channel conductance. On the hand point's input gate it gives 3.85 kOhm where the residue bench's replica reads 2.65 kOhm at ss_cold (`bakgain.sizing.guess.conductance` by hand, not kept). The 10-bit input gate is about a third of the hand point's width.
+- `make views` on the 8-bit guess stops in routing (no room for a stub from reset_pmos among the input pair's stubs). The 12-bit guess draws at 105869 um2, far past the area row.
+- The 12-bit guess's CMFB scales with its folding current of 255 uA to 130 uA, and its supply is 900 uA. The noise row at 12 bits asks a Cc of 3.8 pF, and the current follows it.
+- The load across the outputs at 12 bits is the kit's smallest capacitor, 2.1 fF, since the feedback network alone exceeds 0.73 pF.
