@@ -51,6 +51,10 @@ def main(argv=None):
     area.add_argument("sizing", type=Path)
     area.add_argument("--drawn", type=Path, help="the op-amp's GDS, whose bounding box the estimate is held against")
     area.add_argument("--output", type=Path, help="also write the tables here")
+    guesses = commands.add_parser("guess", help="a hand-style first sized point from a specification, its minimums and the gm/ID tables")
+    guesses.add_argument("spec", type=Path)
+    guesses.add_argument("--output", type=Path, help="default: build/sizer/NAME/first_guess.toml")
+    guesses.add_argument("--tables", type=Path, default=Path("build") / "gmid")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -77,6 +81,9 @@ def main(argv=None):
     if arguments.command == "area":
         from bakgain.sizing import area
         return area.command(arguments.sizing, arguments.drawn, arguments.output)
+    if arguments.command == "guess":
+        from bakgain.sizing import guess
+        return guess.command(arguments.spec, arguments.output, arguments.tables)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))
