@@ -46,7 +46,7 @@ Findings
      - The loop bench's crossover is the loop gain's (β about 0.49), so an 80 MHz GBW reads about 37 MHz and a correct prediction misses the proof's 25 %.
      - moderate
      - The loop bench also prints gbw_mhz, the open-loop gain times frequency a decade below crossover.
-     - ``benches/loop.sp`` prints gbw_mhz. ``tests/test_loop_reading.py::test_gbw_by_hand`` checks it at tt against the open-loop gain read by hand from the AC data a decade below crossover, and ugf_mhz against the crossover. The comparison with the predicted GBW waits on ``brief:proof:agreement``.
+     - ``benches/loop.sp`` prints gbw_mhz. ``tests/test_loop_reading.py::test_gbw_by_hand`` checks it at tt against the open-loop gain read by hand from the AC data a decade below crossover, and ugf_mhz against the crossover. ``bakgain predict --agreement`` holds the predicted GBW against gbw_mhz at tt, within 3.8 % on the committed point and its first guess (note "First guess, predicted figures and area model"). The proof's sized points wait on ``brief:proof:agreement``.
    * - R7
      - A CMFB on the second stage alone leaves the first stage's output common mode to three mirrored currents. An error of 1 % of 20 µA across about 5 MΩ moves it to a rail, a stuck state at sf, at fs or under mismatch.
      - serious

@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. Its layout and the sizer are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. The sizer has its start: a first guess from a specification, predicted figures from the gm/ID tables and an area model. The stage's layout and the sizer's search are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Use
 
@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 
 | Command | What it does |
 |---|---|
-| `make` | writes the minimums of every specification, builds the gm/ID tables, the op-amp's and the stage's netlists and the op-amp's layout from `designs/adc10/sizing.toml`, and runs `signoff run signoff/mdac.toml` |
+| `make` | writes the minimums and the first guess of every specification, builds the gm/ID tables, the op-amp's and the stage's netlists and the op-amp's layout from `designs/adc10/sizing.toml`, and runs `signoff run signoff/mdac.toml` |
 | `make test` | builds the views and the tables and passes the tests (pytest) |
 
 The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
@@ -22,6 +22,8 @@ The solver runs on its own too. After `make test`, `.venv/bin/bakgain requiremen
 `.venv/bin/bakgain offset designs/adc10/sizing.toml` prints the op-amp's input-referred offset sigma at each locked corner with each device group's part. With `--case` it also runs the step bench at plus and minus three sigma of offset, and with `--samples 40` it compares the estimate with 40 mismatch samples at tt. After `make`, `.venv/bin/bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies` runs the loop and cmfb benches at ff_cold and ss_hot with each resistor body's capacitance put back on its resistor's terminals, since signoff's extraction leaves it on a floating node (note "Op-amp first-stage reset").
 
 `.venv/bin/bakgain offset designs/adc10/sizing.toml --stage` runs the residue bench's worst sequence at plus and minus three sigma of the op-amp's offset, inside the stage, at each locked corner (note "Residue stage").
+
+`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and with `--agreement` holds them against the loop and noise benches at tt. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
@@ -51,7 +53,7 @@ The project needs these on the machine.
 | `bakgain/requirements.py` | the requirement solver, run as `bakgain requirements` |
 | `bakgain/gmid/` | the gm/ID sweeps, run as `bakgain tables`, the table reader and the figures |
 | `designs/adc10/sizing.toml` | the sized point of the op-amp and the residue stage |
-| `bakgain/sizing/` | the reader of a sized point (`__init__.py`) |
+| `bakgain/sizing/` | the reader of a sized point (`__init__.py`), the first guess (`guess.py`), the predicted figures (`predict.py`) and the area model (`area.py`) |
 | `bakgain/circuits/ota.py` | the op-amp's netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/circuits/mdac.py` | the residue stage's netlist generator, writes `build/cells/mdac.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |

@@ -1,6 +1,8 @@
-# First guess
+# First guess, predicted figures and area model
 
-## Design
+The sizer starts from three parts of `bakgain/sizing/`: a hand-style first guess from a specification, the two-stage hand model that predicts a sized point's figures, and an area estimate held against drawn layouts. The optuna search that uses them is not built yet.
+
+## First guess
 
 `bakgain guess SPEC` turns a converter specification into a hand-style sized point, the sizer's starting point. It takes the solver's minimums (`bakgain/requirements.py`) and reads the gm/ID tables at ss_hot for the op-amp and at ss_cold for the switches. `make guess` writes `build/sizer/NAME/first_guess.toml` for every specification under `specs/`, and the generators and `make views SIZING=...` read it as they read a committed point. Its first comment lines give its targets and its own figures. `bakgain/sizing/guess.py` holds every rule below as a named constant.
 
@@ -36,7 +38,7 @@ A gate's conductance is the table's saturation gm at the same gate voltage, the 
 
 The tables have no body effect, which costs a short mid-rail NMOS most. The hand point's 1 / 2 um gate measured 54 kOhm at 0.13 um and 11.8 kOhm at 0.3 um (note "Residue stage"), so the gates that pass mid-rail levels start at 0.3 um.
 
-## Results
+### Results
 
 `bakgain guess specs/NAME.toml` printed these figures. The DC gain and GBW are the guess's own, from the tables at ss_hot, and the currents are those drawn in whole units.
 
@@ -61,7 +63,7 @@ The tables have no body effect, which costs a short mid-rail NMOS most. The hand
 
 ### The 10-bit guess on its schematic
 
-We ran the adc10 guess at the six locked corners with the loop, cmfb and step benches on the op-amp and the residue (all sequences) and noise benches on the stage, one ngspice run a bench and corner through `bakgain.spice.run`, with each bench's conditions includes pointed at the guess's own (a script outside the project, not kept).
+We ran the adc10 guess of 12c5dc7, which `make guess` at 75057d0 writes byte for byte, at the six locked corners with the loop, cmfb and step benches on the op-amp and the residue (all sequences) and noise benches on the stage, one ngspice run a bench and corner through `bakgain.spice.run`, with each bench's conditions includes pointed at the guess's own (a script outside the project, not kept).
 
 | Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | settling (mV) | residue_error (mV) | recycled_error (mV) | noise (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,8 +90,85 @@ The nulling resistor was tried at three rules on the adc10 guess, the rest uncha
 
 The zero near the output pole of the 2.5 pF bench sits far below the output pole at the stage's light load, and the doublet it leaves settles slowly. At 1/gm2 the margin misses at ff_cold and ff_hot_hv.
 
+## Predicted figures
+
+`bakgain predict SIZING` gives a sized point's figures at every locked corner from the gm/ID tables by the two-stage hand model of `bakgain/sizing/predict.py`, with no simulation. A figure that needs a table point off the grid is an error that names the device and the limit.
+
+- Each device is read from its table at its L and current. Mirror copies take the reference's VGS and move by gds/ID times their own VDS less VGS. The folding node sits at the sink's Vdsat plus 0.1 V, the outputs at vdd/2, and every device at VSB = 0.
+- DC gain, GBW and phase margin are those of the loop bench's circuit, feedback factor 1/2 by 1 pF and 2 pF on each output, with the op-amp's own capacitances from the tables.
+- Settling at 40 ns is slewing plus linear settling, as the solver's formula, at the stage's load and feedback factor with ideal switches.
+- Noise is kT/C of C1 + C2 a side plus the channel noise 4 kT γ gm of each transistor on the signal path and the nulling resistor's 4 kT/R, each through the stage's closed loop from 1 Hz to 100 GHz, halved to the stage input. γ is 2/3.
+- The offset is `bakgain offset`'s gm-weighted sum with gm and Id from the tables, and the supply is the sum of the branch currents.
+
+On the committed 10-bit point (`bakgain predict designs/adc10/sizing.toml` at cde6b5d):
+
+| Corner | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Slew (V/us) | Settling at 40 ns (mV) | Noise (mV) | Offset sigma (mV) | Supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 76.28 | 94.1 | 65.63 | 83.3 | 0.011 | 0.248 | 3.527 | 316.7 |
+| ss_hot | 72.48 | 70.9 | 66.09 | 70.1 | 0.139 | 0.245 | 3.248 | 299.8 |
+| ss_cold | 74.69 | 85.5 | 68.13 | 68.5 | 0.030 | 0.221 | 3.342 | 297.8 |
+| ff_cold | 78.68 | 119.4 | 63.59 | 102.0 | 0.001 | 0.263 | 3.769 | 337.6 |
+| ff_hot | 71.76 | 75.3 | 65.29 | 76.5 | 0.084 | 0.246 | 3.424 | 316.7 |
+| ff_hot_hv | 74.38 | 99.1 | 59.98 | 103.3 | 0.006 | 0.284 | 3.618 | 338.2 |
+
+### Agreement with ngspice
+
+`bakgain predict SIZING --agreement` also runs the loop bench on the point's op-amp and the noise bench on its stage at tt, and holds the prediction to the plan's bounds. Both runs below are of that command, the committed point's at cde6b5d and the first guess's at 75057d0.
+
+| Figure | Bound | Committed point, predicted | ngspice | Difference | First guess, predicted | ngspice | Difference |
+|---|---|---|---|---|---|---|---|
+| dc_gain_db | 3 dB | 76.28 | 77.36 | −1.08 dB | 77.84 | 78.68 | −0.85 dB |
+| gbw_mhz | 25 % | 94.08 | 91.85 | +2.4 % | 87.58 | 84.38 | +3.8 % |
+| phase_margin_deg | 8 deg | 65.64 | 67.48 | −1.84 deg | 62.28 | 63.90 | −1.62 deg |
+| total_noise_mv | 25 % | 0.248 | 0.308 | −19.5 % | 0.214 | 0.264 | −18.9 % |
+
+- Every figure is within its bound on both points.
+- The first noise model held only the first stage through its noise factor and gave 0.217 mV on the committed point, −29.8 %, a miss. A `.noise` run of the noise bench's amplify phase, each device's spectrum integrated (scripts outside the project, not kept), put 70.5 % of the amplify power in the four first-stage groups, 8.6 % in the nulling resistors, 7.0 % in the PMOS cascodes, 10.2 % in the second stage and 3.1 % in the switches. We then added the cascodes, the second stage and the nulling resistor to the model. No constant was fitted and γ stayed at 2/3, but the change was made after that comparison on that point, and the first guess is the only point that saw the model fresh.
+- The same comparison at every locked corner on the committed point (a script calling `agreement` corner by corner, not kept) gave the gain 1.08 to 2.54 dB low, the GBW 1.4 to 5.8 % high, the phase margin 1.70 to 3.77 deg low and the noise 19.5 to 22.3 % low.
+
+## Area model
+
+`bakgain area SIZING` estimates the op-amp's and the stage's area with their parts (`bakgain/sizing/area.py`). Each device's footprint is the outline the layout generator gives it, from the rule numbers of `bakgain/layout/tech.py`, which KLayout's Python and the venv both import. The layout generator reads the resistor reaches and the part reaches from there too, and stops when the kit's resistor PCell differs from them. The parts' sum is multiplied by a routing factor of 2.497, fitted on drawn layouts. The stage has no layout, so its estimate is the op-amp's plus its own parts (a 2 × 2 core of each capacitor's units in a ring of dummies, the load capacitors and 23 transmission gates) with the same factor.
+
+On the committed point (`bakgain area designs/adc10/sizing.toml --drawn build/gds/ota.gds` at 1d2a9e5):
+
+| Part | Devices | Area (um2) |
+|---|---|---|
+| op-amp transistors | 31 | 1168 |
+| input pair and its dummies | 4 | 68 |
+| guard rings, well and substrate | | 98 |
+| capacitors | 4 | 889 |
+| resistors | 4 | 150 |
+| routing | | 3553 |
+| op-amp | | 5926 |
+| stage's capacitor array with dummies | 16 | 3079 |
+| load capacitors | 2 | 290 |
+| switches | 46 | 408 |
+| stage's routing | | 5654 |
+| stage | | 15358 |
+
+### Agreement with drawn layouts
+
+Each point was drawn with `make views SIZING=...` in its own copy of the work tree, and its drawn area is the op-amp's bounding box. The older points lack the reset groups and `[mdac]`, which we added with the committed values (`[mdac]` does not enter the op-amp's area). The factor is the geometric mean of drawn over device area on the first five points, so those five are not independent. The leave-one-out column fits it on the other four. The first guess was not in the fit. The table of the first five is from a script outside the project (not kept) at 1d2a9e5, the first guess's from `bakgain area build/sizer/adc10/first_guess.toml --drawn ...` at 75057d0.
+
+| Point | Drawn (um2) | Estimate (um2) | Error | Leave-one-out error |
+|---|---|---|---|---|
+| first cut, c6e09f2 | 6137 | 6383 | +4.0 % | +5.0 % |
+| committed point | 6234 | 5926 | −4.9 % | −6.1 % |
+| second cut before the reset, df15bd7 | 5914 | 5929 | +0.3 % | +0.3 % |
+| second cut as first committed, 96a9a55 | 5914 | 6002 | +1.5 % | +1.9 % |
+| reset point, ce39dad | 5914 | 5878 | −0.6 % | −0.8 % |
+| first guess, adc10 | 8153 | 6482 | −20.5 % | not in the fit |
+
+- Every point is within the plan's 30 %. The five fitted points lie close together, and the first guess, the one point the fit never saw, is the farthest off.
+- The drawn box does not shrink with every device. It is set by the widest row and the tallest parts, so halving the Miller capacitors takes 292 um2 off the parts and nothing off the box (the half_cc fault's point, −16.6 %), and the 17th load finger adds 19 um2 of parts and 320 um2 of box.
+
 ## Weaknesses
 
+- The predicted gain and phase margin are low at every corner, since the cascodes are read without body effect. At ff_hot_hv the predicted margin is 59.98 deg against 63.75 deg simulated.
+- The predicted noise is within its bound by only 2.7 to 5.5 %, and the model's noise change was made after the first comparison (section Predicted figures).
+- A sizer that minimises the area estimate gets credit for shrinks the drawn box does not show. The stage's estimate has no drawn layout to hold it.
+- The area model assumes finger widths of 0.3 um and more. Below that the kit's MOS PCell draws a wider pitch than the layout generator and the model take (0.87 um against 0.81 um for a 0.15 / 0.13 um NMOS), and the reader allows fingers down to 0.15 um.
 - The guess's count of supply current is 4 % below the row at 10 bits, and the simulated current misses it. The second stage at 2.2 times the crossover takes 220 uA, where the hand point takes 170 uA.
 - The rule for the nulling resistor comes from the three runs above on one guess, not from a derivation.
 - The switch conductance has no body effect and reads saturation gm for channel conductance. On the hand point's input gate it gives 3.85 kOhm where the residue bench's replica reads 2.65 kOhm at ss_cold (`bakgain.sizing.guess.conductance` by hand, not kept). The 10-bit input gate is about a third of the hand point's width.
