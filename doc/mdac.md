@@ -65,7 +65,7 @@ The sized point's `[mdac]` part is a hand first cut. The sizer will start from i
 - The gates to vcmi pass 0.3 V, where the NMOS has full drive. Each sits on the summing node or C1's inner plate, so they are small and short.
 - The feedback, DAC and summing gates are in the amplify loop. Doubling or halving them moved settling at ss_hot by less than 0.04 mV, with the larger gates worse for their capacitance on the loop's nodes.
 
-We reached this point in three steps, with the residue and noise benches on the schematic. Each step changed only the groups named. The runs used scripts outside the project, not kept.
+We reached this point in three steps from the sized point of ef315df, with the residue and noise benches on the schematic. Each step changed only the groups named. The runs used scripts outside the project, not kept.
 
 | Step | settle_error at ss_hot (mV) | total_noise at ff_hot_hv (mV) |
 |---|---|---|
@@ -103,7 +103,7 @@ We reached this point in three steps, with the residue and noise benches on the 
 - The amplify part is the output noise with D = 0, halved to refer it to the stage input.
 - In amplify the summing nodes float. A noiseless 100 MOhm resistor across each capacitor closes the loop at DC with the capacitors' own ratio, and a tenth of it moves no figure. A common-mode servo holds the summing nodes at vcmi.
 - The deck refuses an amplify operating point that puts a summing node more than 5 mV from vcmi or leaves more than 1 mV across the outputs, and a part of zero. ngspice takes an unknown output node for a new and silent one.
-- At tt the sampled part is 4 to 6 % above kT/Cu worked by hand, which `tests/test_noise.py` holds within 15 %.
+- In the run of section Figures the sampled part at tt is 0.146 mV against kT/Cu of 0.140 mV worked by hand for the drawn unit, 4 % above. `tests/test_noise.py` holds the two within 15 %.
 
 ## Offset case
 
@@ -136,7 +136,7 @@ From the `signoff run` inside `.ci/run` on a clean clone at b981205, on two core
 
 ## Early amplify end
 
-We ran copies of the residue bench once at tt on the sized point of this note, with pae driven as pa, and with pae as pa and the selects opening together with pa as well (a script outside the project, not kept). The design keeps its early amplify end.
+We ran copies of the residue bench once at tt on the tree of c2f346c, with pae driven as pa, and with pae as pa and the selects opening together with pa as well (a script outside the project, not kept). The design keeps its early amplify end.
 
 | Sequence | First code | residue_error as built (mV) | recycled_error as built (mV) | recycled_error, pae as pa (mV) | recycled_error, pae as pa and no select tail (mV) |
 |---|---|---|---|---|---|
@@ -156,7 +156,7 @@ We ran copies of the residue bench once at tt on the sized point of this note, w
 | tt | 0.2866 | 0.3140 | 268.9 |
 | ss_hot | 0.2964 | 0.2952 | 134.4 |
 
-A copy of the stage with C1's inner plate resampled to vcm climbs cycle by cycle towards vcm and takes the margin below zero at both corners, which the test shows. The figures are from `tests/cases/conversion.sp` on the sized point of this note, run by a script outside the project.
+A copy of the stage with C1's inner plate resampled to vcm climbs cycle by cycle towards vcm and takes the margin below zero at both corners, which the test shows. The figures are from `tests/cases/conversion.sp` on the tree of c2f346c, run by a script outside the project.
 
 ## Crossings
 
