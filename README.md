@@ -89,5 +89,5 @@ We ran `.ci/run` on a clean clone at commit b981205 with an empty HOME, held to 
 
 The tests took 181 s of the run.
 
-- The stage's Monte Carlo is 120 runs of gain_mc, 3.3 to 6.6 s each and 475 s of run time in all, two at once. It added 214 s to the spec check against the run at c2f346c, which had everything else, a fifth of the whole run.
+- The stage's Monte Carlo is 120 runs of gain_mc, 475 s of run time in all, two at once. One sample took 3.4 to 5.1 s at tt, 3.3 to 6.6 s at ss_hot and 3.3 to 5.4 s at ff_hot, with a median of 3.9 s at each. It added 214 s to the spec check against the run at c2f346c, which had everything else, a fifth of the whole run.
 - The stage's offset case is the next largest part, 88 to 113 s a corner at c2f346c, since it runs the residue bench with the extracted op-amp inside, whose transients take about five times longer than the schematic's (note "Op-amp layout"). The residue bench takes 20 to 25 s a corner and the noise bench 1 to 2 s (note "Residue stage").
