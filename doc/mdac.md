@@ -63,7 +63,7 @@ The sized point's `[mdac]` part is a hand first cut. The sizer will start from i
 - The gates that pass a signal sit near mid-rail, where ss_cold leaves a short device little overdrive, so they are 0.3 um long. The kit's threshold falls with length. A 1 / 2 um gate at 0.54 V and ss_cold measures 54 kOhm at 0.13 um and 11.8 kOhm at 0.3 um, and 0.5 um gains nothing more.
 - The input gate was sized from residue_error at ss_cold. The zero sequence samples 0.125 V from mid-rail on each side, where the gate conducts least. On the 16 um units of the second step below, a gate of 0.3 / 0.6 um gave 14.4 mV there. On the kept point a tenth of the drawn widths gives 4.3 mV (review R14). Both ran by a script outside the project, not kept, on copies of the sized point. At the drawn size the bench's replica reads 2.65 kOhm at ss_cold.
 - The gates to vcmi pass 0.3 V, where the NMOS has full drive. Each sits on the summing node or C1's inner plate, so they are small and short.
-- The feedback, DAC and summing gates are in the amplify loop. Doubling or halving them moved settling at ss_hot by less than 0.04 mV, with the larger gates worse for their capacitance on the loop's nodes.
+- The feedback, DAC and summing gates are in the amplify loop. On the point of ef315df, doubling or halving them moved settling at ss_hot by less than 0.04 mV, with the larger gates worse for their capacitance on the loop's nodes.
 
 We reached this point in three steps from the sized point of ef315df, with the residue and noise benches on the schematic. Each step changed only the groups named. The runs used scripts outside the project, not kept.
 
