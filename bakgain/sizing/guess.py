@@ -6,6 +6,7 @@ from pathlib import Path
 from bakgain import gmid, requirements, spice
 from bakgain.sizing import MDAC_SWITCHES, MINIMUM, OTA_GROUPS, SizingError
 from bakgain.sizing import load as load_point
+from bakgain.sizing import predict
 
 BOLTZMANN = requirements.BOLTZMANN
 KELVIN = requirements.KELVIN
@@ -20,11 +21,6 @@ class GuessError(Exception):
 # where a mid-rail gate has the least overdrive.
 DESIGN_CORNER = "ss_hot"
 SWITCH_CORNER = "ss_cold"
-
-# KIT
-# rppd and rhigh sheet resistances in Ohm per square, from the kit's cornerRES.lib and the IHP SG13G2 notes.
-RPPD_SQUARE = 260.0
-RHIGH_SQUARE = {"typ": 1360.0, "bcs": 1020.0, "wcs": 1700.0}
 
 # DRAWING
 FINGER_MOST = 5.0
@@ -379,7 +375,7 @@ def gain(spec, tables, lengths, currents, gm1, gm2):
     points = operating_points(spec, tables, lengths)
     fold, cmfb_sink, i2 = currents["fold"], currents["cmfb_sink"], currents["second_side"]
     sense = HAND["sense_resistor"]
-    sense_r = RHIGH_SQUARE[corner(DESIGN_CORNER).res] * sense["l"] / sense["w"]
+    sense_r = square("rhigh", corner(DESIGN_CORNER).res) * sense["l"] / sense["w"]
     gds = {
         "input": output_conductance(points["input"], currents["input"]),
         "sink": output_conductance(points["sink"], fold - cmfb_sink),
@@ -404,6 +400,14 @@ def cmfb_sink_gm_id(tables):
     """gm/ID of the CMFB sink, drawn with the CMFB diode's fingers at its current a finger."""
     kind, finger, length, count = CMFB_FINGERS["cmfb_diode"]
     return gm_id_at(tables.design[kind], CMFB_STEP / (count * finger * 1e-6), length * 1e-6, DRAIN["cmfb_sink"])
+
+
+def square(kind, res):
+    """A resistor's sheet resistance from the kit's corner file, as the predicted figures read it."""
+    try:
+        return predict.sheet(kind, res)
+    except (predict.PredictError, spice.SimulationError) as error:
+        raise GuessError(str(error)) from None
 
 
 def corner(name):
@@ -528,7 +532,7 @@ def draw(guess, tables):
     # COMPENSATION
     ota["miller"] = cmim(guess.cc)
     ota["nulling"] = {"kind": "rppd", "w": NULLING_WIDTH,
-                      "l": max(MINIMUM["rppd"]["l"], up(guess.nulling / RPPD_SQUARE * NULLING_WIDTH, FINGER_GRID))}
+                      "l": max(MINIMUM["rppd"]["l"], up(guess.nulling / square("rppd", "typ") * NULLING_WIDTH, FINGER_GRID))}
 
     # CMFB
     ota.update({name: dict(table) for name, table in HAND.items() if name.startswith("sense")})

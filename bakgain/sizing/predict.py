@@ -148,13 +148,18 @@ def temperature_factor(coefficients, temp):
     return 1 + coefficients[0] * rise + coefficients[1] * rise ** 2
 
 
+def sheet(kind, res):
+    """The sheet resistance in Ohm per square of rhigh or rppd at the kit's resistor corner res."""
+    return corner_parameter(models() / "cornerRES.lib", f"res_{res}", RESISTORS[kind]["sheet"])
+
+
 def resistance(device, corner):
     if device.kind not in RESISTORS:
         raise PredictError(f"{device.name} is a {device.kind}, not a resistor of {', '.join(RESISTORS)}")
     model = RESISTORS[device.kind]
-    sheet = corner_parameter(models() / "cornerRES.lib", f"res_{corner.res}", model["sheet"])
+    sheet_resistance = sheet(device.kind, corner.res)
     width = device.w * 1e-6 + model["width"]
-    body = sheet * device.l * 1e-6 / width * temperature_factor(model["tc"], corner.temp)
+    body = sheet_resistance * device.l * 1e-6 / width * temperature_factor(model["tc"], corner.temp)
     ends = 2 * model["end"] / (device.w * 1e-6) * temperature_factor(model["end_tc"], corner.temp)
     return body + ends
 
