@@ -37,6 +37,17 @@ def corners(path=LIMITS):
     return {corner.name: corner for corner in found}
 
 
+def run_name(path):
+    """A sized point's run folder name, its path under the project without the suffix, so that the first
+    guesses of two specifications and the committed point each get their own."""
+    path = Path(path).resolve()
+    try:
+        parts = path.relative_to(ROOT).with_suffix("").parts
+    except ValueError:
+        parts = ("outside", *path.with_suffix("").parts[1:])
+    return Path(*parts)
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "ihp-sg13g2").is_dir():
