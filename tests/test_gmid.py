@@ -134,6 +134,18 @@ def test_interpolation_by_hand(tmp_path):
     assert (point.gm_id, point.l, point.vds) == (12.5, 400e-9, 0.3)
 
 
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_kept_branch_reads_as_numpy_interpolation(tables, device):
+    table = gmid.load(device, "tt", tables)
+    branch = table.branch(0.5e-6, 0.4)
+    rising = branch["gm_id"][::-1]
+    for gm_id in (rising[0], rising[1], (rising[3] + rising[4]) / 2, 12.0, rising[-1]):
+        for _ in range(2):
+            found = table.on_curve(gm_id, 500, 400)
+            for column, values in branch.items():
+                assert found[column] == pytest.approx(np.interp(gm_id, rising, values[::-1]), rel=1e-12, abs=1e-30), column
+
+
 def test_grid_point_is_the_curve(tmp_path):
     point = small(tmp_path).at(15, 200e-9, 0.4)
     assert (point.vgs, point.id_w, point.gm_gds) == pytest.approx((0.4, 2, 20))

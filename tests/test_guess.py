@@ -6,9 +6,9 @@ import subprocess
 
 import pytest
 
-from bakgain import gmid, requirements, sizing
+from bakgain import gmid, requirements, sizing, spice
 from bakgain.__main__ import main
-from bakgain.sizing import guess
+from bakgain.sizing import guess, predict
 from bakgain.sizing.guess import GuessError
 from conftest import ROOT
 
@@ -34,7 +34,7 @@ def tables_copy(tmp_path):
     folder = tmp_path / "gmid"
     folder.mkdir()
     for device in gmid.DEVICES:
-        for corner in CORNERS:
+        for corner in spice.corners():
             shutil.copy(gmid.path(device, corner), folder)
     return folder
 
@@ -46,18 +46,46 @@ def test_guesses_do_not_fall_as_resolution_rises(guesses, figure):
     assert values == sorted(values), f"{figure}: {dict(zip(NAMES, values))}"
 
 
-def test_each_guess_meets_its_gbw_target(guesses):
+def test_time_constant_does_not_rise_as_resolution_rises(guesses):
+    values = [guesses[name].tau for name in NAMES]
+    assert values == sorted(values, reverse=True), dict(zip(NAMES, values))
+
+
+def test_each_guess_is_within_the_solvers_time_constant(guesses):
     for name, result in guesses.items():
-        assert result.gbw >= result.gbw_target, name
+        assert result.tau <= result.minimums.time_constant, name
+
+
+def test_a_faster_specification_raises_the_first_stage(guesses, tmp_path):
+    # Settling to half the error asks a time constant below the 10-bit guess's own at its first draw.
+    faster = guess.first_guess(requirements.load(spec_with(tmp_path, "settling_error", '"0.25 mV"')))
+    ten = guesses["adc10"]
+    assert faster.minimums.time_constant < ten.tau
+    assert ten.scale == 1
+    assert faster.scale > 1
+    assert faster.tau <= faster.minimums.time_constant
+    assert faster.currents["tail"] > ten.currents["tail"]
 
 
 @pytest.mark.parametrize("name", [
     "adc8", "adc10",
-    pytest.param("adc12", marks=pytest.mark.xfail(strict=True, reason="the longest lengths the guess tries give 77.2 dB "
+    pytest.param("adc12", marks=pytest.mark.xfail(strict=True, reason="the longest lengths the guess tries give 77.5 dB "
                                                   "at ss_hot against a target of 80.0 dB")),
 ])
 def test_each_guess_reaches_its_gain_target(guesses, name):
     assert guesses[name].gain_db >= guesses[name].gain_target_db
+
+
+# ONE MODEL
+def test_guess_and_predict_print_the_same_figures(tmp_path, capsys, guesses):
+    output = tmp_path / "first_guess.toml"
+    assert main(["guess", str(SPECS / "adc10.toml"), "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    assert main(["predict", str(output)]) == 0
+    table = capsys.readouterr().out.split("\n\nlocked rows")[0]
+    assert table in printed
+    assert predict.predict(output) == guesses["adc10"].predicted
+    assert guesses["adc10"].gain_db == guesses["adc10"].predicted[guess.DESIGN_CORNER].dc_gain_db
 
 
 # WORST OF TWO

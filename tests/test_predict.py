@@ -6,9 +6,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from bakgain import gmid, sizing, spice
+from bakgain import gmid, offset, sizing, spice
 from bakgain.__main__ import main
-from bakgain.sizing import predict
+from bakgain.sizing import area, predict
 from bakgain.sizing.predict import PredictError
 from conftest import ROOT, SIZING
 from test_sizing import change, write
@@ -267,8 +267,90 @@ def test_garbled_table_fails_and_writes_nothing(tmp_path, capsys):
 def test_command_prints_a_line_for_each_locked_corner(tmp_path, capsys):
     assert run_in(tmp_path, ["predict", str(SIZING), "--tables", str(TABLES)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    names = [line.split("|")[1].strip() for line in lines[2:]]
+    names = [line.split("|")[1].strip() for line in lines[2:3 + len(spice.corners())]]
     assert names == [*spice.corners(), "worst"]
+
+
+# LOCKED ROWS
+def limits_with(tmp_path, row, old, new):
+    text = spice.LIMITS.read_text()
+    start = text.index(f'name = "{row}"')
+    end = text.index("[[", start)
+    assert text.count(old, start, end) == 1, (row, old)
+    path = tmp_path / "limits.toml"
+    path.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+    return path
+
+
+def test_rows_are_the_locked_ones_with_their_senses():
+    found = {row.figure: (row.name, row.bound) for row in predict.rows()}
+    assert found == {"dc_gain_db": ("dc_gain", "min"), "phase_margin_deg": ("phase_margin", "min"),
+                     "supply_ua": ("supply_current", "max"), "settle_error_mv": ("settling", "max"),
+                     "total_noise_mv": ("noise", "max"), "area_um2": ("area", "max")}
+
+
+@pytest.mark.parametrize("bound, limit, inside, past", [("min", 60.0, 60.0, 59.999), ("max", 350.0, 350.0, 350.001)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_just_inside_and_just_past(bound, limit, inside, past, order):
+    figure = "phase_margin_deg" if bound == "min" else "supply_ua"
+    row = predict.Row("row", figure, bound, limit, "")
+    values = [("near", inside), ("far", inside + (1 if bound == "min" else -1))][::order]
+    results = {name: SimpleNamespace(**{figure: value}) for name, value in values}
+    [found] = predict.judge(results, [row])
+    assert (found.corner, found.met, found.margin) == ("near", True, 0.0)
+    values = [("near", inside), ("past", past)][::order]
+    results = {name: SimpleNamespace(**{figure: value}) for name, value in values}
+    [found] = predict.judge(results, [row])
+    assert (found.corner, found.met) == ("past", False)
+    assert "rows missed: row" in predict.verdict([found])
+
+
+def test_area_row_is_judged_once_for_every_corner(at_tt):
+    [row] = [row for row in predict.rows() if row.name == "area"]
+    [found] = predict.judge({"tt": at_tt}, [row])
+    assert found.corner == "every corner"
+    assert found.value == pytest.approx(area.mdac(sizing.load(SIZING)).area)
+
+
+@pytest.mark.parametrize("row, old, new, message", [
+    ("phase_margin", "min = 60", "max = 60", "worsens as it goes to its min"),
+    ("supply_current", "max = 350", "min = 350", "worsens as it goes to its max"),
+    ("noise", "max = 0.4", "max = 0.4\nmin = 0.1", "min and max, not one bound"),
+    ("settling", "max = 0.5", "", "neither min nor max"),
+    ("dc_gain", "min = 70", 'min = "70"', "not a number"),
+    ("area", 'name = "area"', 'name = "stage_area"', "no row area"),
+])
+def test_a_row_that_cannot_judge_its_figure_fails(tmp_path, row, old, new, message):
+    with pytest.raises(PredictError, match=message):
+        predict.rows(limits_with(tmp_path, row, old, new))
+
+
+def test_missing_and_garbled_limits_fail(tmp_path):
+    with pytest.raises(PredictError, match="no limits file"):
+        predict.rows(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(spice.LIMITS.read_text().replace("[[spec]]", "[[spec]", 1))
+    with pytest.raises(PredictError, match="not a TOML file"):
+        predict.rows(garbled)
+
+
+@pytest.mark.parametrize("minimum, strict, code", [(50, False, 0), (50, True, 0), (70, False, 0), (70, True, 1)])
+def test_a_missed_row_exits_one_only_when_strict(tmp_path, monkeypatch, capsys, at_tt, minimum, strict, code):
+    monkeypatch.setattr(spice, "LIMITS", limits_with(tmp_path, "phase_margin", "min = 60", f"min = {minimum}"))
+    monkeypatch.setattr(predict, "predict", lambda *arguments: {"tt": at_tt})
+    assert predict.command(SIZING, TABLES, strict=strict) == code
+    text = capsys.readouterr().out
+    assert ("rows missed: phase_margin" in text) == (minimum > at_tt.phase_margin_deg)
+    assert "every row met" in text or "rows missed" in text
+
+
+def test_missing_limits_fail_the_command(tmp_path, monkeypatch, capsys, at_tt):
+    monkeypatch.setattr(spice, "LIMITS", tmp_path / "none.toml")
+    monkeypatch.setattr(predict, "predict", lambda *arguments: {"tt": at_tt})
+    assert predict.command(SIZING, TABLES) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no limits file" in output.err
 
 
 # AGREEMENT
@@ -280,3 +362,12 @@ def agreement(tmp_path_factory):
 @pytest.mark.parametrize("name", ["dc_gain_db", "gbw_mhz", "phase_margin_deg", "total_noise_mv"])
 def test_agreement_at_tt(agreement, name):
     assert agreement.holds(name), agreement.table()
+
+
+# OFFSET
+def test_offset_sigma_near_bakgain_offset_at_tt(at_tt, point, tmp_path):
+    # The same sum on ngspice's operating point. The committed point gave 3.527 mV here against 3.312 mV.
+    netlist = offset.generate(point, tmp_path / "netlist")
+    simulated = offset.estimate(point, netlist, netlist, spice.header(spice.corners()["tt"]), tmp_path / "tt",
+                                offset.parameters())
+    assert at_tt.offset_sigma_mv == pytest.approx(simulated.sigma_mv, rel=0.1)

@@ -119,6 +119,7 @@ class Table:
                 if np.any(np.diff(chosen[:, 2]) <= 0):
                     raise TableError(f"{self.name}: VGS does not rise along the curve at L = {l_nm} nm, VDS = {vds_mv} mV")
                 self.curves[l_nm, vds_mv] = {column: chosen[:, index] for index, column in enumerate(COLUMNS)}
+        self.branches = {}
         self.lengths = sorted({key[0] for key in self.curves})
         self.drain_voltages = sorted({key[1] for key in self.curves})
 
@@ -149,14 +150,26 @@ class Table:
             raise TableError(f"{self.name}: gm/ID does not fall steadily above its peak at L = {l * 1e9:.0f} nm, VDS = {vds:g} V")
         return {column: values[start:] for column, values in curve.items()}
 
+    def rising(self, l_nm, vds_mv):
+        """The branch with gm/ID rising, kept once read, as the sizer reads each curve many times."""
+        key = l_nm, vds_mv
+        if key not in self.branches:
+            branch = self.branch(l_nm * 1e-9, vds_mv * 1e-3)
+            self.branches[key] = (branch["gm_id"][::-1], np.stack([values[::-1] for values in branch.values()]))
+        return self.branches[key]
+
     def on_curve(self, gm_id, l_nm, vds_mv):
-        branch = self.branch(l_nm * 1e-9, vds_mv * 1e-3)
+        gm_ids, values = self.rising(l_nm, vds_mv)
         where = f"{self.name}, L = {l_nm} nm, VDS = {vds_mv} mV"
-        if gm_id > branch["gm_id"][0]:
-            raise TableError(f"gm/ID = {gm_id:g} /V is above the table's {branch['gm_id'][0]:.2f} /V for {where}")
-        if gm_id < branch["gm_id"][-1]:
-            raise TableError(f"gm/ID = {gm_id:g} /V is below the table's {branch['gm_id'][-1]:.2f} /V for {where}")
-        return {column: np.interp(gm_id, branch["gm_id"][::-1], values[::-1]) for column, values in branch.items()}
+        if gm_id > gm_ids[-1]:
+            raise TableError(f"gm/ID = {gm_id:g} /V is above the table's {gm_ids[-1]:.2f} /V for {where}")
+        if gm_id < gm_ids[0]:
+            raise TableError(f"gm/ID = {gm_id:g} /V is below the table's {gm_ids[0]:.2f} /V for {where}")
+        index = min(max(int(np.searchsorted(gm_ids, gm_id)), 1), len(gm_ids) - 1)
+        low, high = gm_ids[index - 1], gm_ids[index]
+        weight = 0.0 if high == low else (gm_id - low) / (high - low)
+        found = values[:, index - 1] + weight * (values[:, index] - values[:, index - 1])
+        return dict(zip(COLUMNS, found))
 
 
 def bracket(value, grid, name, unit, where, log=False):

@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -117,6 +118,11 @@ STAGE_LOAD = 0.73e-12
 # the cascodes and extraction.
 GAIN_MARGIN_DB = 6.0
 
+# PREDICTED FIGURES
+# The rules read the drawn point's figures as bakgain predict gives them at the design corner. A stage time
+# constant above the solver's raises the first stage's gm by the excess and draws the point again.
+SPEED_PASSES = 8
+
 # NOISE
 # The amplify-phase noise of a Miller op-amp in a loop of feedback factor beta, referred to the stage input,
 # is gamma n kT / (2 beta Cc), where n is one plus the sinks' and sources' gm over gm1. With gamma taken as one
@@ -172,19 +178,37 @@ class Guess:
     first_node: float
     load: float
     gbw_target: float
-    gbw: float
+    scale: float
     gain_target_db: float
-    gain_db: float
     gm1: float
     gm2: float
     nulling: float
     currents: dict
     resistances: dict = field(default_factory=dict)
     point: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
+
+    @property
+    def design(self):
+        if DESIGN_CORNER not in self.predicted:
+            raise GuessError(f"the guess is not predicted at {DESIGN_CORNER}")
+        return self.predicted[DESIGN_CORNER]
+
+    @property
+    def gbw(self):
+        return self.design.stage_gbw_mhz * 1e6
+
+    @property
+    def tau(self):
+        return self.design.stage_tau_ns * 1e-9
+
+    @property
+    def gain_db(self):
+        return self.design.dc_gain_db
 
     @property
     def supply(self):
-        return sum(self.currents[name] for name in ("tail", "sources", "second", "cmfb", "bias", "reference"))
+        return self.design.supply_ua * 1e-6
 
 
 # TABLES
@@ -289,8 +313,9 @@ def units(current, size):
 
 
 # OP-AMP
-def amplifier(spec, minimums, tables, lengths):
-    """The op-amp and capacitors at the design corner for the given lengths, as a Guess without switches."""
+def amplifier(spec, minimums, tables, lengths, scale=1.0):
+    """The op-amp and capacitors at the design corner for the given lengths, as a Guess without switches.
+    scale multiplies the first stage's gm over what the solver's GBW asks of it."""
     gbw = minimums.gbw
     temperature = minimums.sampling_condition.temp + KELVIN
     pmos_mirror = replace(PMOS_MIRROR, l=lengths["pmos_mirror"])
@@ -304,7 +329,7 @@ def amplifier(spec, minimums, tables, lengths):
     # and the driver sets the first stage's node and so Cc again. The loop settles in a few passes.
     cc = SPLIT * 0.1e-12
     for _ in range(100):
-        gm1 = 2 * math.pi * gbw * cc
+        gm1 = 2 * math.pi * gbw * cc * scale
         i1 = gm1 / spec.input_gm_id
         cascode = CASCODE_SHARE * i1
         fold = i1 + cascode
@@ -349,9 +374,8 @@ def amplifier(spec, minimums, tables, lengths):
     binds = minimums.unit_binds if unit == minimums.unit else "feedback factor"
     nulling = 1 / gm2 + 1 / (2 * math.pi * ZERO_RATIO * loop_beta * gbw * cc)
     currents = {"input": i1, "cascode": cascode, "fold": fold, "cmfb_sink": cmfb_sink, "second_side": i2}
-    gain_db = gain(spec, tables, lengths, currents, gm1, gm2)
     return Guess(spec, minimums, dict(lengths), unit, binds, beta, loop_beta, cc, cc_noise, first, load,
-                 gbw, gbw, minimums.dc_gain_db + GAIN_MARGIN_DB, gain_db, gm1, gm2, nulling, currents)
+                 gbw, scale, minimums.dc_gain_db + GAIN_MARGIN_DB, gm1, gm2, nulling, currents)
 
 
 def operating_points(spec, tables, lengths):
@@ -359,41 +383,11 @@ def operating_points(spec, tables, lengths):
     nmos, pmos = tables.design["nmos"], tables.design["pmos"]
     return {
         "input": at(pmos, spec.input_gm_id, INPUT_LENGTH, DRAIN["input"]),
-        "sink": at(nmos, NMOS_MIRROR.gm_id, NMOS_MIRROR.l, DRAIN["sink"]),
         "load": at(nmos, NMOS_MIRROR.gm_id, NMOS_MIRROR.l, DRAIN["load"]),
-        "psource": at(pmos, PMOS_MIRROR.gm_id, lengths["pmos_mirror"], DRAIN["psource"]),
         "ncascode": at(nmos, CASCODE_GM_ID["ncascode"], lengths["ncascode"], DRAIN["ncascode"]),
         "pcascode": at(pmos, CASCODE_GM_ID["pcascode"], lengths["pcascode"], DRAIN["pcascode"]),
         "driver": at(pmos, DRIVER_GM_ID, lengths["driver"], DRAIN["driver"]),
-        "cmfb_sink": at(nmos, cmfb_sink_gm_id(tables), CMFB_FINGERS["cmfb_diode"][2] * 1e-6, DRAIN["cmfb_sink"]),
     }
-
-
-def gain(spec, tables, lengths, currents, gm1, gm2):
-    """Open-loop DC gain in dB at the design corner: the folded cascode's output resistance into gm1,
-    and the driver, load and sense resistors into gm2."""
-    points = operating_points(spec, tables, lengths)
-    fold, cmfb_sink, i2 = currents["fold"], currents["cmfb_sink"], currents["second_side"]
-    sense = HAND["sense_resistor"]
-    sense_r = square("rhigh", corner(DESIGN_CORNER).res) * sense["l"] / sense["w"]
-    gds = {
-        "input": output_conductance(points["input"], currents["input"]),
-        "sink": output_conductance(points["sink"], fold - cmfb_sink),
-        "cmfb_sink": output_conductance(points["cmfb_sink"], cmfb_sink),
-        "psource": output_conductance(points["psource"], currents["cascode"]),
-        "driver": output_conductance(points["driver"], i2),
-        "load": output_conductance(points["load"], i2),
-    }
-    fold_r = 1 / (gds["input"] + gds["sink"] + gds["cmfb_sink"])
-    down = points["ncascode"].gm_gds * fold_r
-    top = points["pcascode"].gm_gds / gds["psource"]
-    first = gm1 / (1 / down + 1 / top)
-    second = gm2 / (gds["driver"] + gds["load"] + 1 / sense_r)
-    return 20 * math.log10(first * second)
-
-
-def output_conductance(point, current):
-    return point.gm_id * current / point.gm_gds
 
 
 def cmfb_sink_gm_id(tables):
@@ -548,37 +542,82 @@ def draw(guess, tables):
         for side, device in sides.items():
             mdac[f"{name}_{side}"] = device
 
-    # FIGURES AS DRAWN
-    cc = cmim_value(ota["miller"])
+    # CURRENTS AS DRAWN
     currents = {"tail": tail_units * PMOS_MIRROR.unit, "sources": 2 * cascode, "second": 2 * i2,
                 "cmfb": 2 * CMFB_STEP * steps / 2, "bias": 6 * PMOS_MIRROR.unit + NMOS_MIRROR.unit,
                 "reference": REFERENCE, "input": i1, "cascode": cascode, "fold": fold, "sink": sink_units * NMOS_MIRROR.unit,
                 "cmfb_sink": cmfb_sink, "second_side": i2}
-    gm1 = guess.spec.input_gm_id * i1
-    gm2 = DRIVER_GM_ID * i2
-    return replace(guess, gbw=gm1 / (2 * math.pi * cc), gain_db=gain(guess.spec, tables, lengths, currents, gm1, gm2),
-                   gm1=gm1, gm2=gm2, currents=currents, resistances=resistances, point={"ota": ota, "mdac": mdac})
+    return replace(guess, currents=currents, resistances=resistances, point={"ota": ota, "mdac": mdac}, predicted={})
+
+
+# PREDICTED FIGURES
+def sized(guess):
+    """The drawn point as the sized-point reader gives it."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "first_guess.toml"
+        path.write_text(toml(guess))
+        try:
+            return load_point(path)
+        except SizingError as error:
+            raise GuessError(f"the guess does not read as a sized point: {error}") from None
+
+
+def predicted(guess, folder, kit, names=None):
+    """The guess with bakgain predict's figures at the named locked corners, or at every one."""
+    point = sized(guess)
+    try:
+        locked = spice.corners()
+        found = {name: predict.figures(point, locked[name], folder, kit) for name in names or locked}
+    except (predict.PredictError, spice.SimulationError) as error:
+        raise GuessError(str(error)) from None
+    return replace(guess, predicted=found)
+
+
+def planned(spec, minimums, tables, lengths, folder, kit):
+    """The drawn point at the given lengths whose predicted stage time constant at the design corner is within
+    the solver's, or the last of SPEED_PASSES tries. None when a device outgrows the reader's largest size."""
+    scale = 1.0
+    for _ in range(SPEED_PASSES):
+        drawn = draw(amplifier(spec, minimums, tables, lengths, scale), tables)
+        if not drawable(drawn):
+            return None
+        found = predicted(drawn, folder, kit, [DESIGN_CORNER])
+        if found.tau <= minimums.time_constant:
+            break
+        scale *= found.tau / minimums.time_constant
+    return found
 
 
 # GUESS
 def first_guess(spec, folder=gmid.FOLDER):
-    """The hand-style first guess of a specification, lengthening the gain devices in turn until the
-    guess's own DC gain reaches its target or the steps run out."""
+    """The hand-style first guess of a specification, lengthening the gain devices in turn until its
+    predicted DC gain at the design corner reaches its target or the steps run out, with bakgain predict's
+    figures at every locked corner."""
     try:
         minimums = requirements.solve(spec)
     except requirements.RequirementError as error:
         raise GuessError(str(error)) from None
     tables = Tables.load(folder)
+    kit = mismatch()
     lengths = dict(START_LENGTHS)
-    guess = draw(amplifier(spec, minimums, tables, lengths), tables)
+    guess = planned(spec, minimums, tables, lengths, folder, kit)
+    if guess is None:
+        raise GuessError(f"{spec.path}: a device of the guess is wider or longer than the reader's {LARGEST:g} um")
     for name, length in LENGTH_STEPS:
         if guess.gain_db >= guess.gain_target_db:
             break
-        longer = draw(amplifier(spec, minimums, tables, {**lengths, name: length}), tables)
-        if drawable(longer) and longer.gain_db > guess.gain_db:
+        longer = planned(spec, minimums, tables, {**lengths, name: length}, folder, kit)
+        if longer is not None and longer.gain_db > guess.gain_db:
             lengths[name] = length
             guess = longer
-    return guess
+    return predicted(guess, folder, kit)
+
+
+def mismatch():
+    try:
+        return predict.mismatch()
+    except (predict.PredictError, spice.SimulationError) as error:
+        raise GuessError(str(error)) from None
 
 
 def drawable(guess):
@@ -593,38 +632,61 @@ def output_for(spec_path):
 
 # WRITING
 def figures(guess):
-    """(name, value, unit, note) of the guess's targets and its own figures at the design corner."""
+    """(name, value, unit, target, note) of the guess, its figures read from bakgain predict at the design
+    corner. A target is (bound, value) in the figure's unit."""
     currents = guess.currents
+    design = guess.design
+    at_design = f"predicted at {DESIGN_CORNER}"
     return [
-        ("unit capacitor", guess.unit * 1e15, "fF", f"{guess.unit_binds} binds"),
-        ("feedback factor", guess.beta, "", "stage, with the input pair and 20 fF of wiring"),
-        ("gbw target", guess.gbw_target / 1e6, "MHz", "the solver's minimum"),
-        ("gbw", guess.gbw / 1e6, "MHz", f"gm1 over Cc at {DESIGN_CORNER}"),
-        ("dc gain target", guess.gain_target_db, "dB", f"the solver's minimum plus {GAIN_MARGIN_DB:g} dB"),
-        ("dc gain", guess.gain_db, "dB", f"tables at {DESIGN_CORNER}"),
-        ("compensation capacitor", cmim_value(guess.point["ota"]["miller"]) * 1e12, "pF",
+        ("unit capacitor", guess.unit * 1e15, "fF", None, f"{guess.unit_binds} binds"),
+        ("feedback factor", guess.beta, "", None, "stage, with the input pair and 20 fF of wiring"),
+        ("stage time constant", guess.tau * 1e9, "ns", ("max", guess.minimums.time_constant * 1e9), f"{at_design}, the solver's as target"),
+        ("gbw in the stage", guess.gbw / 1e6, "MHz", None,
+         f"{at_design}, the solver asks {guess.gbw_target / 1e6:.2f} MHz at feedback factor {guess.spec.feedback_factor:g}"),
+        ("dc gain", guess.gain_db, "dB", ("min", guess.gain_target_db),
+         f"{at_design}, the solver's minimum plus {GAIN_MARGIN_DB:g} dB as target"),
+        ("compensation capacitor", cmim_value(guess.point["ota"]["miller"]) * 1e12, "pF", None,
          f"noise asks {guess.cc_noise * 1e12:.3f} pF, the first stage's node {guess.first_node * 1e15:.0f} fF"),
-        ("nulling resistor", guess.nulling / 1e3, "kOhm", f"zero at {ZERO_RATIO:g} times the loop's crossover"),
-        ("gm1", guess.gm1 * 1e6, "uS", ""),
-        ("gm2", guess.gm2 * 1e3, "mS", f"output pole at {POLE_RATIO:g} times the loop's crossover"),
-        ("tail current", currents["tail"] * 1e6, "uA", ""),
-        ("cascode branch current", currents["cascode"] * 1e6, "uA", "each side"),
-        ("second stage current", currents["second_side"] * 1e6, "uA", "each side"),
-        ("cmfb current", currents["cmfb"] * 1e6, "uA", "tail and mirror"),
-        ("supply current", guess.supply * 1e6, "uA", "with the bias branches and the reference"),
-        ("load capacitor", cmim_value(guess.point["mdac"]["load"]) * 1e15, "fF", "each of two across the outputs"),
+        ("nulling resistor", guess.nulling / 1e3, "kOhm", None, f"zero at {ZERO_RATIO:g} times the loop's crossover"),
+        ("gm1", design.devices["input"].gm * 1e6, "uS", None, at_design),
+        ("gm2", design.devices["driver"].gm * 1e3, "mS", None,
+         f"{at_design}, output pole planned at {POLE_RATIO:g} times the loop's crossover"),
+        ("tail current", currents["tail"] * 1e6, "uA", None, "drawn"),
+        ("cascode branch current", currents["cascode"] * 1e6, "uA", None, "drawn, each side"),
+        ("second stage current", currents["second_side"] * 1e6, "uA", None, "drawn, each side"),
+        ("cmfb current", currents["cmfb"] * 1e6, "uA", None, "drawn, tail and mirror"),
+        ("supply current", guess.supply * 1e6, "uA", None, f"{at_design}, with the bias branches and the reference"),
+        ("load capacitor", cmim_value(guess.point["mdac"]["load"]) * 1e15, "fF", None, "each of two across the outputs"),
     ]
 
 
+def met(bound, value, limit):
+    return value >= limit if bound == "min" else value <= limit
+
+
 def table(guess):
-    rows = [(name, f"{value:.4g} {unit}".strip(), note) for name, value, unit, note in figures(guess)]
-    rows += [(f"{name} gate", f"{value / 1e3:.3g} kOhm", f"at most {guess.resistances[name + '_limit'] / 1e3:.3g} kOhm at {SWITCH_CORNER}")
-             for name, value in guess.resistances.items() if not name.endswith("_limit")]
-    header = ("Figure", "Value", "Note")
-    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(3)]
-    lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |" for row in [header, *rows]]
-    lines.insert(1, "|" + "|".join("-" * (width + 2) for width in widths) + "|")
-    return "\n".join(lines)
+    words = {"min": "at least", "max": "at most"}
+    rows = []
+    for name, value, unit, target, note in figures(guess):
+        wanted, verdict = "", ""
+        if target is not None:
+            wanted = f"{words[target[0]]} {target[1]:.4g} {unit}"
+            verdict = "met" if met(target[0], value, target[1]) else "missed"
+        rows.append((name, f"{value:.4g} {unit}".strip(), wanted, verdict, note))
+    for name, value in guess.resistances.items():
+        if not name.endswith("_limit"):
+            limit = guess.resistances[name + "_limit"]
+            rows.append((f"{name} gate", f"{value / 1e3:.3g} kOhm", f"at most {limit / 1e3:.3g} kOhm",
+                         "met" if value <= limit * (1 + 1e-9) else "missed", f"at {SWITCH_CORNER}"))
+    return predict.markdown(["Figure", "Value", "Target", "", "Note"], rows)
+
+
+def missed(guess):
+    """The guess's own targets that its figures miss."""
+    names = [name for name, value, _, target, _ in figures(guess) if target is not None and not met(target[0], value, target[1])]
+    names += [f"{name} gate" for name, value in guess.resistances.items()
+              if not name.endswith("_limit") and value > guess.resistances[name + "_limit"] * (1 + 1e-9)]
+    return names
 
 
 SECTIONS = {
@@ -641,9 +703,13 @@ def entry(name, device):
 
 
 def toml(guess):
-    lines = [f"# Written by bakgain guess from {guess.spec.path} and the gm/ID tables at {DESIGN_CORNER} and {SWITCH_CORNER}; do not edit.",
-             "# Widths and lengths are in um and w is the total over all fingers. Its targets and its own figures:"]
-    lines += [f"# {name} = {value:.4g} {unit}".rstrip() for name, value, unit, _ in figures(guess)]
+    lines = [f"# Written by bakgain guess from {guess.spec.path} and the gm/ID tables; do not edit.",
+             "# Widths and lengths are in um and w is the total over all fingers."]
+    if DESIGN_CORNER in guess.predicted:
+        lines.append(f"# Its sizes, its figures predicted at {DESIGN_CORNER} as bakgain predict gives them, and its targets:")
+        for name, value, unit, target, _ in figures(guess):
+            wanted = f", target {target[0]} {target[1]:.4g}" if target is not None else ""
+            lines.append(f"# {name} = {value:.4g} {unit}{wanted}".rstrip())
     lines += ["", "[ota]", f"vcmi = {VCMI!r}", f"ibias_ua = {REFERENCE * 1e6:g}", ""]
     for name in OTA_GROUPS:
         if name in SECTIONS:
@@ -677,16 +743,21 @@ def write(guess, output):
     return output
 
 
-def command(spec_path, output=None, folder=gmid.FOLDER):
+def command(spec_path, output=None, folder=gmid.FOLDER, strict=False):
+    """bakgain guess. A guess that misses a target or a locked row is still written, and exits 1 only with strict."""
     try:
         spec = requirements.load(spec_path)
         guess = first_guess(spec, folder)
+        judgements = predict.judge(guess.predicted, predict.rows())
         written = write(guess, output or output_for(spec_path))
-    except (GuessError, requirements.RequirementError) as error:
+    except (GuessError, predict.PredictError, requirements.RequirementError) as error:
         print(f"bakgain: {error}", file=sys.stderr)
         return 2
     print(table(guess))
-    if guess.gain_db < guess.gain_target_db:
-        print(f"the guess's dc gain of {guess.gain_db:.1f} dB stays below its {guess.gain_target_db:.1f} dB target at the longest lengths")
+    short = missed(guess)
+    print(f"targets missed: {', '.join(short)}" if short else "every target met")
+    print(f"\npredicted at every locked corner\n{predict.table(guess.predicted)}")
+    print(predict.OFFSET_NOTE)
+    print(f"\nlocked rows\n{predict.verdict(judgements)}")
     print(f"wrote {written}")
-    return 0
+    return 1 if strict and not all(judgement.met for judgement in judgements) else 0

@@ -1,13 +1,14 @@
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from bakgain import gmid, offset, requirements, spice
-from bakgain.sizing import SizingError, load
+from bakgain.sizing import SizingError, area, load
 
 TABLES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -89,6 +90,7 @@ class Figures:
     ugf_mhz: float
     slew_v_per_us: float
     stage_feedback_factor: float
+    stage_gbw_mhz: float
     stage_tau_ns: float
     settle_error_mv: float
     noise_factor: float
@@ -97,6 +99,7 @@ class Figures:
     total_noise_mv: float
     offset_sigma_mv: float
     supply_ua: float
+    area_um2: float
     devices: dict
     currents: dict
     nodes: dict
@@ -108,12 +111,25 @@ COLUMNS = (
     ("gbw_mhz", "GBW (MHz)", "{:.1f}", "min"),
     ("phase_margin_deg", "phase margin (deg)", "{:.2f}", "min"),
     ("slew_v_per_us", "slew rate (V/us)", "{:.1f}", "min"),
+    ("stage_gbw_mhz", "GBW in the stage (MHz)", "{:.1f}", "min"),
     ("stage_tau_ns", "stage tau (ns)", "{:.3f}", "max"),
     ("settle_error_mv", "settling at 40 ns (mV)", "{:.2e}", "max"),
     ("total_noise_mv", "noise (mV)", "{:.3f}", "max"),
     ("offset_sigma_mv", "offset sigma (mV)", "{:.3f}", "max"),
     ("supply_ua", "supply (uA)", "{:.1f}", "max"),
 )
+# The area model's estimate, the same at every corner
+AREA = ("area_um2", "stage area (um2)", "{:.0f}", "max")
+
+# LOCKED ROWS
+# Each predicted figure that a locked row holds, and that row. The stage's area is the area model's
+# estimate, the same at every corner.
+ROWS = {"dc_gain_db": "dc_gain", "phase_margin_deg": "phase_margin", "supply_ua": "supply_current",
+        "settle_error_mv": "settling", "total_noise_mv": "noise", "area_um2": "area"}
+
+OFFSET_NOTE = (f"offset sigma is bakgain offset's sum over the {', '.join(offset.GROUPS)} pairs with each device's gm and ID "
+               "read from the tables at the predicted operating point. bakgain offset, and signoff's offset bench, take them "
+               "from ngspice's operating point of the loop bench.")
 
 
 # KIT
@@ -173,13 +189,29 @@ def capacitance(device, corner):
 
 
 # TABLE LOOK-UP
+LOADED = {}
+
+
+def read_table(device, corner, folder):
+    """A table read once for each file as it stands, since the guess predicts many points."""
+    source = gmid.path(device, corner, folder)
+    try:
+        stamp = source.stat()
+    except OSError:
+        return gmid.load(device, corner, folder)
+    key = (device, corner, str(source.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key not in LOADED:
+        LOADED[key] = gmid.load(device, corner, folder)
+    return LOADED[key]
+
+
 class Lookup:
     """The tables of one corner, read at a device's current or gate voltage by solving for its gm/ID."""
 
     def __init__(self, corner, folder):
         self.corner = corner
         try:
-            self.tables = {kind: gmid.load(device, corner.name, folder) for kind, device in TABLES.items()}
+            self.tables = {kind: read_table(device, corner.name, folder) for kind, device in TABLES.items()}
         except gmid.TableError as error:
             raise PredictError(str(error)) from None
 
@@ -551,6 +583,7 @@ def figures(sizing, corner, folder=gmid.FOLDER, kit=None):
         ugf_mhz=unity / 1e6,
         slew_v_per_us=slew / 1e6,
         stage_feedback_factor=beta,
+        stage_gbw_mhz=stage_gbw / 1e6,
         stage_tau_ns=tau * 1e9,
         settle_error_mv=error * 1e3,
         noise_factor=noise_factor(devices),
@@ -559,6 +592,7 @@ def figures(sizing, corner, folder=gmid.FOLDER, kit=None):
         total_noise_mv=math.hypot(sampled, amplified) * 1e3,
         offset_sigma_mv=offset_sigma(sizing, devices, kit),
         supply_ua=supply(sizing, currents) * 1e6,
+        area_um2=area.mdac(sizing).area,
         devices=devices,
         currents=currents,
         nodes=nodes,
@@ -626,6 +660,90 @@ def markdown(head, rows):
     return "\n".join(lines)
 
 
+# ROWS
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    bound: str
+    limit: float
+    unit: str
+
+
+@dataclass(frozen=True)
+class Judgement:
+    row: Row
+    corner: str
+    value: float
+
+    @property
+    def margin(self):
+        return self.value - self.row.limit if self.row.bound == "min" else self.row.limit - self.value
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+
+def rows(path=None):
+    """The locked rows that the predicted figures are held to, each checked to bound its figure the way the
+    figure worsens."""
+    path = Path(path or spice.LIMITS)
+    if not path.is_file():
+        raise PredictError(f"{path}: no limits file, so no row can be judged")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PredictError(f"{path}: not a TOML file ({error})") from None
+    entries = data.get("spec")
+    if not isinstance(entries, list):
+        raise PredictError(f"{path}: no [[spec]] rows")
+    named = {entry.get("name"): entry for entry in entries if isinstance(entry, dict)}
+    senses = {column[0]: column[3] for column in (*COLUMNS, AREA)}
+    found = []
+    for figure, name in ROWS.items():
+        entry = named.get(name)
+        if entry is None:
+            raise PredictError(f"{path}: no row {name}, which the predicted {figure} is held to")
+        bounds = [key for key in ("min", "max") if key in entry]
+        if len(bounds) != 1:
+            raise PredictError(f"{path}: row {name} has {' and '.join(bounds) or 'neither min nor max'}, not one bound")
+        bound, limit = bounds[0], entry[bounds[0]]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+            raise PredictError(f"{path}: row {name} has {bound} = {limit!r}, not a number")
+        if bound != senses[figure]:
+            raise PredictError(f"{path}: row {name} sets a {bound} on {figure}, which worsens as it goes to its {senses[figure]}")
+        found.append(Row(name, figure, bound, float(limit), str(entry.get("unit", ""))))
+    return found
+
+
+def judge(results, locked):
+    """Each row against its figure at the figure's worst corner."""
+    found = []
+    for row in locked:
+        if row.figure == AREA[0]:
+            if not results:
+                raise PredictError("no corner to judge")
+            found.append(Judgement(row, "every corner", getattr(next(iter(results.values())), row.figure)))
+        else:
+            found.append(Judgement(row, *worst(results, row.figure)))
+    return found
+
+
+def verdict(judgements):
+    formats = {column[0]: column[2] for column in (*COLUMNS, AREA)}
+    lines = []
+    for found in judgements:
+        row, shown = found.row, formats[found.row.figure]
+        margin = ("+" if found.margin >= 0 else "") + shown.format(found.margin)
+        lines.append([row.name, f"{row.bound} {row.limit:g} {row.unit}".rstrip(), shown.format(found.value), found.corner,
+                      f"{margin} {row.unit}".rstrip(), "met" if found.met else "missed"])
+    text = markdown(["row", "limit", "worst", "at", "margin", ""], lines)
+    missed = [found.row.name for found in judgements if not found.met]
+    summary = f"rows missed: {', '.join(missed)}" if missed else "every row met"
+    return f"{text}\n{summary}"
+
+
 # AGREEMENT
 @dataclass(frozen=True)
 class Agreement:
@@ -661,7 +779,7 @@ def agreement(sizing_path, corner="tt", folder=None, tables=gmid.FOLDER):
     if corner not in locked:
         raise PredictError(f"{corner} is not a locked corner: {', '.join(locked)}")
     predicted = figures(sizing, locked[corner], tables)
-    folder = Path(folder) if folder is not None else spice.ROOT / "build" / "predict" / Path(sizing.path).resolve().parent.name
+    folder = Path(folder) if folder is not None else spice.ROOT / "build" / "predict" / spice.run_name(sizing.path)
     try:
         ota = offset.generate(sizing, folder / "netlist", "ota")
         mdac = offset.generate(sizing, folder / "netlist", "mdac")
@@ -679,18 +797,22 @@ def agreement(sizing_path, corner="tt", folder=None, tables=gmid.FOLDER):
 
 
 # COMMAND
-def command(sizing_path, tables=gmid.FOLDER, compare=False):
-    """bakgain predict: the table at every locked corner, or with compare the agreement at tt as well.
-    Exits 2 on any error with nothing printed but the message, and 1 when a figure misses its bound."""
+def command(sizing_path, tables=gmid.FOLDER, compare=False, output=None, strict=False):
+    """bakgain predict: the table at every locked corner and each locked row at its worst corner, or with
+    compare the agreement at tt as well. Exits 2 on any error with nothing printed but the message, and 1
+    when an agreement misses its bound, or with strict when a row is missed."""
     try:
         results = predict(sizing_path, tables)
-        text = table(results)
-        found = agreement(sizing_path, tables=tables) if compare else None
+        judgements = judge(results, rows())
+        found = agreement(sizing_path, folder=output, tables=tables) if compare else None
     except (PredictError, SizingError, offset.OffsetError, spice.SimulationError) as error:
         print(f"bakgain: {error}", file=sys.stderr)
         return 2
-    print(text)
-    if found is None:
-        return 0
-    print(f"\nagreement at {found.corner}\n{found.table()}")
-    return 0 if all(found.holds(name) for name in AGREEMENT) else 1
+    print(table(results))
+    print(OFFSET_NOTE)
+    print(f"\nlocked rows\n{verdict(judgements)}")
+    failed = strict and not all(judgement.met for judgement in judgements)
+    if found is not None:
+        print(f"\nagreement at {found.corner}\n{found.table()}")
+        failed |= not all(found.holds(name) for name in AGREEMENT)
+    return 1 if failed else 0
