@@ -23,7 +23,7 @@ The solver runs on its own too. After `make test`, `.venv/bin/bakgain requiremen
 
 `.venv/bin/bakgain offset designs/adc10/sizing.toml --stage` runs the residue bench's worst sequence at plus and minus three sigma of the op-amp's offset, inside the stage, at each locked corner (note "Residue stage").
 
-`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and with `--agreement` holds them against the loop and noise benches at tt. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
+`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 

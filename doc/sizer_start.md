@@ -4,14 +4,16 @@ The sizer starts from three parts of `bakgain/sizing/`: a hand-style first guess
 
 ## First guess
 
-`bakgain guess SPEC` turns a converter specification into a hand-style sized point, the sizer's starting point. It takes the solver's minimums (`bakgain/requirements.py`) and reads the gm/ID tables at ss_hot for the op-amp and at ss_cold for the switches. `make guess` writes `build/sizer/NAME/first_guess.toml` for every specification under `specs/`, and the generators and `make views SIZING=...` read it as they read a committed point. Its first comment lines give its targets and its own figures. `bakgain/sizing/guess.py` holds every rule below as a named constant.
+`bakgain guess SPEC` turns a converter specification into a hand-style sized point, the sizer's starting point. It takes the solver's minimums (`bakgain/requirements.py`) and reads the gm/ID tables at ss_hot for the op-amp and at ss_cold for the switches. `make guess` writes `build/sizer/NAME/first_guess.toml` for every specification under `specs/`, and the generators and `make views SIZING=...` read it as they read a committed point. Its first comment lines give its sizes, its figures and its targets. `bakgain/sizing/guess.py` holds every rule below as a named constant.
+
+The guess has no figures of its own. Every figure it prints or judges a rule by is `bakgain predict`'s on the drawn point, so the two commands print the same figures for one point (section Predicted figures).
 
 We follow the first cut's method (note "Op-amp first cut"). Each group gets a gm/ID, an L and a current, and the table's ID/W at that point gives its width. Widths go into fingers of at most 5 um on a 0.01 um grid, and the input pair takes an even count for its ABBA row.
 
 | Part | Rule |
 |---|---|
 | NMOS sinks, PMOS sources | mirror families in units of 5 uA (NMOS, L = 2 um, gm/ID 10) and 2.5 uA (PMOS, L = 1 um, gm/ID 10.5), so every ratio is a whole number of fingers |
-| input pair | the specification's gm/ID at L = 0.3 um, current from gm1 = 2 pi GBW Cc with GBW the solver's minimum |
+| input pair | the specification's gm/ID at L = 0.3 um, current from gm1 = 2 pi GBW Cc with GBW the solver's minimum, raised while the predicted time constant is too slow (below) |
 | Cc | the larger of three times the first stage's own node (driver gate, cascode drains) and the noise minimum below |
 | cascodes | the second cut's gm/ID (12.5 and 13.5) at L = 1 um, each branch 1.15 times half the tail |
 | second stage | gm2/CL at 2.2 times the loop bench's crossover, beta times GBW, with CL the bench's 2.5 pF or the stage's load, whichever is larger, plus the output's own capacitance |
@@ -22,7 +24,15 @@ We follow the first cut's method (note "Op-amp first cut"). Each group gets a gm
 | bias diodes, sense network | the hand point's, since their currents do not follow the specification |
 
 - The amplify-phase noise of a Miller op-amp in a loop of feedback factor beta is gamma n kT / (2 beta Cc) at the stage input, with n one plus the sinks' and sources' gm over gm1. We take gamma as one and give this part 0.7 of what the row leaves after the sampled kT/C part, since the formula leaves out the second stage and the switches.
-- The DC gain target is the solver's minimum plus 6 dB. The guess reads its own gain from the tables at ss_hot, the folded cascode's output resistance into gm1 and the driver, load and sense resistors into gm2. A gain short of its target lengthens the NMOS cascode to 2 um, then the driver to 0.5 um, then the PMOS cascode and the PMOS sources to 2 um, each kept only while every width stays within the reader's 1000 um and the gain rises.
+
+### Rules on the predicted figures
+
+The guess draws the point, reads it back as a sized point and predicts it at ss_hot. Two rules read that prediction.
+
+- The predicted stage time constant must be within the solver's. When it is slower, the first stage's gm is raised by the ratio and the point drawn again, for at most eight passes. The solver's GBW holds at its feedback factor of 0.41, where the stage's own is higher, so the time constant is the figure held.
+- The predicted DC gain must reach the solver's minimum plus 6 dB. A gain short of it lengthens the NMOS cascode to 2 um, then the driver to 0.5 um, then the PMOS cascode and the PMOS sources to 2 um, each kept only while every width stays within the reader's 1000 um and the gain rises.
+
+The guess then predicts the drawn point at every locked corner and prints it as `bakgain predict` does, with the locked rows.
 
 ### Switches
 
@@ -40,30 +50,44 @@ The tables have no body effect, which costs a short mid-rail NMOS most. The hand
 
 ### Results
 
-`bakgain guess specs/NAME.toml` printed these figures. The DC gain and GBW are the guess's own, from the tables at ss_hot, and the currents are those drawn in whole units.
+`bakgain guess specs/NAME.toml` at 0682438 printed these figures. The time constant, GBW in the stage, DC gain, gm and supply are predicted at ss_hot, and the currents are those drawn in whole units.
 
 | Figure | adc8 | adc10 | adc12 |
 |---|---|---|---|
 | Cu | 110.7 fF (feedback factor binds) | 211.8 fF (matching) | 3366 fF (matching) |
-| stage feedback factor | 0.410 | 0.432 | 0.470 |
-| GBW target | 55.40 MHz | 68.85 MHz | 82.31 MHz |
-| GBW | 70.25 MHz | 80.41 MHz | 83.92 MHz |
+| stage feedback factor, with 20 fF of wiring | 0.410 | 0.432 | 0.468 |
+| solver's time constant | 7.007 ns | 5.638 ns | 4.716 ns |
+| stage time constant | 6.391 ns | 5.408 ns | 4.696 ns |
+| GBW in the stage | 57.27 MHz | 65.78 MHz | 71.89 MHz |
 | DC gain target | 55.89 dB | 67.93 dB | 79.97 dB |
-| DC gain | 72.97 dB | 73.99 dB | 77.21 dB |
-| Cc | 0.385 pF | 0.505 pF | 3.788 pF (noise binds) |
-| nulling resistor | 2.50 kOhm | 1.74 kOhm | 0.90 kOhm |
-| tail | 20 uA | 30 uA | 235 uA |
-| each cascode branch | 12.5 uA | 17.5 uA | 137.5 uA |
+| DC gain | 73.18 dB | 74.17 dB | **77.51 dB** |
+| Cc | 0.385 pF | 0.505 pF | 3.799 pF (noise binds) |
+| nulling resistor | 2.50 kOhm | 1.74 kOhm | 0.91 kOhm |
+| tail | 20 uA | 30 uA | 245 uA |
+| each cascode branch | 12.5 uA | 17.5 uA | 142.5 uA |
 | each side of the second stage | 90 uA | 110 uA | 115 uA |
 | CMFB | 20 uA | 20 uA | 130 uA |
-| supply, counted | 275 uA | 335 uA | 900 uA |
+| supply | 291.4 uA | 355.9 uA | 990.4 uA |
 
 - At 8 bits the input pair's gate and the wiring would take the feedback factor below the specification's 0.41 with the minimum Cu of 13.6 fF, so the feedback factor sets Cu.
-- At 12 bits the noise row sets Cc, and the first stage follows. With every length step taken (both cascodes and the PMOS sources at 2 um, the driver at 0.5 um) the guess gives 77.2 dB against its 80.0 dB target.
+- At 10 and 8 bits the first draw is fast enough, and the drawn point is byte for byte the one the guess drew from its own gain and GBW before (12c5dc7). At 12 bits the time constant asked for a first stage 4 % stronger, and the tail went from 235 uA to 245 uA.
+- At 12 bits the noise row sets Cc, and the first stage follows. With every length step taken (both cascodes and the PMOS sources at 2 um, the driver at 0.5 um) the guess gives 77.5 dB against its 80.0 dB target.
+- Before, the guess printed its own GBW, gm1 over Cc at typical cmim, 80.41 MHz at 10 bits, and its own gain of 73.99 dB. The predicted GBW in the stage is 65.78 MHz, and the loop bench's GBW 65.6 MHz.
+
+The guess also prints the locked rows at their worst corners. These are the 10-bit stage's rows, so the 8- and 12-bit guesses are held to them only as the one locked set, where their own targets come from their own specifications.
+
+| Row | adc8 | adc10 | adc12 |
+|---|---|---|---|
+| dc_gain | 72.37 dB, met | 73.31 dB, met | 76.12 dB, met |
+| phase_margin | 57.70 deg, missed | 58.06 deg, missed | 50.15 deg, missed |
+| supply_current | 325.7 uA, met | 400.0 uA, missed | 1164.4 uA, missed |
+| settling | 1.08 mV, missed | 0.352 mV, met | 0.215 mV, met |
+| noise | 0.308 mV, met | 0.246 mV, met | 0.096 mV, met |
+| area | 11280 um2, met | 15789 um2, met | 148369 um2, missed |
 
 ### The 10-bit guess on its schematic
 
-We ran the adc10 guess of 12c5dc7, which `make guess` at 75057d0 writes byte for byte, at the six locked corners with the loop, cmfb and step benches on the op-amp and the residue (all sequences) and noise benches on the stage, one ngspice run a bench and corner through `bakgain.spice.run`, with each bench's conditions includes pointed at the guess's own (a script outside the project, not kept).
+We ran the adc10 guess that `bakgain guess` writes at 0682438 at the six locked corners with the loop, cmfb and step benches on the op-amp and the residue (all sequences) and noise benches on the stage, one ngspice run a bench and corner through `bakgain.spice.run`, with each bench's conditions includes pointed at the guess's own (a script outside the project, not kept). Its sizes are those of the guess of 12c5dc7, and the run gave the same figures to the last digit shown as that guess's run did.
 
 | Corner | dc_gain (dB) | phase_margin (deg) | supply_current (uA) | cm_settling (mV) | step_error (mV) | settling (mV) | residue_error (mV) | recycled_error (mV) | noise (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,8 +98,8 @@ We ran the adc10 guess of 12c5dc7, which `make guess` at 75057d0 writes byte for
 | ff_hot | 75.02 | 65.64 | **362.23** | 1.34 | 0.191 | 0.159 | 0.349 | 0.736 | 0.275 |
 | ff_hot_hv | 77.89 | 61.22 | **377.26** | 2.38 | 0.024 | 0.017 | 0.197 | 0.506 | 0.312 |
 
-- Every row holds except supply_current at four corners, 3 to 8 % above the row. The simulated supply is 3 to 13 % above the guess's own count of 335 uA, as the first cut's was 8 to 13 % above its unit count.
-- The GBW at ss_hot is 63.9 MHz against the guess's 80.4 MHz, in part because ss_hot's cmim corner is 10 % high where the guess takes typical.
+- Every row holds except supply_current at four corners, 3 to 8 % above the row.
+- The guess's predicted rows are near these and on the safe side. The supply is predicted at 353.9 to 400.0 uA, 2 to 6 % above the simulated, and the phase margin at ff_hot_hv at 58.06 deg, 3.2 deg below the simulated 61.22 deg, so the guess reports phase_margin missed where the schematic meets it.
 - `make views SIZING=build/sizer/adc10/first_guess.toml` in a copy of the work tree drew the op-amp at 116.73 x 69.84 um (8153 um2).
 
 ### Nulling resistor
@@ -96,11 +120,13 @@ The zero near the output pole of the 2.5 pF bench sits far below the output pole
 
 - Each device is read from its table at its L and current. Mirror copies take the reference's VGS and move by gds/ID times their own VDS less VGS. The folding node sits at the sink's Vdsat plus 0.1 V, the outputs at vdd/2, and every device at VSB = 0.
 - DC gain, GBW and phase margin are those of the loop bench's circuit, feedback factor 1/2 by 1 pF and 2 pF on each output, with the op-amp's own capacitances from the tables.
-- Settling at 40 ns is slewing plus linear settling, as the solver's formula, at the stage's load and feedback factor with ideal switches.
+- The GBW in the stage and the stage's time constant are those of the op-amp in amplify, at the stage's load and feedback factor with ideal switches. Settling at 40 ns is slewing plus linear settling at that time constant, as the solver's formula.
 - Noise is kT/C of C1 + C2 a side plus the channel noise 4 kT γ gm of each transistor on the signal path and the nulling resistor's 4 kT/R, each through the stage's closed loop from 1 Hz to 100 GHz, halved to the stage input. γ is 2/3.
-- The offset is `bakgain offset`'s gm-weighted sum with gm and Id from the tables, and the supply is the sum of the branch currents.
+- The offset is `bakgain offset`'s gm-weighted sum over the input, sink, cmfb_sink and psource pairs with gm and Id from the tables, and the supply is the sum of the branch currents. `bakgain offset` takes gm and Id from ngspice's operating point instead, and its figure is the one signoff's offset bench uses. Both commands print what they include. At tt on the committed point they give 3.527 mV and 3.312 mV, and a test holds them within 10 % of each other.
 
-On the committed 10-bit point (`bakgain predict designs/adc10/sizing.toml` at cde6b5d):
+After the table `predict` prints each locked row that holds a predicted figure, dc_gain, phase_margin, supply_current, settling, noise and area, with its limit, the figure at its worst corner, the margin and met or missed, and a line naming the rows missed. The limits are read from the locked limits file, and a row that is missing or bounds its figure the wrong way is an error. The stage's area is the area model's estimate (section Area model). A missed row is a prediction and not an error, so the command exits 0, but with `--strict` it exits 1.
+
+On the committed 10-bit point (`bakgain predict designs/adc10/sizing.toml` at cde6b5d, the same at 0682438, which adds the GBW in the stage, 70.9 to 120.2 MHz):
 
 | Corner | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Slew (V/us) | Settling at 40 ns (mV) | Noise (mV) | Offset sigma (mV) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -111,9 +137,11 @@ On the committed 10-bit point (`bakgain predict designs/adc10/sizing.toml` at cd
 | ff_hot | 71.76 | 75.3 | 65.29 | 76.5 | 0.084 | 0.246 | 3.424 | 316.7 |
 | ff_hot_hv | 74.38 | 99.1 | 59.98 | 103.3 | 0.006 | 0.284 | 3.618 | 338.2 |
 
+At 0682438 every locked row is met but phase_margin, predicted at 59.98 deg at ff_hot_hv, 0.02 deg short of the row, where ngspice gives 63.75 deg (section Weaknesses).
+
 ### Agreement with ngspice
 
-`bakgain predict SIZING --agreement` also runs the loop bench on the point's op-amp and the noise bench on its stage at tt, and holds the prediction to the plan's bounds. Both runs below are of that command, the committed point's at cde6b5d and the first guess's at 75057d0.
+`bakgain predict SIZING --agreement` also runs the loop bench on the point's op-amp and the noise bench on its stage at tt, and holds the prediction to the plan's bounds. It runs where `--output` says, or under `build/predict/` in a folder named after the sizing file's path in the project, so the first guess and the committed point of one specification keep their own runs. Both runs below are of that command, the committed point's at cde6b5d and the first guess's at 75057d0.
 
 | Figure | Bound | Committed point, predicted | ngspice | Difference | First guess, predicted | ngspice | Difference |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +197,8 @@ Each point was drawn with `make views SIZING=...` in its own copy of the work tr
 - The predicted noise is within its bound by only 2.7 to 5.5 %, and the model's noise change was made after the first comparison (section Predicted figures).
 - A sizer that minimises the area estimate gets credit for shrinks the drawn box does not show. The stage's estimate has no drawn layout to hold it.
 - The area model assumes finger widths of 0.3 um and more. Below that the kit's MOS PCell draws a wider pitch than the layout generator and the model take (0.87 um against 0.81 um for a 0.15 / 0.13 um NMOS), and the reader allows fingers down to 0.15 um.
-- The guess's count of supply current is 4 % below the row at 10 bits, and the simulated current misses it. The second stage at 2.2 times the crossover takes 220 uA, where the hand point takes 170 uA.
+- The 10-bit guess's supply is predicted at 355.9 uA at ss_hot and 400.0 uA at ff_hot_hv, past the row, and the simulated current misses it too. The second stage at 2.2 times the crossover takes 220 uA, where the hand point takes 170 uA. No rule of the guess holds the supply.
+- The locked rows are the 10-bit stage's, and the guess holds the 8- and 12-bit guesses to them as well. The 8-bit guess's settling of 1.08 mV misses the 0.5 mV row, though its own specification asks 2 mV.
 - The rule for the nulling resistor comes from the three runs above on one guess, not from a derivation.
 - The switch conductance has no body effect and reads saturation gm for channel conductance. On the hand point's input gate it gives 3.85 kOhm where the residue bench's replica reads 2.65 kOhm at ss_cold (`bakgain.sizing.guess.conductance` by hand, not kept). The 10-bit input gate is about a third of the hand point's width.
 - `make views` on the 8-bit guess stops in routing (no room for a stub from reset_pmos among the input pair's stubs). The 12-bit guess draws at 105869 um2, far past the area row.
