@@ -70,7 +70,7 @@ The tables have no body effect, which costs a short mid-rail NMOS most. The hand
 | supply | 291.4 uA | 355.9 uA | 990.4 uA |
 
 - At 8 bits the input pair's gate and the wiring would take the feedback factor below the specification's 0.41 with the minimum Cu of 13.6 fF, so the feedback factor sets Cu.
-- At 10 and 8 bits the first draw is fast enough, and the drawn point is byte for byte the one the guess drew from its own gain and GBW before (12c5dc7). At 12 bits the time constant asked for a first stage 4 % stronger, and the tail went from 235 uA to 245 uA.
+- At 8 and 10 bits the first draw is fast enough, and every size is the one the guess of ed0a7fa drew from its own gain and GBW (the files differ only in their comment lines). At 12 bits the time constant asked for a first stage 4 % stronger, and the tail went from 235 uA to 245 uA.
 - At 12 bits the noise row sets Cc, and the first stage follows. With every length step taken (both cascodes and the PMOS sources at 2 um, the driver at 0.5 um) the guess gives 77.5 dB against its 80.0 dB target.
 - Before, the guess printed its own GBW, gm1 over Cc at typical cmim, 80.41 MHz at 10 bits, and its own gain of 73.99 dB. The predicted GBW in the stage is 65.78 MHz, and the loop bench's GBW 65.6 MHz.
 
