@@ -38,7 +38,7 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 # FIRST GUESS
 guess: $(patsubst specs/%.toml,build/sizer/%/first_guess.toml,$(SPECS))
 
-build/sizer/%/first_guess.toml: specs/%.toml bakgain/sizing/guess.py bakgain/sizing/__init__.py bakgain/requirements.py bakgain/__main__.py build/gmid/ready
+build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) bakgain/offset.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
 	$(VENV)/bin/python -m bakgain guess $< --output $@
 
 # VIEWS
