@@ -38,7 +38,7 @@ COLUMNS = (
 )
 BENCHES = ("loop", "cmfb", "step")
 STAGE_BENCHES = ("residue", "noise")
-STAGE = Path("build") / "cells" / "mdac.spice"
+STAGE = spice.ROOT / "build" / "cells" / "mdac.spice"
 
 # The residue bench's short form. With the extracted op-amp at tt, ss_hot and ss_cold, forced_minus
 # gave the worst settling, and zero the worst recycled error and, at the slow corners, the worst residue error.

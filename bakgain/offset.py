@@ -117,14 +117,25 @@ def generate(sizing, folder, cell="ota"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{cell}.spice"
-    command = [str(GENERATOR), "-m", f"bakgain.circuits.{cell}", str(Path(sizing.path).resolve()), str(output)]
+    command = [str(GENERATOR), "-m", f"bakgain.circuits.{cell}", str(project_path(sizing.path)), str(output.resolve())]
     try:
         result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     except OSError as error:
         raise OffsetError(f"the netlist generator did not start: {error}") from None
     if result.returncode != 0 or not output.is_file():
-        raise OffsetError(f"the netlist generator failed on {sizing.path}: {result.stderr.strip()[-300:]}")
+        said = result.stderr.strip().splitlines()
+        raise OffsetError(f"the netlist generator failed on {sizing.path}: {said[-1][-300:] if said else f'exit {result.returncode}'}")
     return output
+
+
+def project_path(path):
+    """The sized point's path as make gives it to the generator, under the project where it lies there, since
+    the generator writes it into the netlist's first line."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(spice.ROOT)
+    except ValueError:
+        return path
 
 
 def instances():
@@ -375,10 +386,14 @@ def under_signoff(sizing, kit, told, run_case):
     return 0
 
 
+def run_folder(sizing_path):
+    return spice.ROOT / "build" / "offset" / spice.run_name(sizing_path)
+
+
 def at_every_corner(sizing, kit, run_case, sample_count, output):
     if sample_count is not None and sample_count < 2:
         raise OffsetError(f"{sample_count} samples give no sigma")
-    output = Path(output) if output is not None else Path("build") / "offset" / Path(sizing.path).stem
+    output = Path(output) if output is not None else run_folder(sizing.path)
     netlist = generate(sizing, output / "netlist")
     conditions = netlist.with_name("ota_conditions.spice")
     locked = spice.corners()

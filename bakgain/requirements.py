@@ -119,6 +119,18 @@ def within(value, low, high, where, low_open=False, high_open=False):
     return value
 
 
+def kind(data):
+    """What a TOML file read as data holds, told by the tables that only that kind has, or None."""
+    tables = {key for key, value in data.items() if isinstance(value, dict)}
+    if "converter" in tables or "kit" in data:
+        return "a converter specification"
+    if tables & {"ota", "mdac"}:
+        return "a sized point"
+    if tables >= {"sampling", "unit", "settling"}:
+        return "the minimums that bakgain requirements writes"
+    return None
+
+
 def load(path):
     """Read and check a converter specification. Raises RequirementError naming the file and key at fault."""
     path = Path(path)
@@ -128,6 +140,9 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RequirementError(f"{path}: not a TOML file ({error})") from None
+    found = kind(data)
+    if found not in (None, "a converter specification"):
+        raise RequirementError(f"{path} is {found}, not a converter specification")
 
     for table, keys in SCHEMA.items():
         where = f"{path}: " + (f"[{table}]" if table else "top level")

@@ -27,11 +27,28 @@ class Corner:
     cap: str = "typ"
 
 
-def corners(path=LIMITS):
+def corners(path=None):
     """The locked corners, in the order the limits file gives them."""
-    data = tomllib.loads(Path(path).read_text())
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                    entry.get("res", "typ"), entry.get("cap", "typ")) for entry in data.get("corner", [])]
+    path = Path(path) if path is not None else LIMITS
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such limits file, so no locked corner")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: not a TOML file ({error})") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SimulationError(f"{path}: corner must be an array of tables [[corner]]")
+    found = []
+    for number, entry in enumerate(entries, 1):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SimulationError(f"{path}: corner {number} has no {', '.join(missing)}")
+        try:
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: corner {entry['name']} gives vdd and temp that are not numbers") from None
+        found.append(Corner(entry["name"], entry["process"], vdd, temp, entry.get("res", "typ"), entry.get("cap", "typ")))
     if not found:
         raise SimulationError(f"{path} names no corner")
     return {corner.name: corner for corner in found}

@@ -222,8 +222,12 @@ def under_signoff(sizing, kit, told):
     return 0
 
 
+def run_folder(sizing_path):
+    return spice.ROOT / "build" / "stage_offset" / spice.run_name(sizing_path)
+
+
 def at_every_corner(sizing, kit, output):
-    output = Path(output) if output is not None else Path("build") / "stage_offset" / Path(sizing.path).stem
+    output = Path(output) if output is not None else run_folder(sizing.path)
     ota, stage = generate(sizing, output / "netlist")
     netlist_text = first_definitions(ota.read_text() + stage.read_text())
     locked = spice.corners()

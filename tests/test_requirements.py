@@ -266,10 +266,11 @@ def bakgain(*arguments, cwd):
 
 
 def test_command_prints_and_writes(tmp_path):
-    result = bakgain("requirements", ADC10, cwd=tmp_path)
+    output = tmp_path / "adc10.toml"
+    result = bakgain("requirements", ADC10, "--output", output, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert re.search(r"\| dc gain\s+\| 61\.93 dB", result.stdout)
-    written = tomllib.loads((tmp_path / "build" / "requirements" / "adc10.toml").read_text())
+    written = tomllib.loads(output.read_text())
     assert written["gain"]["dc_gain_db"] == pytest.approx(61.93, abs=0.01)
     assert written["unit"]["capacitance_ff"] == pytest.approx(211.79, rel=1e-3)
     assert written["settling"]["gbw_mhz"] == pytest.approx(68.85, rel=1e-3)
@@ -286,7 +287,7 @@ def test_command_writes_nothing_on_error(tmp_path, text):
 
 @pytest.mark.parametrize("name", ["adc8", "adc10", "adc12"])
 def test_every_specification_solves(tmp_path, name):
-    result = bakgain("requirements", SPECS / f"{name}.toml", cwd=tmp_path)
+    result = bakgain("requirements", SPECS / f"{name}.toml", "--output", tmp_path / f"{name}.toml", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
 
 

@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from bakgain import requirements
+
 
 class SizingError(Exception):
     pass
@@ -156,6 +158,9 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not a TOML file ({error})") from None
+    found = requirements.kind(data)
+    if found not in (None, "a sized point"):
+        raise SizingError(f"{path} is {found}, not a sized point")
     ota = data.get("ota")
     if not isinstance(ota, dict):
         raise SizingError(f"{path}: missing table [ota]")

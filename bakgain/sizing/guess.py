@@ -588,7 +588,7 @@ def drawable(guess):
 
 
 def output_for(spec_path):
-    return Path("build") / "sizer" / Path(spec_path).stem / "first_guess.toml"
+    return spice.ROOT / "build" / "sizer" / Path(spec_path).stem / "first_guess.toml"
 
 
 # WRITING

@@ -15,15 +15,19 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 
 The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
 
-`make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5e-6 --vds 0.6` then prints one point of a table. The note "gm/ID tables" describes them.
+Every `bakgain` command reads the tables, benches and cells of the project it belongs to, wherever it is run from. It writes where its `--output` says, or else under the project's `build/`, and never into the folder it is run from. A path typed on the command line, such as a specification, a sizing file or `--output`, is taken from that folder. Each command refuses a sized point where it wants a specification, and the other way round, and says which kind of file it was given. `.venv/bin/bakgain --version` prints the package's version.
+
+`make tables` on its own sweeps sg13_lv_nmos and sg13_lv_pmos at every locked corner into `build/gmid/`, and draws `build/gmid/sg13_lv_nmos.png` and `build/gmid/sg13_lv_pmos.png` (gm/ID against ID/W, gm/gds and fT against gm/ID, each L at tt). `.venv/bin/bakgain lookup sg13_lv_nmos --gm-id 12 --length 0.5u --vds 0.6` then prints one point of a table. Lengths and voltages take SPICE suffixes, so 0.5u, 500n and 0.5e-6 are the same length, and `bakgain lookup --help` lists the devices and the locked corners. The note "gm/ID tables" describes them.
 
 `.venv/bin/bakgain saturation` prints |Vds| − Vdsat of every saturated op-amp transistor at each locked corner and exits 1 when one is below zero. After `make`, `.venv/bin/bakgain crossings` runs the op-amp's benches on the extracted op-amp that signoff wrote, and the stage's residue and noise benches on the stage's schematic with that op-amp inside, at the eleven crossings of the ranges that no locked corner holds. The run took 243 s on six cores with three crossings side by side and is not part of CI (note "Residue stage", section Crossings).
 
-`.venv/bin/bakgain offset designs/adc10/sizing.toml` prints the op-amp's input-referred offset sigma at each locked corner with each device group's part. With `--case` it also runs the step bench at plus and minus three sigma of offset, and with `--samples 40` it compares the estimate with 40 mismatch samples at tt. After `make`, `.venv/bin/bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies` runs the loop and cmfb benches at ff_cold and ss_hot with each resistor body's capacitance put back on its resistor's terminals, since signoff's extraction leaves it on a floating node (note "Op-amp first-stage reset").
+`.venv/bin/bakgain offset designs/adc10/sizing.toml` prints the op-amp's input-referred offset sigma at each locked corner with each device group's part. With `--case` it also runs the step bench at plus and minus three sigma of offset, and with `--samples 40` it compares the estimate with 40 mismatch samples at tt. It runs in `build/offset/designs/adc10/sizing/`, a folder named after the sizing file's path in the project, so that a first guess and the committed point never share one. After `make`, `.venv/bin/bakgain bodies build/signoff/mdac/netlists/ota.spice --output build/bodies` runs the loop and cmfb benches at ff_cold and ss_hot with each resistor body's capacitance put back on its resistor's terminals, since signoff's extraction leaves it on a floating node (note "Op-amp first-stage reset").
 
-`.venv/bin/bakgain offset designs/adc10/sizing.toml --stage` runs the residue bench's worst sequence at plus and minus three sigma of the op-amp's offset, inside the stage, at each locked corner (note "Residue stage").
+`.venv/bin/bakgain offset designs/adc10/sizing.toml --stage` runs the residue bench's worst sequence at plus and minus three sigma of the op-amp's offset, inside the stage, at each locked corner (note "Residue stage"). It runs in `build/stage_offset/` under the same name.
 
-`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and with `--agreement` holds them against the loop and noise benches at tt. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
+`.venv/bin/bakgain netlist SIZING --output DIR` writes the op-amp's and the stage's netlists and their conditions of any sized point into DIR, the same four files that `make netlist SIZING=...` writes into `build/cells/`. It exits 2 and writes nothing when the sizing file or a generator fails.
+
+`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and with `--agreement` holds them against the loop and noise benches at tt, in the run folder that `--output` names. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
