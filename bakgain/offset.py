@@ -21,6 +21,9 @@ TERMS = ("delvto", "factuo", "dw", "dl")
 GROUPS = ("input", "sink", "cmfb_sink", "psource")
 SIDES = ("p", "n")
 SIGMAS = 3
+INCLUDES = (f"sigma is the sum over the {', '.join(GROUPS)} pairs with each device's gm and ID from ngspice's operating "
+            "point of the loop bench, the figure signoff's offset bench uses. bakgain predict takes gm and ID from the "
+            "gm/ID tables instead.")
 SEEDS = range(1, 41)
 AGREEMENT = 0.25
 SIZE_TOLERANCE = 0.01
@@ -394,9 +397,9 @@ def at_every_corner(sizing, kit, run_case, sample_count, output):
     if sample_count is not None and sample_count < 2:
         raise OffsetError(f"{sample_count} samples give no sigma")
     output = Path(output) if output is not None else run_folder(sizing.path)
+    locked = spice.corners()
     netlist = generate(sizing, output / "netlist")
     conditions = netlist.with_name("ota_conditions.spice")
-    locked = spice.corners()
 
     def one(name):
         header = spice.header(locked[name])
@@ -411,6 +414,7 @@ def at_every_corner(sizing, kit, run_case, sample_count, output):
     text = table(rows)
     (output / "table.md").write_text(text + "\n")
     print(text)
+    print(INCLUDES)
     if sample_count is None:
         return 0
     offsets = samples(netlist, conditions, output / "samples", range(1, sample_count + 1))

@@ -8,6 +8,7 @@ from importlib import metadata
 import pytest
 
 from bakgain import gmid, offset, requirements, spice, stage
+from bakgain.sizing import predict
 from bakgain.__main__ import main, quantity, version
 from conftest import ROOT, SIZING
 
@@ -100,10 +101,27 @@ def test_defaults_lie_in_the_project(outside, outside_signoff):
 
 def test_run_folders_of_two_points_differ():
     points = [SIZING, ROOT / "build" / "sizer" / "adc10" / "first_guess.toml", ROOT / "build" / "sizer" / "adc8" / "first_guess.toml"]
-    for run_folder in (offset.run_folder, stage.run_folder):
+    for run_folder in (offset.run_folder, stage.run_folder, predict.run_folder):
         folders = [run_folder(point) for point in points]
         assert len(set(folders)) == len(points)
         assert all(folder.is_relative_to(ROOT / "build") for folder in folders)
+
+
+def test_agreement_runs_where_its_output_says(outside, tmp_path):
+    written = tmp_path / "agreement"
+    result = bakgain("predict", SIZING, "--agreement", "--output", written, cwd=outside)
+    assert result.returncode == 0, result.stderr
+    assert "agreement at tt" in result.stdout
+    assert sorted(path.name for path in written.iterdir()) == ["netlist", "tt"]
+    assert list(outside.iterdir()) == []
+
+
+def test_offset_and_predict_say_where_their_gm_and_id_come_from(predicted, outside, outside_signoff):
+    _, (inside, _) = predicted
+    assert "read from the tables" in inside.stdout
+    result = bakgain("offset", SIZING, cwd=outside)
+    assert result.returncode == 0, result.stderr
+    assert "from ngspice's operating point" in result.stdout
 
 
 # NETLIST

@@ -771,6 +771,10 @@ class Agreement:
         return markdown(["figure", "predicted", "ngspice", "difference", "bound", "within"], rows)
 
 
+def run_folder(sizing_path):
+    return spice.ROOT / "build" / "predict" / spice.run_name(sizing_path)
+
+
 def agreement(sizing_path, corner="tt", folder=None, tables=gmid.FOLDER):
     """Predicted and simulated dc gain, GBW and phase margin (loop bench) and noise (noise bench) of a sized
     point at one corner, on netlists generated from the point into folder."""
@@ -779,7 +783,7 @@ def agreement(sizing_path, corner="tt", folder=None, tables=gmid.FOLDER):
     if corner not in locked:
         raise PredictError(f"{corner} is not a locked corner: {', '.join(locked)}")
     predicted = figures(sizing, locked[corner], tables)
-    folder = Path(folder) if folder is not None else spice.ROOT / "build" / "predict" / spice.run_name(sizing.path)
+    folder = Path(folder) if folder is not None else run_folder(sizing.path)
     try:
         ota = offset.generate(sizing, folder / "netlist", "ota")
         mdac = offset.generate(sizing, folder / "netlist", "mdac")
