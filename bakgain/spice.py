@@ -27,15 +27,21 @@ class Corner:
     cap: str = "typ"
 
 
+def limits(path=None, wanted="no locked corner"):
+    """The limits file read whole. wanted says what its absence leaves undone."""
+    path = Path(path) if path is not None else LIMITS
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such limits file, so {wanted}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: not a TOML file ({error})") from None
+
+
 def corners(path=None):
     """The locked corners, in the order the limits file gives them."""
     path = Path(path) if path is not None else LIMITS
-    if not path.is_file():
-        raise SimulationError(f"{path}: no such limits file, so no locked corner")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SimulationError(f"{path}: not a TOML file ({error})") from None
+    data = limits(path)
     entries = data.get("corner", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise SimulationError(f"{path}: corner must be an array of tables [[corner]]")

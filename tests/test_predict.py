@@ -326,7 +326,7 @@ def test_a_row_that_cannot_judge_its_figure_fails(tmp_path, row, old, new, messa
 
 
 def test_missing_and_garbled_limits_fail(tmp_path):
-    with pytest.raises(PredictError, match="no limits file"):
+    with pytest.raises(PredictError, match="no such limits file"):
         predict.rows(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text(spice.LIMITS.read_text().replace("[[spec]]", "[[spec]", 1))
@@ -350,7 +350,7 @@ def test_missing_limits_fail_the_command(tmp_path, monkeypatch, capsys, at_tt):
     assert predict.command(SIZING, TABLES) == 2
     output = capsys.readouterr()
     assert output.out == ""
-    assert "no limits file" in output.err
+    assert "no such limits file, so no row can be judged" in output.err
 
 
 # AGREEMENT

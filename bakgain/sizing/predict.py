@@ -1,7 +1,6 @@
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -689,12 +688,10 @@ def rows(path=None):
     """The locked rows that the predicted figures are held to, each checked to bound its figure the way the
     figure worsens."""
     path = Path(path or spice.LIMITS)
-    if not path.is_file():
-        raise PredictError(f"{path}: no limits file, so no row can be judged")
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PredictError(f"{path}: not a TOML file ({error})") from None
+        data = spice.limits(path, "no row can be judged")
+    except spice.SimulationError as error:
+        raise PredictError(str(error)) from None
     entries = data.get("spec")
     if not isinstance(entries, list):
         raise PredictError(f"{path}: no [[spec]] rows")
