@@ -144,8 +144,8 @@ def test_stage_adds_its_parts_with_the_op_amp_factor():
     assert amplifier.area == pytest.approx(area.ROUTING_FACTOR * amplifier.devices)
     assert stage.base.area == pytest.approx(amplifier.area)
     assert stage.area == pytest.approx(amplifier.area + area.ROUTING_FACTOR * stage.devices)
-    # One unit each for C1 to C4 is a 2 x 2 core, 4 x 4 units with its ring of dummies
-    assert stage.parts[0].count == 16
+    # Four sub-units each for C1 to C4 is a 4 x 4 core, 6 x 6 sub-units with its ring of dummies
+    assert stage.parts[0].count == 36
     assert stage.parts[2].count == 46
 
 

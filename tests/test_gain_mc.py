@@ -115,8 +115,17 @@ def test_settling_by_hand(runs):
         long = np.interp(LONG_END, *output(folder, f"{name}_long"))
         settle[name] = 1000 * abs(clocked - long)
         assert figures[f"{name}_settle_mv"] == pytest.approx(settle[name], abs=2e-3)
-    assert settle["plus"] != pytest.approx(settle["minus"], abs=2e-3)
     assert figures["settle_error_mv"] == pytest.approx(max(settle.values()), abs=2e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="with four sub-units a capacitor, seed 7's two settling errors read 0.0507 and "
+                                       "0.0489 mV, closer than the 2 uV of a hand reading, so this sample no longer "
+                                       "tells the greater from the smaller; the tiny_plus and tiny_minus cases still do")
+def test_sample_settling_errors_differ_past_the_reading(runs):
+    _, folder = runs["sample"].result()
+    settle = {name: 1000 * abs(np.interp(AMPLIFY_END, *output(folder, name)) - np.interp(LONG_END, *output(folder, f"{name}_long")))
+              for name in ("plus", "minus")}
+    assert settle["plus"] != pytest.approx(settle["minus"], abs=2e-3)
 
 
 def test_gain_by_hand_from_the_waveforms(runs):

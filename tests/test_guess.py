@@ -133,7 +133,10 @@ def test_written_point_loads_and_the_mdac_generator_takes_it(tmp_path, hdl_pytho
 def test_written_point_holds_the_guess(tmp_path, guesses):
     output = guess.write(guesses["adc10"], tmp_path / "first_guess.toml")
     point = sizing.load(output)
-    assert requirements.cmim_capacitance(point.mdac.unit.w * point.mdac.unit.l) >= guesses["adc10"].unit
+    unit = point.mdac.unit
+    assert point.mdac.units == {name: sizing.SUB_UNITS for name in sizing.MDAC_CAPACITORS}
+    assert sizing.SUB_UNITS * requirements.cmim_capacitance(unit.w * unit.l) >= guesses["adc10"].unit
+    assert sizing.SUB_UNITS * unit.w * unit.l >= guesses["adc10"].minimums.matching_area
     assert requirements.cmim_capacitance(point["miller"].w * point["miller"].l) >= guesses["adc10"].cc
     assert not output.with_name(output.name + ".partial").exists()
 

@@ -79,11 +79,12 @@ def test_dc_gain_and_gbw_by_hand(at_tt, point):
 
 
 @pytest.mark.parametrize("corner, capacitance, kelvin", [
-    # 1.5 fF/um2 times 11.83 um squared plus 40 aF/um times 4 x 11.83 um, 209.9 + 1.9 fF, at 27 C.
-    ("tt", 211.81e-15, 300.15),
+    # Four sub-units of 1.5 fF/um2 times 5.92 um squared plus 40 aF/um times 4 x 5.92 um, 210.28 + 3.79 fF,
+    # at 27 C.
+    ("tt", 214.07e-15, 300.15),
     # ss_hot takes cmim's wcs section, 1.1 times the area term, at 85 C. cmim's temperature
     # coefficients move it by 2e-4, below the tolerance.
-    ("ss_hot", 1.1 * 209.92e-15 + 1.89e-15, 358.15),
+    ("ss_hot", 1.1 * 210.28e-15 + 3.79e-15, 358.15),
 ])
 def test_sampled_noise_by_hand(point, corner, capacitance, kelvin):
     # C1 and C2 both sample, and the two sides are independent: 2 kT / (C1 + C2) across the input.

@@ -168,7 +168,7 @@ def test_residue_stage_wrong_kind(tmp_path, group, kind, wanted):
 @pytest.mark.parametrize("before, after, refusal", [
     ("[mdac.short_pmos]\n", "[mdac.bootstrap_nmos]\nkind = \"nmos\"\nw = 1.0\nl = 0.13\nfingers = 1\n\n[mdac.short_pmos]\n",
      r"\[mdac\] has unknown entries: bootstrap_nmos"),
-    ("c4 = 1\n", "c4 = 1\nc5 = 1\n", r"\[mdac\.units\] has unknown entries: c5"),
+    ("c4 = 4\n", "c4 = 4\nc5 = 4\n", r"\[mdac\.units\] has unknown entries: c5"),
     ("[mdac.short_nmos]\n", "[mdac.short_nmos]\nwidth = 3.0\n", r"mdac\.short_nmos has unknown keys: width"),
 ])
 def test_residue_stage_unknown_entry(tmp_path, before, after, refusal):
@@ -192,17 +192,25 @@ def test_residue_stage_units_missing(tmp_path):
 
 
 @pytest.mark.parametrize("name", sizing.MDAC_CAPACITORS)
-def test_residue_stage_unequal_units(tmp_path, name):
-    path = write(tmp_path, change(SIZING.read_text(), "units", name, "2", part="mdac"))
-    with pytest.raises(sizing.SizingError, match=rf"same count for a gain of two.*{name} = 2"):
+@pytest.mark.parametrize("count", ["3", "5"])
+def test_residue_stage_unequal_units(tmp_path, name, count):
+    path = write(tmp_path, change(SIZING.read_text(), "units", name, count, part="mdac"))
+    with pytest.raises(sizing.SizingError, match=rf"4 sub-units, for a gain of two.*{name} = {count}"):
         sizing.load(path)
 
 
-def test_residue_stage_equal_units_of_two(tmp_path):
+@pytest.mark.parametrize("count", ["1", "2", "8"])
+def test_residue_stage_equal_units_other_than_four(tmp_path, count):
+    # Equal counts keep the gain of two but not the 4 x 4 common-centroid core.
     text = SIZING.read_text()
     for name in sizing.MDAC_CAPACITORS:
-        text = change(text, "units", name, "2", part="mdac")
-    assert sizing.load(write(tmp_path, text)).mdac.units == {name: 2 for name in sizing.MDAC_CAPACITORS}
+        text = change(text, "units", name, count, part="mdac")
+    with pytest.raises(sizing.SizingError, match="common-centroid array"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_residue_stage_four_sub_units_each():
+    assert sizing.load(SIZING).mdac.units == {name: sizing.SUB_UNITS for name in sizing.MDAC_CAPACITORS}
 
 
 # Each residue stage limit, with a value on its edge and one just past it.

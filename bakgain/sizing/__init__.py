@@ -57,6 +57,10 @@ MDAC_SWITCHES = ("input", "feedback", "dac", "summing_reset", "summing", "short"
 # The four capacitors of the stage, each a whole number of units.
 MDAC_CAPACITORS = ("c1", "c2", "c3", "c4")
 
+# Each capacitor is four sub-units of Cu/4, so that all four share the centre of a 4 x 4 common-centroid
+# core (design review of the plan, R28). [mdac.unit] is the sub-unit.
+SUB_UNITS = 4
+
 # Smallest drawable sizes in um, from the kit's PCell limits.
 MINIMUM = {
     "nmos": {"w": 0.15, "l": 0.13},
@@ -207,10 +211,10 @@ def _mdac(table, path):
     if unknown:
         raise SizingError(f"{path}: [mdac.units] has unknown entries: {', '.join(unknown)}")
 
-    # The RSD stage needs a gain of two on each side and equal sides.
-    if not counts["c1"] == counts["c2"] == counts["c3"] == counts["c4"]:
-        raise SizingError(f"{path}: mdac.units must give C1 to C4 the same count for a gain of two, not "
-                          + ", ".join(f"{name} = {counts[name]}" for name in MDAC_CAPACITORS))
+    # The RSD stage needs a gain of two on each side and equal sides, and the array its common centroid.
+    if any(count != SUB_UNITS for count in counts.values()):
+        raise SizingError(f"{path}: mdac.units must give each of C1 to C4 {SUB_UNITS} sub-units, for a gain of two and "
+                          f"a common-centroid array, not " + ", ".join(f"{name} = {counts[name]}" for name in MDAC_CAPACITORS))
     switches = {}
     for group in MDAC_SWITCHES:
         sides = {}

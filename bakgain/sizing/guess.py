@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from bakgain import gmid, requirements, spice
-from bakgain.sizing import MDAC_SWITCHES, MINIMUM, OTA_GROUPS, SizingError
+from bakgain.sizing import MDAC_CAPACITORS, MDAC_SWITCHES, MINIMUM, OTA_GROUPS, SUB_UNITS, SizingError
 from bakgain.sizing import load as load_point
 from bakgain.sizing import predict
 
@@ -290,6 +290,13 @@ def cmim(capacitance):
     return {"kind": "cmim", "w": side, "l": side}
 
 
+def sub_unit(capacitance, area):
+    """The sub-unit, SUB_UNITS of which make a capacitor of at least capacitance and, for matching, area um2."""
+    sides = (math.sqrt(requirements.cmim_area(capacitance / SUB_UNITS)), math.sqrt(area / SUB_UNITS))
+    side = max(max(up(side, CMIM_GRID) for side in sides), MINIMUM["cmim"]["w"])
+    return {"kind": "cmim", "w": side, "l": side}
+
+
 def cmim_value(device):
     return requirements.cmim_capacitance(device["w"] * device["l"])
 
@@ -537,7 +544,8 @@ def draw(guess, tables):
     # SWITCHES
     gates, resistances = switches(guess, tables, driver.id_w)
     ota["reset_nmos"], ota["reset_pmos"] = gates.pop("reset").values()
-    mdac = {"unit": cmim(guess.unit), "units": {name: 1 for name in ("c1", "c2", "c3", "c4")}, "load": cmim(guess.load)}
+    mdac = {"unit": sub_unit(guess.unit, guess.minimums.matching_area), "units": {name: SUB_UNITS for name in MDAC_CAPACITORS},
+            "load": cmim(guess.load)}
     for name, sides in gates.items():
         for side, device in sides.items():
             mdac[f"{name}_{side}"] = device
@@ -638,7 +646,8 @@ def figures(guess):
     design = guess.design
     at_design = f"predicted at {DESIGN_CORNER}"
     return [
-        ("unit capacitor", guess.unit * 1e15, "fF", None, f"{guess.unit_binds} binds"),
+        ("capacitor", SUB_UNITS * cmim_value(guess.point["mdac"]["unit"]) * 1e15, "fF", None,
+         f"{SUB_UNITS} sub-units each, {guess.unit_binds} binds"),
         ("feedback factor", guess.beta, "", None, "stage, with the input pair and 20 fF of wiring"),
         ("stage time constant", guess.tau * 1e9, "ns", ("max", guess.minimums.time_constant * 1e9), f"{at_design}, the solver's as target"),
         ("gbw in the stage", guess.gbw / 1e6, "MHz", None,

@@ -2,7 +2,7 @@
 
 ## Design
 
-The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakgain architecture plan (section "Residue stage"). Each side has a sampling capacitor C1 (C3 on the negative side) and a feedback capacitor C2 (C4), one unit each, around the op-amp `ota`. `bakgain/circuits/mdac.py` writes it from the sized point into `build/cells/mdac.spice`, with the op-amp as one instance of its own netlist. Every switch is a transmission gate of sg13_lv_nmos and sg13_lv_pmos, its NMOS on the phase and its PMOS on the complement.
+The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakgain architecture plan (section "Residue stage"). Each side has a sampling capacitor C1 (C3 on the negative side) and a feedback capacitor C2 (C4), each four sub-units of Cu/4, around the op-amp `ota`. The four sub-units let all four capacitors share the centre of a 4 × 4 common-centroid core in the layout (design review of the plan, R28), and the reader refuses any other count. `bakgain/circuits/mdac.py` writes it from the sized point into `build/cells/mdac.spice`, with the op-amp as one instance of its own netlist. Every switch is a transmission gate of sg13_lv_nmos and sg13_lv_pmos, its NMOS on the phase and its PMOS on the complement.
 
 | Phase | C1 outer plate | C2 outer plate | C1 inner plate | Output |
 |---|---|---|---|---|
@@ -56,10 +56,10 @@ The sized point's `[mdac]` part is a hand first cut. The sizer will start from i
 
 | Capacitor | Size | Value |
 |---|---|---|
-| unit (one each for C1 to C4) | 11.83 × 11.83 um | 211.8 fF |
+| sub-unit (four each for C1 to C4) | 5.92 × 5.92 um | 53.5 fF, 214.1 fF a capacitor |
 | load (two across the outputs) | 10 × 10 um | 151.6 fF each |
 
-- Cu is the solver's larger minimum for the 10-bit specification, 139.9 um2 from matching against 61.8 fF from kT/C (`bakgain requirements specs/adc10.toml`).
+- Cu is the solver's larger minimum for the 10-bit specification, 139.9 um2 from matching against 61.8 fF from kT/C (`bakgain requirements specs/adc10.toml`). Four sub-units of 5.92 um hold 140.2 um2 together. The first cut had one unit of 11.83 um (211.8 fF), and the sub-units' longer edges add 2.3 fF of perimeter capacitance.
 - The gates that pass a signal sit near mid-rail, where ss_cold leaves a short device little overdrive, so they are 0.3 um long. The kit's threshold falls with length. A 1 / 2 um gate at 0.54 V and ss_cold measures 54 kOhm at 0.13 um and 11.8 kOhm at 0.3 um, and 0.5 um gains nothing more.
 - The input gate was sized from residue_error at ss_cold. The zero sequence samples 0.125 V from mid-rail on each side, where the gate conducts least. On the 16 um units of the second step below, a gate of 0.3 / 0.6 um gave 14.4 mV there. On the kept point a tenth of the drawn widths gives 4.3 mV (review R14). Both ran by a script outside the project, not kept, on copies of the sized point. At the drawn size the bench's replica reads 2.65 kOhm at ss_cold.
 - The gates to vcmi pass 0.3 V, where the NMOS has full drive. Each sits on the summing node or C1's inner plate, so they are small and short.
