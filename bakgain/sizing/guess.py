@@ -480,13 +480,104 @@ def switches(guess, tables, driver_id_w):
 
 
 # DRAWING THE POINT
-def draw(guess, tables):
-    """The sized point of a planned guess, with currents in whole units, and the guess's figures as drawn."""
-    lengths = guess.lengths
+@dataclass(frozen=True)
+class Knobs:
+    """What a drawn point follows from: the mirror families, each own group's gm/ID and L, the branch
+    currents in mirror units, the passives and the gates. The guess sets them by its rules, the sizer by
+    its trials."""
+    nmos_mirror: Mirror
+    pmos_mirror: Mirror
+    gm_ids: dict
+    lengths: dict
+    tail_units: int
+    cascode_units: int
+    cmfb_share: float
+    load_units: int
+    cc: float
+    nulling: float
+    sense_resistor: dict
+    sense_capacitor: dict
+    unit: dict
+    load: dict
+    gates: dict
+
+
+def drawn(knobs, tables):
+    """The sized point of the knobs as {"ota": ..., "mdac": ...}, and its branch currents."""
     design = tables.design
-    pmos_mirror = replace(PMOS_MIRROR, l=lengths["pmos_mirror"])
-    nmos_unit = mirror_unit(tables, NMOS_MIRROR, NMOS_MIRROR.l)
+    nmos_mirror, pmos_mirror = knobs.nmos_mirror, knobs.pmos_mirror
+    nmos_unit = mirror_unit(tables, nmos_mirror, nmos_mirror.l)
     pmos_unit = mirror_unit(tables, pmos_mirror, pmos_mirror.l)
+
+    # CURRENTS
+    tail_units = knobs.tail_units
+    i1 = tail_units * pmos_mirror.unit / 2
+    cascode = knobs.cascode_units * pmos_mirror.unit
+    fold = i1 + cascode
+    sink_units = max(1, round((1 - knobs.cmfb_share) * fold / nmos_mirror.unit))
+    if fold - sink_units * nmos_mirror.unit <= 0:
+        sink_units -= 1
+    if sink_units < 1:
+        raise GuessError(f"a folding current of {fold * 1e6:g} uA leaves no whole sink unit beside the CMFB sink")
+    cmfb_sink = fold - sink_units * nmos_mirror.unit
+    steps = max(2, math.ceil(round(2 * cmfb_sink / CMFB_STEP, 6)))
+    i2 = knobs.load_units * nmos_mirror.unit
+
+    ota = {}
+    nmos_units = {"bias_reference": REFERENCE / nmos_mirror.unit, "bias_pmos_sink": 4 * pmos_mirror.unit / nmos_mirror.unit,
+                  "bias_pcascode_sink": 1, "sink": sink_units, "load": knobs.load_units, "cmfb_tail": CMFB_TAIL_UNITS * steps / 2}
+    pmos_units = {"bias_pmos_diode": 4, "bias_ncascode_source": 2, "tail": tail_units, "psource": knobs.cascode_units}
+    for name, count in nmos_units.items():
+        ota[name] = member("nmos", round(count), nmos_unit, nmos_mirror.l)
+    for name, count in pmos_units.items():
+        ota[name] = member("pmos", count, pmos_unit, pmos_mirror.l)
+    ota.update({name: dict(table) for name, table in HAND.items() if name.startswith("bias")})
+
+    # FIRST STAGE
+    lengths, gm_ids = knobs.lengths, knobs.gm_ids
+    ota["input"] = mos("pmos", i1 / at(design["pmos"], gm_ids["input"], lengths["input"], DRAIN["input"]).id_w,
+                       lengths["input"], even=True)
+    for name, kind in (("ncascode", "nmos"), ("pcascode", "pmos")):
+        point = at(design[kind], gm_ids[name], lengths[name], DRAIN[name])
+        ota[name] = mos(kind, cascode / point.id_w, lengths[name])
+    kind, finger, length, count = CMFB_FINGERS["cmfb_diode"]
+    sink_fingers = round(cmfb_sink / (CMFB_STEP / count))
+    if sink_fingers < 1:
+        raise GuessError(f"a CMFB sink of {cmfb_sink * 1e6:.3g} uA is less than one finger")
+    ota["cmfb_sink"] = {"kind": kind, "w": round(finger * sink_fingers, 6), "l": length, "fingers": sink_fingers}
+
+    # SECOND STAGE
+    driver = at(design["pmos"], gm_ids["driver"], lengths["driver"], DRAIN["driver"])
+    ota["driver"] = mos("pmos", i2 / driver.id_w, lengths["driver"])
+
+    # COMPENSATION
+    ota["miller"] = cmim(knobs.cc)
+    ota["nulling"] = {"kind": "rppd", "w": NULLING_WIDTH,
+                      "l": max(MINIMUM["rppd"]["l"], up(knobs.nulling / square("rppd", "typ") * NULLING_WIDTH, FINGER_GRID))}
+
+    # CMFB
+    ota["sense_resistor"], ota["sense_capacitor"] = dict(knobs.sense_resistor), dict(knobs.sense_capacitor)
+    for name, (kind, finger, length, count) in CMFB_FINGERS.items():
+        fingers = count * steps // 2
+        ota[name] = {"kind": kind, "w": round(finger * fingers, 6), "l": length, "fingers": fingers}
+
+    # SWITCHES
+    gates = dict(knobs.gates)
+    ota["reset_nmos"], ota["reset_pmos"] = gates.pop("reset").values()
+    mdac = {"unit": dict(knobs.unit), "units": {name: SUB_UNITS for name in MDAC_CAPACITORS}, "load": dict(knobs.load)}
+    for name, sides in gates.items():
+        for side, device in sides.items():
+            mdac[f"{name}_{side}"] = device
+
+    currents = {"tail": tail_units * pmos_mirror.unit, "sources": 2 * cascode, "second": 2 * i2,
+                "cmfb": 2 * CMFB_STEP * steps / 2, "bias": 6 * pmos_mirror.unit + nmos_mirror.unit,
+                "reference": REFERENCE, "input": i1, "cascode": cascode, "fold": fold, "sink": sink_units * nmos_mirror.unit,
+                "cmfb_sink": cmfb_sink, "second_side": i2}
+    return {"ota": ota, "mdac": mdac}, currents
+
+
+def draw(guess, tables):
+    """The sized point of a planned guess, with currents in whole units."""
     planned = guess.currents
 
     # CURRENTS
@@ -496,66 +587,30 @@ def draw(guess, tables):
     tail_units += tail_units % 2
     i1 = tail_units * PMOS_MIRROR.unit / 2
     cascode_units = max(units(planned["cascode"], PMOS_MIRROR.unit), units(CASCODE_SHARE * i1, PMOS_MIRROR.unit))
-    cascode = cascode_units * PMOS_MIRROR.unit
-    fold = i1 + cascode
-    sink_units = max(1, round((1 - CMFB_SHARE) * fold / NMOS_MIRROR.unit))
-    if fold - sink_units * NMOS_MIRROR.unit <= 0:
-        sink_units -= 1
-    cmfb_sink = fold - sink_units * NMOS_MIRROR.unit
-    steps = max(2, math.ceil(round(2 * cmfb_sink / CMFB_STEP, 6)))
-    load_units = units(planned["second_side"], NMOS_MIRROR.unit)
-    i2 = load_units * NMOS_MIRROR.unit
-
-    ota = {}
-    nmos_units = {"bias_reference": REFERENCE / NMOS_MIRROR.unit, "bias_pmos_sink": 4 * PMOS_MIRROR.unit / NMOS_MIRROR.unit,
-                  "bias_pcascode_sink": 1, "sink": sink_units, "load": load_units, "cmfb_tail": CMFB_TAIL_UNITS * steps / 2}
-    pmos_units = {"bias_pmos_diode": 4, "bias_ncascode_source": 2, "tail": tail_units, "psource": cascode_units}
-    for name, count in nmos_units.items():
-        ota[name] = member("nmos", round(count), nmos_unit, NMOS_MIRROR.l)
-    for name, count in pmos_units.items():
-        ota[name] = member("pmos", count, pmos_unit, pmos_mirror.l)
-    ota.update({name: dict(table) for name, table in HAND.items() if name.startswith("bias")})
-
-    # FIRST STAGE
-    ota["input"] = mos("pmos", i1 / at(design["pmos"], guess.spec.input_gm_id, INPUT_LENGTH, DRAIN["input"]).id_w,
-                       INPUT_LENGTH, even=True)
-    for name, kind in (("ncascode", "nmos"), ("pcascode", "pmos")):
-        point = at(design[kind], CASCODE_GM_ID[name], lengths[name], DRAIN[name])
-        ota[name] = mos(kind, cascode / point.id_w, lengths[name])
-    kind, finger, length, count = CMFB_FINGERS["cmfb_diode"]
-    sink_fingers = round(cmfb_sink / (CMFB_STEP / count))
-    ota["cmfb_sink"] = {"kind": kind, "w": round(finger * sink_fingers, 6), "l": length, "fingers": sink_fingers}
-
-    # SECOND STAGE
-    driver = at(design["pmos"], DRIVER_GM_ID, lengths["driver"], DRAIN["driver"])
-    ota["driver"] = mos("pmos", i2 / driver.id_w, lengths["driver"])
-
-    # COMPENSATION
-    ota["miller"] = cmim(guess.cc)
-    ota["nulling"] = {"kind": "rppd", "w": NULLING_WIDTH,
-                      "l": max(MINIMUM["rppd"]["l"], up(guess.nulling / square("rppd", "typ") * NULLING_WIDTH, FINGER_GRID))}
-
-    # CMFB
-    ota.update({name: dict(table) for name, table in HAND.items() if name.startswith("sense")})
-    for name, (kind, finger, length, count) in CMFB_FINGERS.items():
-        fingers = count * steps // 2
-        ota[name] = {"kind": kind, "w": round(finger * fingers, 6), "l": length, "fingers": fingers}
 
     # SWITCHES
+    driver = at(tables.design["pmos"], DRIVER_GM_ID, guess.lengths["driver"], DRAIN["driver"])
     gates, resistances = switches(guess, tables, driver.id_w)
-    ota["reset_nmos"], ota["reset_pmos"] = gates.pop("reset").values()
-    mdac = {"unit": sub_unit(guess.unit, guess.minimums.matching_area), "units": {name: SUB_UNITS for name in MDAC_CAPACITORS},
-            "load": cmim(guess.load)}
-    for name, sides in gates.items():
-        for side, device in sides.items():
-            mdac[f"{name}_{side}"] = device
 
-    # CURRENTS AS DRAWN
-    currents = {"tail": tail_units * PMOS_MIRROR.unit, "sources": 2 * cascode, "second": 2 * i2,
-                "cmfb": 2 * CMFB_STEP * steps / 2, "bias": 6 * PMOS_MIRROR.unit + NMOS_MIRROR.unit,
-                "reference": REFERENCE, "input": i1, "cascode": cascode, "fold": fold, "sink": sink_units * NMOS_MIRROR.unit,
-                "cmfb_sink": cmfb_sink, "second_side": i2}
-    return replace(guess, currents=currents, resistances=resistances, point={"ota": ota, "mdac": mdac}, predicted={})
+    knobs = Knobs(
+        nmos_mirror=NMOS_MIRROR,
+        pmos_mirror=replace(PMOS_MIRROR, l=guess.lengths["pmos_mirror"]),
+        gm_ids={"input": guess.spec.input_gm_id, **CASCODE_GM_ID, "driver": DRIVER_GM_ID},
+        lengths={"input": INPUT_LENGTH, **{name: guess.lengths[name] for name in ("ncascode", "pcascode", "driver")}},
+        tail_units=tail_units,
+        cascode_units=cascode_units,
+        cmfb_share=CMFB_SHARE,
+        load_units=units(planned["second_side"], NMOS_MIRROR.unit),
+        cc=guess.cc,
+        nulling=guess.nulling,
+        sense_resistor=HAND["sense_resistor"],
+        sense_capacitor=HAND["sense_capacitor"],
+        unit=sub_unit(guess.unit, guess.minimums.matching_area),
+        load=cmim(guess.load),
+        gates=gates,
+    )
+    point, currents = drawn(knobs, tables)
+    return replace(guess, currents=currents, resistances=resistances, point=point, predicted={})
 
 
 # PREDICTED FIGURES
