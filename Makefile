@@ -38,7 +38,7 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 # FIRST GUESS
 guess: $(patsubst specs/%.toml,build/sizer/%/first_guess.toml,$(SPECS))
 
-build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) bakgain/offset.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
+build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) bakgain/benches/offset.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
 	$(VENV)/bin/python -m bakgain guess $< --output $@
 
 # VIEWS
@@ -52,7 +52,7 @@ build/cells/mdac.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/circuits/md
 
 layout: build/gds/ota.gds
 
-build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(wildcard bakgain/layout/*.py)
+build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(wildcard bakgain/layout/*.py) bakgain/netlist.py
 	# The kit's PCell library writes and deletes a fixed file in the temp folder, so two KLayout
 	# runs at once (signoff builds its fault copies in parallel) break each other. Each run gets its own.
 	temporary=$$(mktemp -d) && \

@@ -116,9 +116,9 @@ def run(argv=None):
         return check_wiring(arguments)
     if arguments.command == "offset":
         if arguments.stage:
-            from bakgain import stage
+            from bakgain.benches import stage
             return stage.command(arguments.sizing, arguments.output)
-        from bakgain import offset
+        from bakgain.benches import offset
         return offset.command(arguments.sizing, arguments.case, arguments.samples, arguments.output)
     if arguments.command == "bodies":
         return run_bodies(arguments)
@@ -258,7 +258,7 @@ def look_up(arguments):
 
 
 def check_saturation(arguments):
-    from bakgain import saturation
+    from bakgain.benches import saturation
 
     told = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("CORNER", "NETLIST", "HEADER", "DIR")}
     if any(told.values()):
@@ -286,7 +286,7 @@ def check_saturation(arguments):
 def check_saturation_under_signoff(told):
     """One corner as a signoff command. A negative margin still exits 0, since signoff drops every figure
     of a command that fails and the spec row could then not show how far it misses."""
-    from bakgain import saturation
+    from bakgain.benches import saturation
 
     missing = [f"SIGNOFF_{name}" for name, value in told.items() if not value]
     if missing:
@@ -305,7 +305,7 @@ def check_saturation_under_signoff(told):
 
 
 def run_crossings(arguments):
-    from bakgain import crossings, saturation, stage
+    from bakgain.benches import crossings, saturation, stage
 
     try:
         results = crossings.run(arguments.netlist, arguments.output, arguments.stage or crossings.STAGE, arguments.workers)
@@ -321,7 +321,7 @@ def run_crossings(arguments):
 def check_wiring(arguments):
     """Under signoff a mismatch past the limit still exits 0, since signoff drops every figure of a
     command that fails and the spec row could then not show how far it misses."""
-    from bakgain import wiring
+    from bakgain.benches import wiring
 
     signoff = arguments.netlist is None
     netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -341,7 +341,7 @@ def check_wiring(arguments):
 def write_netlists(arguments):
     """The four files that make netlist writes. They are generated into a scratch folder first, so that a
     generator failure leaves nothing behind."""
-    from bakgain import offset, stage
+    from bakgain.benches import offset, stage
     from bakgain.sizing import SizingError, load
 
     try:
@@ -360,7 +360,7 @@ def write_netlists(arguments):
 
 
 def run_bodies(arguments):
-    from bakgain import bodies
+    from bakgain.benches import bodies
 
     split = arguments.output / "ota_split.spice"
     try:

@@ -111,7 +111,7 @@ Findings
      - The offset case took three sigma of the input pair alone, while the NMOS folding sinks with the kit's larger NMOS mismatch can dominate.
      - serious
      - Three sigma of the whole gm-weighted input-referred offset of pair, sinks and loads, both signs, checked once against a 40-sample run.
-     - ``bakgain offset`` (``bakgain/offset.py``). ``tests/test_offset.py::test_sink_part_by_hand`` checks one group against a hand calculation, and ``tests/test_offset.py::test_estimate_against_40_samples`` the whole against 40 fixed-seed samples within 25 %. The offset case stands in ``signoff run`` as above. Its use in the sizer waits on ``brief:step:sizer``.
+     - ``bakgain offset`` (``bakgain/benches/offset.py``). ``tests/test_offset.py::test_sink_part_by_hand`` checks one group against a hand calculation, and ``tests/test_offset.py::test_estimate_against_40_samples`` the whole against 40 fixed-seed samples within 25 %. The offset case stands in ``signoff run`` as above. Its use in the sizer waits on ``brief:step:sizer``.
    * - R20
      - With no early amplify end the DAC select opens while C1 still sits on the summing node, and its level-dependent channel charge moves the residue about 11 mV for D = ±1.
      - serious

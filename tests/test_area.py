@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from bakgain.__main__ import main
-from bakgain.layout import netlist as spice_netlist
+from bakgain import netlist as spice_netlist
 from bakgain.layout import tech
 from bakgain.sizing import KINDS, MDAC_SWITCHES, OTA_GROUPS, Device, SizingError, area, load
 from conftest import ROOT, SIZING

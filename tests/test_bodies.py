@@ -1,7 +1,8 @@
 import pytest
 
-from bakgain import bodies, spice
+from bakgain import spice
 from bakgain.__main__ import main
+from bakgain.benches import bodies
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "bodies"

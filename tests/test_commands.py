@@ -7,7 +7,8 @@ from importlib import metadata
 
 import pytest
 
-from bakgain import gmid, offset, requirements, spice, stage
+from bakgain import gmid, requirements, spice
+from bakgain.benches import offset, stage
 from bakgain.sizing import predict
 from bakgain.__main__ import main, quantity, version
 from conftest import ROOT, SIZING

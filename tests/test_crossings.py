@@ -2,7 +2,8 @@ import tomllib
 
 import pytest
 
-from bakgain import crossings, spice
+from bakgain import spice
+from bakgain.benches import crossings
 from conftest import ROOT
 
 STAGE_COLUMNS = [column for column in crossings.COLUMNS if column[0] in crossings.STAGE_BENCHES]
@@ -92,7 +93,7 @@ def test_worst_of_the_short_form_in_the_other_order():
 
 
 def test_short_form_sequences_are_the_benchs():
-    from bakgain import stage
+    from bakgain.benches import stage
 
     names = stage.sequences(stage.RESIDUE.read_text())["names"]
     assert set(crossings.SEQUENCES) <= set(names)
@@ -118,7 +119,7 @@ def test_missing_stage_netlist_fails(tmp_path, netlist_path):
 
 
 def test_stage_without_its_cell_fails(tmp_path, netlist_path):
-    from bakgain import stage
+    from bakgain.benches import stage
 
     garbled = tmp_path / "mdac.spice"
     garbled.write_text("* no stage here\nr1 a b 1k\n")

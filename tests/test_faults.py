@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from bakgain.layout.netlist import read
+from bakgain.netlist import read
 
 # Each planted fault: the instances it aims at, and what it does to their parameter.
 TARGETS = {

@@ -3,7 +3,7 @@ from collections import namedtuple
 import pytest
 
 from bakgain import sizing
-from bakgain.layout.netlist import TERMINALS, Instance, instance, number, read, subcircuit
+from bakgain.netlist import TERMINALS, Instance, instance, number, read, subcircuit
 from conftest import SIZING
 
 CELL = "mdac"

@@ -1,7 +1,7 @@
 import pytest
 
 from bakgain import sizing
-from bakgain.layout.netlist import read
+from bakgain.netlist import read
 from conftest import SIZING
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "cmim": "cap_cmim", "rppd": "rppd", "rhigh": "rhigh"}

@@ -4,9 +4,10 @@ import statistics
 
 import pytest
 
-from bakgain import offset, spice
+from bakgain import spice
 from bakgain.__main__ import main
-from bakgain.layout.netlist import logical_lines, number
+from bakgain.benches import offset
+from bakgain.netlist import logical_lines, number
 from bakgain.sizing import load
 from conftest import ROOT, SIZING
 

@@ -6,8 +6,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from bakgain import gmid, offset, sizing, spice
+from bakgain import gmid, sizing, spice
 from bakgain.__main__ import main
+from bakgain.benches import offset
 from bakgain.sizing import area, predict
 from bakgain.sizing.predict import PredictError
 from conftest import ROOT, SIZING

@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from bakgain import sizing, spice, stage
+from bakgain import sizing, spice
+from bakgain.benches import stage
 from conftest import ROOT, SIZING
 from test_sizing import change
 

@@ -2,8 +2,9 @@ import re
 
 import pytest
 
-from bakgain import saturation, spice
+from bakgain import spice
 from bakgain.__main__ import main
+from bakgain.benches import saturation
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "saturation"

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from bakgain import spice, stage
+from bakgain import spice
+from bakgain.benches import stage
 from conftest import ROOT
 
 NETLIST = """.subckt ota inp inn outp outn vcm ibias rs rsb vdd vss

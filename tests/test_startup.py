@@ -4,7 +4,7 @@ import pytest
 
 from bakgain import spice
 from conftest import ROOT
-from bakgain.layout.netlist import read
+from bakgain.netlist import read
 
 DECK = ROOT / "tests" / "cases" / "startup.sp"
 DRIVEN = {"vdd", "vss", "vcm", "0"}

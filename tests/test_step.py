@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bakgain import saturation, spice
+from bakgain import spice
+from bakgain.benches import saturation
 from conftest import ROOT
 
 BENCH = ROOT / "benches" / "step.sp"

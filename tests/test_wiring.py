@@ -1,7 +1,7 @@
 import pytest
 
-from bakgain import wiring
 from bakgain.__main__ import main
+from bakgain.benches import wiring
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "wiring"

@@ -11,10 +11,10 @@ import klayout.db as db
 
 from bakgain.layout import tech
 from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, switch, tie_strip, transistor
-from bakgain.layout.netlist import NetlistError, read
 from bakgain.layout.place import Band, BandPin, Row, Slot, band
 from bakgain.layout.route import RoomError, draw, plan
 from bakgain.layout.tech import snap
+from bakgain.netlist import NetlistError, read
 from bakgain.sizing import SizingError, load
 
 CELL = "ota"

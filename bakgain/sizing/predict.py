@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bakgain import gmid, offset, requirements, spice
+from bakgain import gmid, requirements, spice
+from bakgain.benches import offset
 from bakgain.sizing import SizingError, area, load
 
 TABLES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}

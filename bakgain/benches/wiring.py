@@ -2,10 +2,10 @@ import re
 import tomllib
 from pathlib import Path
 
-from bakgain.layout.netlist import NetlistError, subcircuit
+from bakgain.netlist import NetlistError, subcircuit
 
 CELL = "ota"
-CONFIGURATION = Path(__file__).resolve().parents[1] / "signoff" / "mdac.toml"
+CONFIGURATION = Path(__file__).resolve().parents[2] / "signoff" / "mdac.toml"
 ROW = "wiring_match"
 
 # Differential pairs of nets, each named by its nets less the last p or n.

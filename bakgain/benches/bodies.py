@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bakgain import spice
-from bakgain.layout.netlist import NetlistError, instance, number, subcircuit
-from bakgain.wiring import WiringError, value
+from bakgain.benches.wiring import WiringError, value
+from bakgain.netlist import NetlistError, instance, number, subcircuit
 
 CELL = "ota"
 RESISTORS = ("rppd", "rhigh")

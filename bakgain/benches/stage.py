@@ -5,8 +5,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bakgain import offset, saturation, spice
-from bakgain.layout.netlist import NetlistError, logical_lines
+from bakgain import spice
+from bakgain.benches import offset, saturation
+from bakgain.netlist import NetlistError, logical_lines
 from bakgain.sizing import SizingError, load
 
 RESIDUE = spice.ROOT / "benches" / "residue.sp"

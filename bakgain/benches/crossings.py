@@ -3,7 +3,8 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bakgain import saturation, spice, stage
+from bakgain import spice
+from bakgain.benches import saturation, stage
 from bakgain.spice import Corner
 
 # Crossings of the specification's ranges that no locked corner holds. They are run once

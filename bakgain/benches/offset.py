@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bakgain import saturation, spice
-from bakgain.layout.netlist import NetlistError, number, subcircuit
+from bakgain import spice
+from bakgain.benches import saturation
+from bakgain.netlist import NetlistError, number, subcircuit
 from bakgain.sizing import SizingError, load
 
 STEP = spice.ROOT / "benches" / "step.sp"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bakgain import spice
-from bakgain.layout.netlist import NetlistError, subcircuit
+from bakgain.netlist import NetlistError, subcircuit
 
 CELL = "ota"
 SCHEMATIC = spice.ROOT / "build" / "cells" / "ota.spice"

@@ -62,12 +62,13 @@ The project needs these on the machine.
 | `bakgain/circuits/mdac.py` | the residue stage's netlist generator, writes `build/cells/mdac.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
 | `bakgain/spice.py` | runs a deck at a locked corner, for the tables and the tests |
-| `bakgain/saturation.py` | the saturation check, run by `signoff` as the saturation bench and as `bakgain saturation` |
-| `bakgain/wiring.py` | the wiring balance of the extracted op-amp's differential nets, run as `bakgain wiring` and by `signoff` |
-| `bakgain/crossings.py` | the crossings run outside CI, as `bakgain crossings` |
-| `bakgain/offset.py` | the op-amp's offset estimate and its offset case, run as `bakgain offset` and by `signoff` as the offset bench |
-| `bakgain/bodies.py` | the resistor-body stand-in for signoff's extraction, run as `bakgain bodies` |
-| `bakgain/stage.py` | the stage's offset case, run as `bakgain offset --stage` and by `signoff` as the stage_offset bench |
+| `bakgain/netlist.py` | the SPICE netlist reader of the layout generator and the benches |
+| `bakgain/benches/saturation.py` | the saturation check, run by `signoff` as the saturation bench and as `bakgain saturation` |
+| `bakgain/benches/wiring.py` | the wiring balance of the extracted op-amp's differential nets, run as `bakgain wiring` and by `signoff` |
+| `bakgain/benches/crossings.py` | the crossings run outside CI, as `bakgain crossings` |
+| `bakgain/benches/offset.py` | the op-amp's offset estimate and its offset case, run as `bakgain offset` and by `signoff` as the offset bench |
+| `bakgain/benches/bodies.py` | the resistor-body stand-in for signoff's extraction, run as `bakgain bodies` |
+| `bakgain/benches/stage.py` | the stage's offset case, run as `bakgain offset --stage` and by `signoff` as the stage_offset bench |
 | `benches/` | the loop, cmfb, step, residue, noise and gain_mc benches that `signoff` runs, and the offset bench of the 40-sample check |
 | `signoff/mdac.toml` | the sign-off configuration, including the locked `signoff/mdac.limits.toml` |
 | `signoff/pending` | every row not met and every part of the plan not built |

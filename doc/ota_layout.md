@@ -50,7 +50,7 @@ We hold the wiring capacitance of the two halves of each differential pair of ne
 - The reset's devices balance each other, as in the section "Reset".
 - A supply track fills in as a flank where a channel has too few other nets.
 
-`bakgain wiring` (`bakgain/wiring.py`) reads an extracted netlist and prints the mismatch of each of the six pairs below, the worst as `wiring_mismatch_pct`, and both totals. It refuses a missing file, a netlist without `ota`, a garbled wiring capacitor and a net of a pair without wiring capacitance. Sign-off runs it as the bench `wiring` for the row `wiring_match`, whose limit is in `signoff/mdac.toml`.
+`bakgain wiring` (`bakgain/benches/wiring.py`) reads an extracted netlist and prints the mismatch of each of the six pairs below, the worst as `wiring_mismatch_pct`, and both totals. It refuses a missing file, a netlist without `ota`, a garbled wiring capacitor and a net of a pair without wiring capacitance. Sign-off runs it as the bench `wiring` for the row `wiring_match`, whose limit is in `signoff/mdac.toml`.
 
 ## Results
 
