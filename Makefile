@@ -12,7 +12,7 @@ all: requirements tables guess signoff
 # VENVS
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e ".[test,tables]"
+	$(VENV)/bin/pip install -q -e ".[test,tables,sizer]"
 	touch $@
 
 $(HDL_VENV)/ready: pyproject.toml
@@ -38,7 +38,7 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 # FIRST GUESS
 guess: $(patsubst specs/%.toml,build/sizer/%/first_guess.toml,$(SPECS))
 
-build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) bakgain/benches/offset.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
+build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) $(wildcard bakgain/benches/*.py) bakgain/netlist.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
 	$(VENV)/bin/python -m bakgain guess $< --output $@
 
 # VIEWS

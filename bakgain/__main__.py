@@ -99,6 +99,20 @@ def run(argv=None):
     guesses.add_argument("--output", type=Path, help="default: build/sizer/NAME/first_guess.toml in the project")
     guesses.add_argument("--tables", type=Path, default=TABLES, help="default: build/gmid in the project")
     guesses.add_argument("--strict", action="store_true", help="exit 1 when a predicted figure misses its locked row")
+    size = commands.add_parser("size", help="the smallest stage that meets every row, by optuna over the schematic's short benches")
+    size.add_argument("spec", type=Path)
+    size.add_argument("--trials", type=int, required=True, help="how many candidates, the first guess first")
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--workers", type=int, help="candidates run side by side, default: one a core")
+    size.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    size.add_argument("--output", type=Path, help="default: build/sizer/NAME in the project")
+    size.add_argument("--margins", type=Path, help="default: designs/adc10/margins.toml in the project")
+    margins = commands.add_parser("margins", help="the op-amp rows' schematic and extracted figures of a sized point, for the sizer's margins")
+    margins.add_argument("sizing", type=Path)
+    margins.add_argument("--extracted", type=Path, default=BUILD / "signoff" / "mdac" / "netlists" / "ota.spice",
+                         help="default: build/signoff/mdac/netlists/ota.spice in the project")
+    margins.add_argument("--output", type=Path, required=True)
+    margins.add_argument("--workers", type=int, help="runs side by side, default: one a core")
     netlist = commands.add_parser("netlist", help="the op-amp's and the stage's netlists and conditions of a sized point, as make netlist writes them")
     netlist.add_argument("sizing", type=Path)
     netlist.add_argument("--output", type=Path, required=True, help="the folder for ota.spice, mdac.spice and their conditions")
@@ -133,6 +147,13 @@ def run(argv=None):
         return guess.command(arguments.spec, arguments.output, arguments.tables, strict=arguments.strict)
     if arguments.command == "netlist":
         return write_netlists(arguments)
+    if arguments.command == "size":
+        from bakgain.sizing import constraints, search
+        return search.command(arguments.spec, arguments.trials, arguments.seed, arguments.workers, arguments.sampler,
+                              arguments.output, arguments.margins or constraints.MARGINS)
+    if arguments.command == "margins":
+        from bakgain.sizing import margins
+        return margins.command(arguments.sizing, arguments.extracted, arguments.output, arguments.workers)
 
     try:
         result = requirements.solve(requirements.load(arguments.spec))

@@ -21,7 +21,7 @@ CMIM_MISMATCH_UM = 0.01
 FASTEST_FT_HZ = 15.9e9
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
-QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(f|p|n|u|µ|m|k|M|G)?(V|s|Hz|degC|/V)\s*$")
+QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(f|p|n|u|µ|m|k|M|G)?(V|A|s|Hz|degC|/V)\s*$")
 
 
 class RequirementError(Exception):
@@ -54,6 +54,7 @@ class Spec:
     samples: int
     confidence: float
     input_gm_id: float
+    supply_current: float = None
 
     @property
     def reference(self):
@@ -72,6 +73,10 @@ SCHEMA = {
     "budget": {"settling_error", "noise", "gain_sigma", "samples", "confidence"},
     "opamp": {"input_gm_id"},
 }
+
+# A specification may set a current limit of its own, which the sizer holds where it is below the locked
+# supply_current row.
+OPTIONAL = {"budget": {"supply_current"}}
 
 
 def quantity(value, unit, where):
@@ -155,7 +160,7 @@ def load(path):
         missing = sorted(keys - set(entries))
         if missing:
             raise RequirementError(f"{where} is missing key {missing[0]!r}")
-        unknown = sorted(set(entries) - keys)
+        unknown = sorted(set(entries) - keys - OPTIONAL.get(table, set()))
         if unknown:
             raise RequirementError(f"{where} has unknown keys: {', '.join(unknown)}")
     unknown = sorted(set(key for key, value in data.items() if isinstance(value, dict)) - set(SCHEMA) - {None})
@@ -191,6 +196,7 @@ def load(path):
     gain_sigma = field("budget", "gain_sigma", 0, 1)
     samples = field("budget", "samples", 2, math.inf, whole=True, low_open=False)
     confidence = field("budget", "confidence", 0, 1)
+    supply_current = field("budget", "supply_current", 0, math.inf, unit="A") if "supply_current" in data["budget"] else None
 
     # gm/ID never passes q/kT, the weak-inversion ceiling with a slope factor of one, at the coldest corner.
     ceiling = ELECTRON / (BOLTZMANN * (temperature[0] + KELVIN))
@@ -199,7 +205,7 @@ def load(path):
     if phase > 1 / (2 * clock):
         raise RequirementError(f"{path}: a phase of {phase * 1e9:g} ns does not fit in half of the {1e9 / clock:g} ns clock period")
     return Spec(path, resolution, full_scale, clock, phase, feedback_factor, supply, temperature,
-                settling_error, noise, gain_sigma, samples, confidence, input_gm_id)
+                settling_error, noise, gain_sigma, samples, confidence, input_gm_id, supply_current)
 
 
 # CORNERS

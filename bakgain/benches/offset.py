@@ -201,11 +201,7 @@ def deck(netlist, conditions, header, found):
     for finger in found.values():
         device = f"@n.xota.{finger.name}.nsg13_lv_{finger.kind}"
         control.append(f"print {device}[gm] {device}[ids]")
-    text = saturation.operating_point(netlist, header, control)
-    default = f".include {saturation.CONDITIONS}\n"
-    if text.count(default) != 1:
-        raise OffsetError("the operating-point deck holds no single include of the op-amp's conditions")
-    return text.replace(default, f".include {Path(conditions).resolve()}\n")
+    return saturation.operating_point(netlist, header, control, conditions)
 
 
 def printed(log, names):

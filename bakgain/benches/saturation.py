@@ -112,12 +112,12 @@ def owners(simulated, schematic):
 
 
 # DECK
-def operating_point(netlist, header, control):
+def operating_point(netlist, header, control, conditions=CONDITIONS):
     """The loop bench's DC circuit around the op-amp, with the given lines after op in .control."""
     lines = [
         "Op-amp at the loop bench's operating point",
         header.rstrip(),
-        f".include {CONDITIONS}",
+        f".include {Path(conditions).resolve()}",
         f".include {Path(netlist).resolve()}",
         "",
         "* SUPPLIES",
@@ -142,13 +142,13 @@ def operating_point(netlist, header, control):
     return "\n".join(lines + list(control) + [".endc", ".end", ""])
 
 
-def deck(netlist, header, fingers):
+def deck(netlist, header, fingers, conditions=CONDITIONS):
     """vds and vdss of each finger in fingers {name: kind}."""
     control = []
     for name, kind in fingers.items():
         device = f"@n.xota.{name}.nsg13_lv_{kind}"
         control.append(f"print {device}[vds] {device}[vdss]")
-    return operating_point(netlist, header, control)
+    return operating_point(netlist, header, control, conditions)
 
 
 def printed(log, fingers, pattern=PRINTED, quantities=("vds", "vdss")):
@@ -237,8 +237,9 @@ def holds(point):
     return point.margin >= 0
 
 
-def check(header, folder, netlist=SCHEMATIC, schematic=SCHEMATIC):
-    """Each saturated instance's worst finger at the operating point, in schematic order."""
+def check(header, folder, netlist=SCHEMATIC, schematic=SCHEMATIC, conditions=CONDITIONS):
+    """Each saturated instance's worst finger at the operating point, in schematic order, with the sized
+    point's conditions."""
     reference = transistors(schematic)
     simulated = transistors(netlist)
     owner = owners(simulated, reference)
@@ -246,7 +247,7 @@ def check(header, folder, netlist=SCHEMATIC, schematic=SCHEMATIC):
     folder = Path(folder)
     path = folder / POINTS
     path.unlink(missing_ok=True)
-    log = spice.simulate(deck(netlist, header, fingers), folder)
+    log = spice.simulate(deck(netlist, header, fingers, conditions), folder)
     write(path, fingers, printed(log, fingers))
     points = read(path, fingers)
     return by_instance(points, {name: owner[name] for name in points}, saturated(reference))

@@ -187,6 +187,7 @@ class Guess:
     resistances: dict = field(default_factory=dict)
     point: dict = field(default_factory=dict)
     predicted: dict = field(default_factory=dict)
+    knobs: object = None
 
     @property
     def design(self):
@@ -436,7 +437,8 @@ def gate(tables, levels, lengths, resistance, pmos_ratio, vdd, name):
     if best is None:
         raise GuessError(f"the {name} gate conducts at no length at {SWITCH_CORNER}")
     _, length, width = best
-    sides = {"nmos": mos("nmos", width, length), "pmos": mos("pmos", pmos_ratio * width, length)}
+    nmos_side = mos("nmos", width, length)
+    sides = {"nmos": nmos_side, "pmos": mos("pmos", pmos_ratio * nmos_side["w"] * 1e-6, length)}
     drawn = min(sides["nmos"]["w"] * 1e-6 * conductance(nmos, length, vdd - level)
                 + sides["pmos"]["w"] * 1e-6 * conductance(pmos, length, level) for level in levels)
     return sides, 1 / drawn
@@ -610,7 +612,7 @@ def draw(guess, tables):
         gates=gates,
     )
     point, currents = drawn(knobs, tables)
-    return replace(guess, currents=currents, resistances=resistances, point=point, predicted={})
+    return replace(guess, currents=currents, resistances=resistances, point=point, predicted={}, knobs=knobs)
 
 
 # PREDICTED FIGURES
@@ -774,12 +776,17 @@ def toml(guess):
         for name, value, unit, target, _ in figures(guess):
             wanted = f", target {target[0]} {target[1]:.4g}" if target is not None else ""
             lines.append(f"# {name} = {value:.4g} {unit}{wanted}".rstrip())
-    lines += ["", "[ota]", f"vcmi = {VCMI!r}", f"ibias_ua = {REFERENCE * 1e6:g}", ""]
+    return "\n".join([*lines, body(guess.point)])
+
+
+def body(point):
+    """A drawn point's tables as a sized point holds them."""
+    lines = ["", "[ota]", f"vcmi = {VCMI!r}", f"ibias_ua = {REFERENCE * 1e6:g}", ""]
     for name in OTA_GROUPS:
         if name in SECTIONS:
             lines.append(f"# {SECTIONS[name]}")
-        lines.append(entry(f"ota.{name}", guess.point["ota"][name]))
-    mdac = guess.point["mdac"]
+        lines.append(entry(f"ota.{name}", point["ota"][name]))
+    mdac = point["mdac"]
     lines += ["# RESIDUE STAGE", entry("mdac.unit", mdac["unit"]), "[mdac.units]"]
     lines += [f"{name} = {count}" for name, count in mdac["units"].items()]
     lines += ["", "# Two of these sit across the outputs, one each way round.", entry("mdac.load", mdac["load"])]

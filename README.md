@@ -29,6 +29,8 @@ Every `bakgain` command reads the tables, benches and cells of the project it be
 
 `.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
 
+After `make`, `.venv/bin/bakgain size specs/adc10.toml --trials 200 --seed 1` searches for the stage of least estimated area that meets every row at every locked corner, with optuna's TPE sampler (`--sampler random` for random search) on the stage's schematic. It writes every trial to `build/sizer/adc10/trials.csv` and the best point to `build/sizer/adc10/best.toml`, or, when no candidate meets every row, the one of least violation to `best_infeasible.toml` and exits 1. It never writes into `designs/`. Its margins come from `designs/adc10/margins.toml`, which `.venv/bin/bakgain margins designs/adc10/sizing.toml --output designs/adc10/margins.toml` writes after `make` (note "Sizer").
+
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` runs both commands and prints that list.
 
 ## Tools
@@ -47,7 +49,7 @@ The project needs these on the machine.
 | Environment | Packages | Use |
 |---|---|---|
 | `.venv-hdl21` | hdl21 7.0.0, ihp-hdl21 7.0.0 | netlist generator |
-| `.venv` | pytest, numpy, klayout 0.30.8, matplotlib | tests, the tables and the `bakgain` command |
+| `.venv` | pytest, numpy, klayout 0.30.8, matplotlib, optuna 5.1.0 | tests, the tables, the sizer and the `bakgain` command |
 
 ## Files
 
@@ -57,7 +59,8 @@ The project needs these on the machine.
 | `bakgain/requirements.py` | the requirement solver, run as `bakgain requirements` |
 | `bakgain/gmid/` | the gm/ID sweeps, run as `bakgain tables`, the table reader and the figures |
 | `designs/adc10/sizing.toml` | the sized point of the op-amp and the residue stage |
-| `bakgain/sizing/` | the reader of a sized point (`__init__.py`), the first guess (`guess.py`), the predicted figures (`predict.py`) and the area model (`area.py`) |
+| `bakgain/sizing/` | the reader of a sized point (`__init__.py`), the first guess (`guess.py`), the predicted figures (`predict.py`), the area model (`area.py`), the sizer (`search.py`), its rows and short benches (`constraints.py`) and its margins (`margins.py`) |
+| `designs/adc10/margins.toml` | the committed point's op-amp figures on the schematic and extracted, written by `bakgain margins`, from which the sizer takes its margins |
 | `bakgain/circuits/ota.py` | the op-amp's netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/circuits/mdac.py` | the residue stage's netlist generator, writes `build/cells/mdac.spice` |
 | `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
