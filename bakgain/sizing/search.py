@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -314,8 +314,9 @@ def line(outcome):
 
 
 def search(context, trials, seed, workers, kind="tpe", first=None, report=print):
-    """Every trial's outcome, asked in batches of workers and told in trial order, so that a seed gives the
-    same trials whatever the machine's speed."""
+    """Every trial's outcome. Each worker takes the next trial as soon as its last one is told, so a slow
+    candidate holds no other back. The trials asked before the first is told, the first guess and the
+    sampler's first draws, depend on the seed alone, and later ones also on which candidate ends first."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -324,18 +325,29 @@ def search(context, trials, seed, workers, kind="tpe", first=None, report=print)
         study.enqueue_trial(first)
     outcomes = []
     with ThreadPoolExecutor(workers) as pool:
-        while len(outcomes) < trials:
-            batch = [study.ask() for _ in range(min(workers, trials - len(outcomes)))]
-            values = [{variable.name: variable.suggest(trial) for variable in VARIABLES} for trial in batch]
-            results = list(pool.map(lambda job: evaluate(job[0].number, job[1], context), zip(batch, values)))
-            for trial, outcome in zip(batch, results):
+        running = {}
+
+        def start():
+            trial = study.ask()
+            values = {variable.name: variable.suggest(trial) for variable in VARIABLES}
+            running[pool.submit(evaluate, trial.number, values, context)] = trial
+
+        for _ in range(min(workers, trials)):
+            start()
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for job in sorted(done, key=lambda job: running[job].number):
+                trial = running.pop(job)
+                outcome = job.result()
                 for row, value in zip(context.rows, outcome.constraints(context.rows)):
                     trial.set_constraint(row.name, value)
                 study.tell(trial, outcome.area if outcome.area is not None else REFUSED_AREA)
                 outcomes.append(outcome)
                 report(line(outcome))
-            write_trials(context, outcomes)
-    return outcomes
+                if len(outcomes) + len(running) < trials:
+                    start()
+            write_trials(context, sorted(outcomes, key=lambda outcome: outcome.number))
+    return sorted(outcomes, key=lambda outcome: outcome.number)
 
 
 def least_violation(outcomes):

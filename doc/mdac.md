@@ -188,28 +188,29 @@ Every row holds at every crossing. No crossing is worse than the locked corners 
 
 ## Figures
 
-From the `signoff run` inside `.ci/run` on a clean clone at c2f346c, on the stage's schematic. stage_offset_settling has the extracted op-amp inside the stage's schematic.
+From a `signoff run` at d0da9ee in a copy of the work tree on eight cores beside other runs, on the stage's schematic with four sub-units a capacitor. stage_offset_settling has the extracted op-amp inside the stage's schematic.
 
 | Corner | settle_error (mV) | residue_error (mV) | recycled_error (mV) | sampled noise (mV) | amplify noise (mV) | total_noise (mV) | offset case, worse sign (mV) | input gate (kOhm) | feedback gate (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.058 | 0.054 | 0.457 | 0.146 | 0.272 | 0.308 | 0.073 | 1.06 | 0.70 |
-| ss_hot | 0.249 | 0.364 | 0.793 | 0.153 | 0.270 | 0.310 | 0.298 | 2.01 | 1.34 |
-| ss_cold | 0.106 | 0.131 | 0.481 | 0.132 | 0.245 | 0.278 | 0.132 | 2.65 | 1.76 |
-| ff_cold | 0.016 | 0.048 | 0.570 | 0.146 | 0.294 | 0.328 | 0.039 | 0.73 | 0.49 |
-| ff_hot | 0.186 | 0.285 | 0.716 | 0.153 | 0.272 | 0.312 | 0.231 | 1.04 | 0.69 |
-| ff_hot_hv | 0.043 | 0.088 | 0.547 | 0.169 | 0.325 | 0.366 | 0.083 | 0.76 | 0.51 |
+| tt | 0.057 | 0.053 | 0.456 | 0.145 | 0.271 | 0.308 | 0.072 | 1.06 | 0.70 |
+| ss_hot | 0.246 | 0.362 | 0.790 | 0.152 | 0.270 | 0.310 | 0.294 | 2.01 | 1.34 |
+| ss_cold | 0.105 | 0.131 | 0.480 | 0.132 | 0.245 | 0.278 | 0.131 | 2.65 | 1.76 |
+| ff_cold | 0.016 | 0.046 | 0.555 | 0.145 | 0.294 | 0.328 | 0.039 | 0.73 | 0.49 |
+| ff_hot | 0.185 | 0.282 | 0.720 | 0.152 | 0.272 | 0.312 | 0.227 | 1.04 | 0.69 |
+| ff_hot_hv | 0.043 | 0.086 | 0.549 | 0.168 | 0.324 | 0.365 | 0.081 | 0.76 | 0.51 |
 
 - The worst settling comes from a forced sequence's second amplify at every corner.
-- The offset case's three sigma is 9.1 mV at ss_hot to 10.3 mV at ff_cold.
-- Every row of the stage is met on the schematic. Each waits in `signoff/pending` for the layout, and settling_mc for the Monte Carlo bench.
+- settling_mc is met in every one of its 40 samples at tt, ss_hot and ff_hot, worst 0.295 mV at ss_hot (sample 18). The gain sigma is 3.60e-4 of the mean at tt.
+- The first cut's single unit of 11.83 um a capacitor gave 0.249, 0.364, 0.793 and 0.366 mV for the four worst figures at c2f346c, and settling_mc 0.279 mV. The sub-units move each by less than 0.02 mV.
+- Every row of the stage is met on the schematic. Each waits in `signoff/pending` for the layout.
+
+Each run's time in seconds below is of the one-unit point at c2f346c on two cores, from each run folder's file times, with signoff running two at once.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_hv |
 |---|---|---|---|---|---|---|
 | residue | 23.8 | 20.5 | 21.4 | 23.2 | 21.3 | 24.2 |
 | noise | 2.1 | 1.3 | 1.2 | 2.0 | 0.9 | 2.3 |
 | stage_offset (extracted op-amp) | 89.0 | 88.4 | 113.4 | 105.6 | 87.8 | 91.1 |
-
-Each run's time in seconds in the same run on two cores, from its folder's file times, with signoff running two at once.
 
 ## Weaknesses
 

@@ -18,7 +18,7 @@ We follow the first cut's method (note "Op-amp first cut"). Each group gets a gm
 | cascodes | the second cut's gm/ID (12.5 and 13.5) at L = 1 um, each branch 1.15 times half the tail |
 | second stage | gm2/CL at 2.2 times the loop bench's crossover, beta times GBW, with CL the bench's 2.5 pF or the stage's load, whichever is larger, plus the output's own capacitance |
 | nulling resistor | 1/gm2 plus what puts a left-half-plane zero at ten times the crossover |
-| Cu | the larger of the solver's kT/C and matching minimums and what keeps the specification's feedback factor against the input pair's gate and 20 fF of wiring |
+| Cu | the larger of the solver's kT/C and matching minimums and what keeps the specification's feedback factor against the input pair's gate and 20 fF of wiring, drawn as four sub-units, each holding a quarter of that capacitance and of the matching area (note "Residue stage") |
 | load across the outputs | brings each output's load in amplify up to the hand point's 0.73 pF (note "Residue stage") |
 | CMFB | the hand point's sizes, scaled in half steps by the current its sink steers, a quarter of the folding current |
 | bias diodes, sense network | the hand point's, since their currents do not follow the specification |
@@ -50,14 +50,14 @@ The tables have no body effect, which costs a short mid-rail NMOS most. The hand
 
 ### Results
 
-`bakgain guess specs/NAME.toml` at 0682438 printed these figures. The time constant, GBW in the stage, DC gain, gm and supply are predicted at ss_hot, and the currents are those drawn in whole units.
+`bakgain guess specs/NAME.toml` at d3f66e5 printed these figures. The time constant, GBW in the stage, DC gain, gm and supply are predicted at ss_hot, and the currents are those drawn in whole units.
 
 | Figure | adc8 | adc10 | adc12 |
 |---|---|---|---|
-| Cu | 110.7 fF (feedback factor binds) | 211.8 fF (matching) | 3366 fF (matching) |
+| each capacitor, four sub-units | 111.1 fF (feedback factor binds) | 214.1 fF (matching) | 3374 fF (matching) |
 | stage feedback factor, with 20 fF of wiring | 0.410 | 0.432 | 0.468 |
 | solver's time constant | 7.007 ns | 5.638 ns | 4.716 ns |
-| stage time constant | 6.391 ns | 5.408 ns | 4.696 ns |
+| stage time constant | 6.389 ns | 5.402 ns | 4.695 ns |
 | GBW in the stage | 57.27 MHz | 65.78 MHz | 71.89 MHz |
 | DC gain target | 55.89 dB | 67.93 dB | 79.97 dB |
 | DC gain | 73.18 dB | 74.17 dB | **77.51 dB** |
@@ -70,7 +70,7 @@ The tables have no body effect, which costs a short mid-rail NMOS most. The hand
 | supply | 291.4 uA | 355.9 uA | 990.4 uA |
 
 - At 8 bits the input pair's gate and the wiring would take the feedback factor below the specification's 0.41 with the minimum Cu of 13.6 fF, so the feedback factor sets Cu.
-- At 8 and 10 bits the first draw is fast enough, and every size is the one the guess of ed0a7fa drew from its own gain and GBW (the files differ only in their comment lines). At 12 bits the time constant asked for a first stage 4 % stronger, and the tail went from 235 uA to 245 uA.
+- At 8 and 10 bits the first draw is fast enough, and every op-amp size is the one the guess of ed0a7fa drew from its own gain and GBW. Since then each capacitor is four sub-units, and each gate's PMOS half is drawn at its ratio of the NMOS half as drawn, not as planned, which widens three 10-bit PMOS halves by 0.01 um. At 12 bits the time constant asked for a first stage 4 % stronger, and the tail went from 235 uA to 245 uA.
 - At 12 bits the noise row sets Cc, and the first stage follows. With every length step taken (both cascodes and the PMOS sources at 2 um, the driver at 0.5 um) the guess gives 77.5 dB against its 80.0 dB target.
 - Before, the guess printed its own GBW, gm1 over Cc at typical cmim, 80.41 MHz at 10 bits, and its own gain of 73.99 dB. The predicted GBW in the stage is 65.78 MHz, and the loop bench's GBW 65.6 MHz.
 
@@ -81,9 +81,9 @@ The guess also prints the locked rows at their worst corners. These are the 10-b
 | dc_gain | 72.37 dB, met | 73.31 dB, met | 76.12 dB, met |
 | phase_margin | 57.70 deg, missed | 58.06 deg, missed | 50.15 deg, missed |
 | supply_current | 325.7 uA, met | 400.0 uA, missed | 1164.4 uA, missed |
-| settling | 1.08 mV, missed | 0.352 mV, met | 0.215 mV, met |
-| noise | 0.308 mV, met | 0.246 mV, met | 0.096 mV, met |
-| area | 11280 um2, met | 15789 um2, met | 148369 um2, missed |
+| settling | 1.08 mV, missed | 0.350 mV, met | 0.215 mV, met |
+| noise | 0.307 mV, met | 0.246 mV, met | 0.096 mV, met |
+| area | 10336 um2, met | 13771 um2, met | 110391 um2, missed |
 
 ### The 10-bit guess on its schematic
 
@@ -156,9 +156,9 @@ At 0682438 every locked row is met but phase_margin, predicted at 59.98 deg at f
 
 ## Area model
 
-`bakgain area SIZING` estimates the op-amp's and the stage's area with their parts (`bakgain/sizing/area.py`). Each device's footprint is the outline the layout generator gives it, from the rule numbers of `bakgain/layout/tech.py`, which KLayout's Python and the venv both import. The layout generator reads the resistor reaches and the part reaches from there too, and stops when the kit's resistor PCell differs from them. The parts' sum is multiplied by a routing factor of 2.497, fitted on drawn layouts. The stage has no layout, so its estimate is the op-amp's plus its own parts (a 2 × 2 core of each capacitor's units in a ring of dummies, the load capacitors and 23 transmission gates) with the same factor.
+`bakgain area SIZING` estimates the op-amp's and the stage's area with their parts (`bakgain/sizing/area.py`). Each device's footprint is the outline the layout generator gives it, from the rule numbers of `bakgain/layout/tech.py`, which KLayout's Python and the venv both import. The layout generator reads the resistor reaches and the part reaches from there too, and stops when the kit's resistor PCell differs from them. The parts' sum is multiplied by a routing factor of 2.497, fitted on drawn layouts. The stage has no layout, so its estimate is the op-amp's plus its own parts (the 4 × 4 core of the capacitors' sixteen sub-units in a ring of dummies, 6 × 6 sub-units in all, the load capacitors and 23 transmission gates) with the same factor.
 
-On the committed point (`bakgain area designs/adc10/sizing.toml --drawn build/gds/ota.gds` at 1d2a9e5):
+On the committed point (`bakgain area designs/adc10/sizing.toml --drawn build/gds/ota.gds`, the op-amp's rows at 1d2a9e5 and the stage's at d3f66e5, with four sub-units a capacitor):
 
 | Part | Devices | Area (um2) |
 |---|---|---|
@@ -169,11 +169,11 @@ On the committed point (`bakgain area designs/adc10/sizing.toml --drawn build/gd
 | resistors | 4 | 150 |
 | routing | | 3553 |
 | op-amp | | 5926 |
-| stage's capacitor array with dummies | 16 | 3079 |
+| stage's capacitor array with dummies | 36 | 2271 |
 | load capacitors | 2 | 290 |
 | switches | 46 | 408 |
-| stage's routing | | 5654 |
-| stage | | 15358 |
+| stage's routing | | 4444 |
+| stage | | 13339 |
 
 ### Agreement with drawn layouts
 
