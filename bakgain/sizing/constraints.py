@@ -231,14 +231,15 @@ def figure(values, name, where):
     return value
 
 
-def measure(sizing, corner, netlists, kit, folder, whole=False, stage_benches=True, stop=None):
+def measure(sizing, corner, netlists, kit, folder, whole=False, stage_benches=True, stop=None, found=None):
     """Every measured figure of one corner on the candidate's schematic, bench by bench. whole runs the
     residue bench's every sequence and the stage offset case on the worst of them, as signoff does. Without
     stage_benches the residue and noise benches are left out and the stage offset case runs its short form.
-    stop(found) is asked after each bench, and a true answer ends the corner there."""
+    stop(found) is asked after each bench, and a true answer ends the corner there. found, when given, takes
+    each figure as it is measured, so that a bench that fails leaves the others' figures."""
     folder = Path(folder)
     header = spice.header(corner)
-    found = {}
+    found = {} if found is None else found
     stop = stop or (lambda found: False)
 
     def run(deck_text, netlist_text, name):
@@ -296,6 +297,8 @@ class Judgement:
     figures: dict = field(default_factory=dict)
     violations: dict = field(default_factory=dict)
     corners: list = field(default_factory=list)
+    failures: dict = field(default_factory=dict)
+    unmeasured: dict = field(default_factory=dict)
 
     def add(self, corner, found, table, margins):
         self.corners.append(corner)
@@ -308,6 +311,15 @@ class Judgement:
             self.figures[corner, row.name] = value
             violation = row.violation(held)
             self.violations[row.name] = max(self.violations.get(row.name, -math.inf), violation)
+
+    def fail(self, corner, table, reason):
+        """A corner whose bench failed. Each row it measured nothing of there counts as missed by its whole limit,
+        since a check that cannot run is no pass."""
+        self.failures[corner] = reason
+        for row in table:
+            if (corner, row.name) not in self.figures:
+                self.violations[row.name] = max(self.violations.get(row.name, -math.inf), 1.0)
+                self.unmeasured.setdefault(row.name, []).append(corner)
 
     def missed(self):
         return [name for name, value in self.violations.items() if value > 0]

@@ -191,6 +191,7 @@ class Outcome:
     figures: dict = field(default_factory=dict)
     seconds: float = 0.0
     final: str = ""
+    unmeasured: dict = field(default_factory=dict)
 
     @property
     def total(self):
@@ -267,43 +268,57 @@ def judge(path, number, context, corners=constraints.ORDER, whole=False, values=
         return outcome
     try:
         netlists = constraints.prepare(sizing, folder)
-        judged = constraints.Judgement()
-        locked = spice.corners()
-        table = [row for row in context.rows if row.figure != "mdac.area_um2"]
-        for corner in corners:
-            def misses(found, corner=corner):
-                trial = constraints.Judgement()
-                trial.add(corner, found, table, context.margins)
-                return bool(trial.missed())
+    except (constraints.ConstraintError, stage.StageError, offset.OffsetError, NetlistError, spice.SimulationError) as error:
+        return refused(number, values, context.rows, f"no netlist: {str(error)[-200:]}", started)
+    judged = constraints.Judgement()
+    locked = spice.corners()
+    table = [row for row in context.rows if row.figure != "mdac.area_um2"]
+    for corner in corners:
+        def misses(found, corner=corner):
+            trial = constraints.Judgement()
+            trial.add(corner, found, table, context.margins)
+            return bool(trial.missed())
 
-            found = constraints.measure(sizing, locked[corner], netlists, context.kit, folder / corner, whole=whole,
-                                        stop=None if whole else misses)
+        found = {}
+        try:
+            constraints.measure(sizing, locked[corner], netlists, context.kit, folder / corner, whole=whole,
+                                stop=None if whole else misses, found=found)
             judged.add(corner, found, table, context.margins)
-            if judged.missed() and not whole:
-                outcome.state, outcome.where = "stopped", corner
-                break
-        else:
-            outcome.state = "whole"
-    except (constraints.ConstraintError, offset.OffsetError, stage.StageError, saturation.SaturationError, NetlistError,
-            spice.SimulationError) as error:
-        return refused(number, values, context.rows, f"simulation failed: {str(error)[-200:]}", started)
+        except (constraints.ConstraintError, offset.OffsetError, stage.StageError, saturation.SaturationError, NetlistError,
+                spice.SimulationError) as error:
+            judged.add(corner, found, table, context.margins)
+            judged.fail(corner, table, str(error).replace(str(folder), "trial")[-200:])
+        if judged.missed() and not whole:
+            outcome.state, outcome.where = "stopped", corner
+            break
+    else:
+        outcome.state = "whole"
+    if judged.failures:
+        outcome.where = "; ".join(filter(None, [outcome.where, *(f"{corner} failed: {reason}" for corner, reason in judged.failures.items())]))
     for name, value in judged.violations.items():
         outcome.violations[name] = value
     outcome.figures = judged.figures
+    outcome.unmeasured = judged.unmeasured
     outcome.seconds = time.time() - started
     return outcome
 
 
 # SEARCH
 def sampler(kind, seed):
-    """The sampler, which reads each trial's constraints as set_constraint left them."""
+    """The sampler, which reads each trial's constraints as set_constraint left them. TPE models the variables
+    jointly, since currents, gm/ID and lengths act together, and counts the trials still running as ones that
+    did badly, so that parallel workers spread out."""
+    import warnings
+
     import optuna
 
     if kind == "random":
         return optuna.samplers.RandomSampler(seed=seed)
     if kind != "tpe":
         raise SearchError(f"no sampler {kind!r}, only tpe and random")
-    return optuna.samplers.TPESampler(seed=seed)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        return optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
 
 
 def line(outcome):
@@ -374,8 +389,22 @@ def run_whole(outcome, context, workers):
             return replace(part, state="refused")
         for name, value in part.violations.items():
             merged.violations[name] = max(merged.violations.get(name, -math.inf), value)
+        for name, places in part.unmeasured.items():
+            merged.unmeasured.setdefault(name, []).extend(places)
         merged.figures.update(part.figures)
+    merged.where = "; ".join(part.where for part in parts if part.where)
     return merged
+
+
+def misses(final):
+    """Comment lines of each row a whole run misses, by how much or where it was not measured."""
+    lines = []
+    for name in sorted(name for name, value in final.violations.items() if value > 0):
+        if name in final.unmeasured:
+            lines.append(f"# {name} not measured at {', '.join(final.unmeasured[name])}, where a bench failed")
+        else:
+            lines.append(f"# {name} by {final.violations[name]:.4g} of its limit")
+    return lines
 
 
 def draw(outcome, context):
@@ -424,7 +453,9 @@ def finish(outcomes, context, workers, seed, trials, report=print):
     write_trials(context, outcomes)
     source = context.folder / "trials" / f"{chosen.number:04d}" / "point.toml"
     lines = [*header, f"# No candidate met every row. Trial {chosen.number} has the least total violation, and its whole run misses:"]
-    lines += [f"# {name} by {final.violations[name]:.4g} of its limit" for name in missed]
+    lines += misses(final)
+    if final.where:
+        lines.append(f"# {final.where}")
     path = context.folder / "best_infeasible.toml"
     path.write_text("\n".join([*lines, source.read_text()]))
     report(f"no candidate met every row; trial {chosen.number} of least violation misses {', '.join(missed) or 'nothing'} whole")
