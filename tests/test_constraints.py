@@ -272,7 +272,8 @@ def test_worsening_in_both_orders(bound, schematic, extracted, margin):
 
 
 def test_committed_margins_read_back():
-    # bakgain margins writes this file from the committed point and its extracted op-amp after make.
+    if not constraints.MARGINS.is_file():
+        pytest.fail(f"{constraints.MARGINS} is missing: run bakgain margins on the committed point after make")
     raw = tomllib.loads(constraints.MARGINS.read_text())
     margins = constraints.read_margins()
     table = {row.figure: row for row in constraints.rows()}

@@ -1,6 +1,5 @@
 import csv
 import math
-import os
 import re
 import subprocess
 import sys
@@ -156,7 +155,10 @@ def finalists(tmp_path, rows, monkeypatch):
 
     def run_whole(candidate, context, workers):
         calls["whole"].append(candidate.number)
-        return outcome(candidate.number, candidate.area, wholes.get(candidate.number, met))
+        found = wholes.get(candidate.number, met)
+        if isinstance(found, Outcome):
+            return found
+        return outcome(candidate.number, candidate.area, found)
 
     def draw(candidate, context):
         calls["draw"].append(candidate.number)
@@ -200,12 +202,24 @@ def test_no_finalist_holds_writes_the_least_violation(finalists, rows):
     assert calls["draw"] == []
     # Each trial met every row on its short runs, so the least violation is the earliest of the smallest area.
     assert calls["whole"] == [1, 2, 0, 1]
-    assert listed(path) == [("residue_error", "0.2"), ("settling", "0.1")]
+    assert listed(path) == [("residue_error", "by 0.2 of its limit"), ("settling", "by 0.1 of its limit")]
+
+
+def test_row_a_failed_bench_left_unmeasured_is_listed_as_such(finalists, rows):
+    context, found, _, wholes, _ = finalists
+    met = {row.name: -0.5 for row in rows}
+    failed = outcome(1, 100.0, {**met, "noise": 1.0, "residue_error": 0.2})
+    failed.unmeasured, failed.where = {"noise": ["ss_cold"]}, "ss_cold failed: ngspice stopped"
+    wholes.update({0: {**met, "noise": 0.3}, 1: failed, 2: {**met, "dc_gain": 0.01}})
+    path, holds = search.finish(found, context, 2, 1, 3, report=lambda text: None)
+    assert not holds
+    assert listed(path) == [("noise", "not measured at ss_cold, where a bench failed"), ("residue_error", "by 0.2 of its limit")]
+    assert "# ss_cold failed: ngspice stopped" in path.read_text().splitlines()
 
 
 def listed(path):
-    """(row, violation) of each miss that a best_infeasible.toml names in its header."""
-    return re.findall(r"(?m)^# (\w+) by (\S+) of its limit$", path.read_text())
+    """(row, how) of each miss that a best_infeasible.toml names in its header."""
+    return re.findall(r"(?m)^# (\w+) (by \S+ of its limit|not measured at .+, where a bench failed)$", path.read_text())
 
 
 # SEED
@@ -217,20 +231,20 @@ def fake_evaluate(rows):
 
 
 def asked(folder, rows, monkeypatch, seed, kind="tpe", first=None):
-    """The values of twelve trials, asked two at a time and told the fake outcomes. TPE models the last two,
-    after its ten random ones."""
+    """The values of four trials on four workers, all asked before the first is told."""
     monkeypatch.setattr(search, "evaluate", fake_evaluate(rows))
     context = search.Context(None, None, None, folder, rows, None, None)
     folder.mkdir()
-    return [result.values for result in search.search(context, 12, seed, 2, kind, first, report=lambda text: None)]
+    return [result.values for result in search.search(context, 4, seed, 4, kind, first, report=lambda text: None)]
 
 
 @pytest.mark.parametrize("kind", ["tpe", "random"])
 def test_same_seed_gives_the_same_first_trials(tmp_path, rows, monkeypatch, kind):
     first = asked(tmp_path / "first", rows, monkeypatch, 1, kind)
-    assert len(first) == 12
+    assert len(first) == 4
     assert asked(tmp_path / "again", rows, monkeypatch, 1, kind) == first
-    assert asked(tmp_path / "other", rows, monkeypatch, 2, kind)[0] != first[0]
+    other = asked(tmp_path / "other", rows, monkeypatch, 2, kind)
+    assert all(values != again for values, again in zip(other, first))
 
 
 def test_first_guess_is_the_first_trial(tmp_path, rows, monkeypatch, guesses):
@@ -240,9 +254,9 @@ def test_first_guess_is_the_first_trial(tmp_path, rows, monkeypatch, guesses):
     assert found[1] != values
 
 
-def test_unknown_sampler_fails(rows):
+def test_unknown_sampler_fails():
     with pytest.raises(SearchError, match="no sampler 'grid'"):
-        search.sampler("grid", 1, rows)
+        search.sampler("grid", 1)
 
 
 # COMMAND ERRORS
@@ -256,6 +270,11 @@ def refused_run(tmp_path, capsys, arguments, message):
 @pytest.mark.parametrize("trials", ["0", "-1"])
 def test_trial_count_below_one_fails(tmp_path, capsys, trials):
     refused_run(tmp_path, capsys, [SPEC, "--trials", trials], f"{trials} trials is not a whole number")
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_worker_count_below_one_fails(tmp_path, capsys, workers):
+    refused_run(tmp_path, capsys, [SPEC, "--trials", "1", "--workers", workers], f"{workers} workers is not a whole number")
 
 
 @pytest.mark.parametrize("trials", [True, 2.5, "3"])
@@ -361,7 +380,7 @@ def runs(top):
         return run
 
     jobs = {
-        # ff_hot_hv carries the committed point's largest CMFB margin, 3.0 mV of its extraction.
+        # ff_hot_hv carries the largest CMFB margin of the committed point's extraction.
         "sense_capacitor": judged("sense_capacitor", sense_capacitor_tenth, ("ff_hot_hv",)),
         "input_switches": judged("input_switches", input_switches_tenth, ("ss_cold",)),
         "reset_gates": judged("reset_gates", reset_gates_weakest, constraints.ORDER),
@@ -376,22 +395,36 @@ def misses(result, name):
     return f"{name} {result.violations.get(name)}, {result.state} at {result.where}, figures {result.figures}"
 
 
+def printed(label, result, seconds, names):
+    figures = {f"{corner} {name}": value for (corner, name), value in result.figures.items() if name in names}
+    violations = {name: round(result.violations[name], 4) for name in names if name in result.violations}
+    print(f"{label}: {result.state} at {result.where} in {seconds:.0f} s, figures {figures}, violations {violations}")
+
+
 def test_sense_capacitor_tenth_misses_cm_settling(runs):
-    result, _ = runs["sense_capacitor"].result()
+    result, seconds = runs["sense_capacitor"].result()
+    printed("sense_capacitor", result, seconds, ("cm_settling",))
     assert result.state == "stopped", misses(result, "cm_settling")
     assert result.violations["cm_settling"] > 0, misses(result, "cm_settling")
     assert not result.feasible
 
+    # The committed point holds the row there with the same margin.
+    figure = "cmfb.cm_error_mv"
+    committed = tomllib.loads(constraints.MARGINS.read_text())["schematic"]["ff_hot_hv"][figure]
+    assert committed + constraints.read_margins().of(figure, "ff_hot_hv") < rows_by_name()["cm_settling"].limit
+
 
 def test_input_switches_tenth_miss_residue_error_at_ss_cold(runs):
-    result, _ = runs["input_switches"].result()
+    result, seconds = runs["input_switches"].result()
+    printed("input_switches", result, seconds, ("residue_error",))
     assert result.violations["residue_error"] > 0, misses(result, "residue_error")
     assert result.figures["ss_cold", "residue_error"] > rows_by_name()["residue_error"].limit
     assert not result.feasible
 
 
 def test_weakest_reset_gates_miss_an_offset_case(runs):
-    result, _ = runs["reset_gates"].result()
+    result, seconds = runs["reset_gates"].result()
+    printed("reset_gates", result, seconds, ("offset_step_error", "stage_offset_settling"))
     offset = {name: result.violations.get(name) for name in ("offset_step_error", "stage_offset_settling")}
     assert any(value is not None and value > 0 for value in offset.values()), misses(result, "offset")
     assert not result.feasible
@@ -403,8 +436,9 @@ def trials_of(folder):
 
 
 def test_current_limit_ends_infeasible(runs, top):
-    result, _ = runs["current_limit"].result()
+    result, seconds = runs["current_limit"].result()
     folder = top / "current_limit"
+    print(f"current_limit: exit {result.returncode} in {seconds:.0f} s\n{result.stdout}")
     assert result.returncode == 1, result.stdout + result.stderr
     assert not (folder / "best.toml").exists()
     missed = listed(folder / "best_infeasible.toml")
@@ -412,14 +446,16 @@ def test_current_limit_ends_infeasible(runs, top):
     assert len(chosen) == 1
     whole = chosen[0]["final"].removeprefix("least violation, misses ").split(", ")
     assert [name for name, _ in missed] == whole
-    assert "supply_current" in whole
-    assert all(float(value) > 0 for _, value in missed)
+    assert dict(missed)["supply_current"].startswith("by ")
+    for _, how in missed:
+        assert how.startswith("not measured") or float(how.split()[1]) > 0
     sizing.load(folder / "best_infeasible.toml")
 
 
 def test_three_trials_end_with_one_best(runs, top):
-    result, _ = runs["three_trials"].result()
+    result, seconds = runs["three_trials"].result()
     folder = top / "three_trials"
+    print(f"three_trials: exit {result.returncode} in {seconds:.0f} s\n{result.stdout}")
     assert result.returncode in (0, 1), result.stdout + result.stderr
     found = trials_of(folder)
     assert [trial["trial"] for trial in found] == ["0", "1", "2"]

@@ -93,7 +93,7 @@ VARIABLES = (
     Variable("sense_capacitor_um", 3, 12, 0.5, reason="cap_cmim side, about the hand point's 8 um"),
     # STAGE
     Variable("unit_scale", 1.0, 2.0, 0.05, reason="Cu from the solver's larger minimum upwards"),
-    Variable("load_ff", 2.2, 400, log=True, reason="each of the two load capacitors, from the kit's smallest cap_cmim"),
+    Variable("load_ff", 2.2, 400, log=True, reason="each of the two load capacitors, from just above the kit's smallest cap_cmim of 2.13 fF"),
     # GATES
     *(Variable(f"{gate}_gate_width_um", 0.3, 12, log=True, reason="the NMOS half's width, the PMOS half at its ratio")
       for gate in GATES),
@@ -502,6 +502,9 @@ def command(spec_path, trials, seed, workers=None, kind="tpe", output=None, marg
     """bakgain size. Exits 0 with best.toml written, 1 with best_infeasible.toml, 2 on an error with nothing written."""
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         print(f"bakgain: {trials!r} trials is not a whole number of at least one", file=sys.stderr)
+        return 2
+    if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
+        print(f"bakgain: {workers!r} workers is not a whole number of at least one", file=sys.stderr)
         return 2
     workers = workers or len(os.sched_getaffinity(0))
     try:
