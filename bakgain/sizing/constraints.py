@@ -299,6 +299,7 @@ class Judgement:
     corners: list = field(default_factory=list)
     failures: dict = field(default_factory=dict)
     unmeasured: dict = field(default_factory=dict)
+    measured: dict = field(default_factory=dict)
 
     def add(self, corner, found, table, margins):
         self.corners.append(corner)
@@ -311,6 +312,7 @@ class Judgement:
             self.figures[corner, row.name] = value
             violation = row.violation(held)
             self.violations[row.name] = max(self.violations.get(row.name, -math.inf), violation)
+            self.measured[row.name] = max(self.measured.get(row.name, -math.inf), violation)
 
     def fail(self, corner, table, reason):
         """A corner whose bench failed. Each row it measured nothing of there counts as missed by its whole limit,

@@ -50,15 +50,14 @@ class Variable:
     def suggest(self, trial):
         if self.choices:
             return trial.suggest_categorical(self.name, list(self.choices))
-        if self.log:
-            return trial.suggest_float(self.name, self.low, self.high, log=True)
-        return trial.suggest_float(self.name, self.low, self.high, step=self.step)
+        return trial.suggest_float(self.name, self.low, self.high, log=self.log, step=self.step)
 
     @property
     def span(self):
         if self.choices:
             return ", ".join(f"{choice:g}" for choice in self.choices)
-        return f"{self.low:g} to {self.high:g}" + (" on a log scale" if self.log else f" in steps of {self.step:g}")
+        scale = " on a log scale" if self.log else f" in steps of {self.step:g}" if self.step else ""
+        return f"{self.low:g} to {self.high:g}{scale}"
 
 
 # Lengths lie on the tables' grid, where a device is read without interpolating in L.
@@ -69,7 +68,8 @@ VARIABLES = (
     Variable("input_gm_id", 10, 20, 0.5, reason="from strong inversion up to near the PMOS table's peak at 0.3 um and ss_hot"),
     Variable("input_length", choices=SHORT, reason="short, for the pair's gate capacitance on the summing node"),
     Variable("tail_ua", 15, 80, 5, reason="whole pairs of 2.5 uA PMOS units around the 10-bit guess's 30 uA"),
-    Variable("cascode_ua", 7.5, 60, 2.5, reason="whole PMOS units, each branch about half the tail or more so that it slews"),
+    Variable("cascode_share", 1.0, 2.0, reason="each cascode branch over half the tail, at least one so that the first stage "
+                                               "slews at the tail current over Cc, in whole PMOS units"),
     Variable("cmfb_share", 0.15, 0.4, 0.05, reason="the CMFB sink's share of the folding current, about the hand point's quarter"),
     # MIRRORS
     Variable("nmos_mirror_gm_id", 7, 13, 0.5, reason="the NMOS family sharing the ibias gate, about the hand point's 10 /V"),
@@ -114,6 +114,7 @@ def knobs_of(values, minimums):
     """The knobs that a candidate's values give."""
     nmos = replace(guess.NMOS_MIRROR, gm_id=values["nmos_mirror_gm_id"], l=values["nmos_mirror_length"] * 1e-6)
     pmos = replace(guess.PMOS_MIRROR, gm_id=values["pmos_mirror_gm_id"], l=values["pmos_mirror_length"] * 1e-6)
+    tail_units = round(values["tail_ua"] * 1e-6 / pmos.unit)
     gates = {}
     for gate in GATES:
         width, length = values[f"{gate}_gate_width_um"] * 1e-6, values[f"{gate}_gate_length"] * 1e-6
@@ -125,8 +126,8 @@ def knobs_of(values, minimums):
         pmos_mirror=pmos,
         gm_ids={name: values[f"{name}_gm_id"] for name in ("input", "ncascode", "pcascode", "driver")},
         lengths={name: values[f"{name}_length"] * 1e-6 for name in ("input", "ncascode", "pcascode", "driver")},
-        tail_units=round(values["tail_ua"] * 1e-6 / pmos.unit),
-        cascode_units=round(values["cascode_ua"] * 1e-6 / pmos.unit),
+        tail_units=tail_units,
+        cascode_units=max(math.ceil(tail_units / 2), round(values["cascode_share"] * tail_units / 2)),
         cmfb_share=values["cmfb_share"],
         load_units=round(values["second_ua"] * 1e-6 / nmos.unit),
         cc=values["miller_pf"] * 1e-12,
@@ -144,7 +145,7 @@ def values_of(first):
     knobs, minimums = first.knobs, first.minimums
     values = {
         "input_gm_id": knobs.gm_ids["input"], "input_length": round(knobs.lengths["input"] * 1e6, 6),
-        "tail_ua": knobs.tail_units * knobs.pmos_mirror.unit * 1e6, "cascode_ua": knobs.cascode_units * knobs.pmos_mirror.unit * 1e6,
+        "tail_ua": knobs.tail_units * knobs.pmos_mirror.unit * 1e6, "cascode_share": knobs.cascode_units / (knobs.tail_units / 2),
         "cmfb_share": knobs.cmfb_share,
         "nmos_mirror_gm_id": knobs.nmos_mirror.gm_id, "nmos_mirror_length": round(knobs.nmos_mirror.l * 1e6, 6),
         "pmos_mirror_gm_id": knobs.pmos_mirror.gm_id, "pmos_mirror_length": round(knobs.pmos_mirror.l * 1e6, 6),
@@ -192,6 +193,7 @@ class Outcome:
     seconds: float = 0.0
     final: str = ""
     unmeasured: dict = field(default_factory=dict)
+    measured: dict = field(default_factory=dict)
 
     @property
     def total(self):
@@ -299,6 +301,7 @@ def judge(path, number, context, corners=constraints.ORDER, whole=False, values=
         outcome.violations[name] = value
     outcome.figures = judged.figures
     outcome.unmeasured = judged.unmeasured
+    outcome.measured = judged.measured
     outcome.seconds = time.time() - started
     return outcome
 
@@ -391,6 +394,8 @@ def run_whole(outcome, context, workers):
             merged.violations[name] = max(merged.violations.get(name, -math.inf), value)
         for name, places in part.unmeasured.items():
             merged.unmeasured.setdefault(name, []).extend(places)
+        for name, value in part.measured.items():
+            merged.measured[name] = max(merged.measured.get(name, -math.inf), value)
         merged.figures.update(part.figures)
     merged.where = "; ".join(part.where for part in parts if part.where)
     return merged
@@ -400,10 +405,14 @@ def misses(final):
     """Comment lines of each row a whole run misses, by how much or where it was not measured."""
     lines = []
     for name in sorted(name for name, value in final.violations.items() if value > 0):
+        said = []
+        if final.measured.get(name, 0.0) > 0:
+            said.append(f"by {final.measured[name]:.4g} of its limit")
         if name in final.unmeasured:
-            lines.append(f"# {name} not measured at {', '.join(final.unmeasured[name])}, where a bench failed")
-        else:
-            lines.append(f"# {name} by {final.violations[name]:.4g} of its limit")
+            said.append(f"not measured at {', '.join(final.unmeasured[name])}, where a bench failed")
+        if not said:
+            said.append(f"by {final.violations[name]:.4g} of its limit")
+        lines.append(f"# {name} " + ", and ".join(said))
     return lines
 
 
