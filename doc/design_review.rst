@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of the findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table, R13 to R15 from its section "Second reading", R16 and R17 from its section "Review runs" and R18 to R24 from its section "Review of the reset and the sizer". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
+This is our table of the findings of the plan's design review ("Design review of the plan"). R1 to R12 come from its first table, R13 to R15 from its section "Second reading", R16 and R17 from its section "Review runs", R18 to R24 from its section "Review of the reset and the sizer" and R25 to R29 from its section "Review of the sizer's cost rules and the stage layout". For each finding we give the failing case, its severity, the fix the plan took and what covers it now.
 
 The last column names a test by its path where the test exists and runs, and a sign-off check by its row in ``signoff run``. Sign-off results for the op-amp's rows under R1 to R15 are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit c2c56f8, for R16 to R24 those named in our note "Op-amp first-stage reset", and for the residue stage's rows those of our note "Residue stage", section Figures. Where a part is not covered, the column names the row of ``signoff/pending`` that holds it. The residue stage has a schematic and its benches but no layout yet, so signoff holds its rows to the schematic.
 
@@ -31,7 +31,7 @@ Findings
      - The sizer never ran the cmfb bench, so it could shrink the CMFB bypass capacitors until the common-mode loop rings and only fail cm_settling at sign-off. A deck cannot probe the common-mode loop inside the cell.
      - serious
      - The short cmfb bench is a sizer constraint at every locked corner, and the common-mode margin is read from its step response.
-     - ``signoff run`` checks cm_settling at every locked corner, and it passes on the first-cut op-amp. ``tests/test_cmfb_reading.py`` checks the bench's cm_error_mv and cm_overshoot_pct by hand from its own waveform at ss_hot. The sizer case with too small CMFB capacitors waits on ``brief:step:sizer``.
+     - ``signoff run`` checks cm_settling at every locked corner, and it passes on the first-cut op-amp. ``tests/test_cmfb_reading.py`` checks the bench's cm_error_mv and cm_overshoot_pct by hand from its own waveform at ss_hot. ``bakgain size`` runs the cmfb bench at every locked corner of every candidate it simulates, and ``tests/test_search.py::test_sense_capacitor_tenth_misses_cm_settling`` shows that the committed point with a tenth of its sense capacitor is infeasible on cm_settling at ff_hot_hv (2.15 mV, past the row with the 3.0 mV extraction margin there).
    * - R4
      - As an AC ratio, gain_mc measures C1/C2 (about 1) instead of the stage gain 1 + C1/C2. It then reports twice the real gain sigma and pushes the capacitors to four times their size. The capacitive loop has no DC path either, so any offset saturates the AC operating point.
      - moderate
@@ -86,7 +86,7 @@ Findings
      - Only settling was limited. Input switches of 40 kΩ into 0.21 pF at ss_cold leave the sampled value 8.6 mV short after 40 ns, a 17 mV residue error, while the output settles cleanly. An area-minimising sizer drifts towards such switches.
      - serious
      - Binding rows residue_error and recycled_error against the ideal residue of the input, with the capacitors started from the opposite full scale. The sizer applies both rows.
-     - ``signoff run`` meets residue_error and recycled_error on the schematic at every locked corner, and both wait on their ``mdac:spec`` rows for the layout. ``tests/test_residue.py`` shows that input gates of a tenth of the drawn widths fail residue_error at ss_cold (4.3 mV). The sizer case with undersized input switches waits on ``brief:step:sizer``.
+     - ``signoff run`` meets residue_error and recycled_error on the schematic at every locked corner, and both wait on their ``mdac:spec`` rows for the layout. ``tests/test_residue.py`` shows that input gates of a tenth of the drawn widths fail residue_error at ss_cold (4.3 mV). ``tests/test_search.py::test_input_switches_tenth_miss_residue_error_at_ss_cold`` shows that the sizer finds the same candidate infeasible on residue_error at ss_cold (4.58 mV).
    * - R15
      - Nothing gated the DAC selects. A latched one-hot code leaves a select on into resample and input sampling, where C1's outer plate fights the op-amp or shorts the input to a reference.
      - moderate
@@ -111,7 +111,7 @@ Findings
      - The offset case took three sigma of the input pair alone, while the NMOS folding sinks with the kit's larger NMOS mismatch can dominate.
      - serious
      - Three sigma of the whole gm-weighted input-referred offset of pair, sinks and loads, both signs, checked once against a 40-sample run.
-     - ``bakgain offset`` (``bakgain/benches/offset.py``). ``tests/test_offset.py::test_sink_part_by_hand`` checks one group against a hand calculation, and ``tests/test_offset.py::test_estimate_against_40_samples`` the whole against 40 fixed-seed samples within 25 %. The offset case stands in ``signoff run`` as above. Its use in the sizer waits on ``brief:step:sizer``.
+     - ``bakgain offset`` (``bakgain/benches/offset.py``). ``tests/test_offset.py::test_sink_part_by_hand`` checks one group against a hand calculation, and ``tests/test_offset.py::test_estimate_against_40_samples`` the whole against 40 fixed-seed samples within 25 %. The offset case stands in ``signoff run`` as above. ``bakgain size`` runs the offset case at plus and minus three sigma of this estimate at every corner of every candidate it simulates, and ``tests/test_search.py::test_weakest_reset_gates_miss_an_offset_case`` shows that reset gates at the reader's least width and greatest length miss offset_step_error at ss_hot (5.09 mV).
    * - R20
      - With no early amplify end the DAC select opens while C1 still sits on the summing node, and its level-dependent channel charge moves the residue about 11 mV for D = ±1.
      - serious
@@ -121,7 +121,7 @@ Findings
      - With no stage laid out, the sizer's extraction margins would be zero, and 20 fF of wiring a summing node turns 0.50 mV of settling error into 0.62 mV.
      - serious
      - A stated default margin until the stage has been extracted, then the last extracted point, never below zero.
-     - Nothing yet. It waits on ``brief:step:sizer``.
+     - ``bakgain size`` puts 20 fF on each summing node of every candidate's stage benches and holds each op-amp row with the committed point's schematic-to-extracted worsening from ``designs/adc10/margins.toml``, which ``bakgain margins`` writes, never below zero (note "Sizer", section Margins). ``tests/test_constraints.py::test_improvement_by_extraction_is_a_zero_margin``, ``test_worsening_in_both_orders`` and ``test_written_margins_read_back`` hold it. The margins from the stage's own extraction wait on ``brief:layout:mdac``.
    * - R22
      - settling_mc ran at tt and ss_hot, but fresh samples missed at ff_hot, and the reset gate is weakest at ss_cold.
      - moderate
@@ -136,4 +136,29 @@ Findings
      - With no feasible trial, the sizer's best candidate by area is the most infeasible one, and optuna's best trial is undefined there.
      - moderate
      - The candidate with the least total violation, written as best_infeasible.toml with its misses.
-     - Nothing yet. It waits on ``brief:step:sizer``.
+     - ``bakgain size`` never asks optuna for a best trial. ``tests/test_search.py::test_current_limit_ends_infeasible`` runs a copy of the 10-bit specification with a 30 uA current limit, which ends with exit 1, no best.toml and best_infeasible.toml listing every row its whole run misses. The least-violation pick is held in both orders by ``test_least_violation_takes_the_smaller_total`` and the tests after it.
+   * - R25
+     - A candidate screened by its predicted figures, or refused by the reader or the tables, ran no row, so every row counted as met and optuna stored it as feasible.
+     - serious
+     - A screened candidate returns its predicted miss as that row's constraint, a refused one a violation of 1 on every row, and only a candidate run whole can be feasible.
+     - ``tests/test_search.py::test_screened_and_refused_outcomes_are_infeasible``, ``test_screened_candidate_is_infeasible`` and ``test_refused_candidate_is_infeasible``. The 30 uA case above writes no best.toml.
+   * - R26
+     - The best was written before its whole run, the short residue form reads a little below the whole bench, the sizer never drew its best, and best_infeasible.toml would list only the rows of the corner where a candidate stopped.
+     - serious
+     - The best runs whole at every corner and its op-amp is drawn before anything is written, up to five candidates by area. The candidate of least violation also runs whole and lists that run's misses.
+     - ``tests/test_search.py::test_best_that_misses_whole_passes_to_the_next_by_area``, ``test_best_that_does_not_draw_passes_to_the_next_by_area``, ``test_no_finalist_holds_writes_the_least_violation`` and ``test_row_a_failed_bench_left_unmeasured_is_listed_as_such``, and the 30 uA case, whose file lists cm_settling, phase_margin and supply_current from its whole run.
+   * - R27
+     - Margins taken as figure differences at one point do not carry to another, since settling error is exponential in the loop's speed, and an extraction whose LVS failed could set them.
+     - serious
+     - The stage's extracted capacitances go into every candidate's benches, figure differences stay only for the op-amp's rows, only an extraction whose LVS passed counts, and no margin falls between rounds.
+     - In part. Every candidate carries 20 fF on each summing node as capacitance, and only the op-amp's rows take figure differences, from the committed point whose LVS passes in ``signoff run``. The stage's own extracted capacitances wait on ``brief:layout:mdac``.
+   * - R28
+     - Nothing set the array's sub-unit count, so the layout could draw nothing common-centroid, and the area model priced 16 units of Cu where 36 sub-units of Cu/4 are drawn.
+     - serious
+     - Each capacitor is four sub-units of Cu/4 in the guess, the sizer and the committed point, the solver's minimums hold their sum, and the area model prices the 6 × 6 array.
+     - The reader refuses any count but four (``tests/test_sizing.py::test_residue_stage_equal_units_other_than_four``), the first guess and the sizer write four sub-units holding a quarter of Cu and of the matching area (``tests/test_guess.py::test_written_point_holds_the_guess``), and ``tests/test_area.py::test_stage_adds_its_parts_with_the_op_amp_factor`` prices 36 sub-units. The centroid test and the stage's drawn box wait on ``brief:layout:mdac``.
+   * - R29
+     - The first sized point would have been committed on a sign-off that judges none of the stage's rows.
+     - moderate
+     - The sizer's first run goes through sign-off in a copy, and the committed point changes only after the stage's layout, extraction and crossings.
+     - ``bakgain size`` writes only under ``build/sizer/``. The 10-bit run went through ``signoff run`` in a copy (note "Sizer"), and ``designs/adc10/sizing.toml`` stays the hand point with its sub-units. The point's layout, extraction and crossings wait on ``brief:layout:mdac`` and ``brief:proof:point_adc10``.
