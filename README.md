@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. The sizer has its start: a first guess from a specification, predicted figures from the gm/ID tables and an area model. The stage's layout and the sizer's search are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. The sizer has a first guess from a specification, predicted figures from the gm/ID tables, an area model and an optuna search over the stage's schematic, whose first 10-bit run found no feasible candidate (note "Sizer"). The stage's layout is not built yet and stands as a row of `signoff/pending`.
 
 ## Use
 
