@@ -125,7 +125,7 @@ The committed point, run through `judge` at all six corners with every short ben
 - The first guess stopped at ff_hot_hv on supply_current (377.3 uA against 350). Its whole run misses cm_settling, phase_margin and supply_current with their margins.
 - The committed hand point, 13339 um2 by the area model, meets every row with the margins (section Benchmark), so the search found nothing as good as the hand point.
 - Two earlier runs at the same seed, one before the cascode branch became a share of half the tail and one before the sampler modelled the variables jointly, also found no feasible candidate in 200 trials.
-- `signoff run` in a copy of the work tree with `best_infeasible.toml` as `designs/adc10/sizing.toml` gave SIGNOFFRESULT
+- `signoff run` in a copy of the work tree at 8f27134 with `best_infeasible.toml` as `designs/adc10/sizing.toml`, held to two cores beside the CI run, ended SIGNOFF FAIL. spec passed 7 of 22 items. dc_gain missed at ss_hot (69.94 dB), cm_settling at two corners (8.17 mV at ss_cold), and step_error, offset_step_error (63.4 mV at ss_hot), stage_offset_settling and every stage row on the schematic at every corner, settling as far as 36.8 mV at ff_hot. The two sized-point faults could not apply their patches to this point's file and stood as errors, since their patches are written against the committed point.
 
 ## Tests
 
