@@ -38,19 +38,19 @@ build/gmid/ready: $(wildcard bakgain/gmid/*.py) bakgain/spice.py bakgain/__main_
 # FIRST GUESS
 guess: $(patsubst specs/%.toml,build/sizer/%/first_guess.toml,$(SPECS))
 
-build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) $(wildcard bakgain/benches/*.py) bakgain/netlist.py bakgain/layout/tech.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
+build/sizer/%/first_guess.toml: specs/%.toml $(wildcard bakgain/sizing/*.py) $(wildcard bakgain/benches/*.py) bakgain/netlist.py bakgain/layout/tech.py bakgain/layout/pattern.py bakgain/requirements.py bakgain/__main__.py signoff/mdac.limits.toml build/gmid/ready
 	$(VENV)/bin/python -m bakgain guess $< --output $@
 
 # VIEWS
 netlist: build/cells/ota.spice build/cells/mdac.spice
 
-build/cells/ota.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+build/cells/ota.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/layout/pattern.py bakgain/circuits/ota.py $(HDL_VENV)/ready
 	$(HDL_VENV)/bin/python -m bakgain.circuits.ota $(SIZING) $@
 
-build/cells/mdac.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/circuits/mdac.py bakgain/circuits/ota.py $(HDL_VENV)/ready
+build/cells/mdac.spice: $(SIZING) bakgain/sizing/__init__.py bakgain/layout/pattern.py bakgain/circuits/mdac.py bakgain/circuits/ota.py $(HDL_VENV)/ready
 	$(HDL_VENV)/bin/python -m bakgain.circuits.mdac $(SIZING) $@
 
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/gds/mdac.gds
 
 build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(wildcard bakgain/layout/*.py) bakgain/netlist.py
 	# The kit's PCell library writes and deletes a fixed file in the temp folder, so two KLayout
@@ -58,6 +58,12 @@ build/gds/ota.gds: build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(
 	temporary=$$(mktemp -d) && \
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$temporary klayout -zz -r bakgain/layout/ota.py \
 		-rd sizing=$(SIZING) -rd netlist=build/cells/ota.spice -rd output=$@; \
+	status=$$?; rm -rf "$$temporary"; exit $$status
+
+build/gds/mdac.gds: build/cells/mdac.spice build/cells/ota.spice $(SIZING) bakgain/sizing/__init__.py $(wildcard bakgain/layout/*.py) bakgain/netlist.py
+	temporary=$$(mktemp -d) && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$temporary klayout -zz -r bakgain/layout/mdac.py \
+		-rd sizing=$(SIZING) -rd netlist=build/cells/mdac.spice -rd ota_netlist=build/cells/ota.spice -rd output=$@; \
 	status=$$?; rm -rf "$$temporary"; exit $$status
 
 views: netlist layout

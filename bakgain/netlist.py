@@ -56,7 +56,7 @@ def logical_lines(text):
     return lines
 
 
-def instance(line, where):
+def instance(line, where, terminals=TERMINALS):
     words = line.split()
     parameters = {}
     while words and "=" in words[-1]:
@@ -66,9 +66,9 @@ def instance(line, where):
         raise NetlistError(f"{where}: too few words in {line!r}")
     name, *nodes, model = words
     model = model.lower()
-    if model not in TERMINALS:
+    if model not in terminals:
         raise NetlistError(f"{where}: {name} uses {model}, which the layout does not draw")
-    terminals = TERMINALS[model]
+    terminals = terminals[model]
     if len(nodes) != len(terminals):
         raise NetlistError(f"{where}: {name} has {len(nodes)} nodes, {model} wants {len(terminals)}")
     if parameters.get("m", 1) != 1:
@@ -104,15 +104,19 @@ def subcircuit(path, cell):
     return ports, found
 
 
-def read(path, cell):
-    """The flat subcircuit cell of a SPICE file, with each kit device's nets and sizes."""
+def read(path, cell, cells=None):
+    """The flat subcircuit cell of a SPICE file, with each kit device's nets and sizes.
+
+    cells maps the name of each drawn cell that may stand among the kit devices to its ports.
+    """
+    terminals = dict(TERMINALS, **(cells or {}))
     ports, lines = subcircuit(path, cell)
     found = {}
     for line in lines:
         words = line.split()
         if words[0][0].lower() != "x":
             raise NetlistError(f"{path}: {cell} holds {words[0]}, which is not a kit subcircuit instance")
-        item = instance(line, f"{path}: {cell}")
+        item = instance(line, f"{path}: {cell}", terminals)
         if item.name in found:
             raise NetlistError(f"{path}: {cell} names {item.name} twice")
         found[item.name] = item

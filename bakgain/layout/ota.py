@@ -12,7 +12,7 @@ import klayout.db as db
 from bakgain.layout import tech
 from bakgain.layout.cells import Kit, LayoutError, capacitor, matched_pair, resistor, switch, tie_strip, transistor
 from bakgain.layout.place import Band, BandPin, Row, Slot, band
-from bakgain.layout.route import RoomError, draw, plan
+from bakgain.layout.route import RoomError, differential, label_ports, stack
 from bakgain.layout.tech import snap
 from bakgain.netlist import NetlistError, read
 from bakgain.sizing import SizingError, load
@@ -69,6 +69,10 @@ BANDS = (
      RowPlan(pairs=("psource",), centre=("bias_pmos_diode", "tail", "bias_ncascode_source"))),
 )
 PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
+
+# Each single port's track spans at least this far either side of the centre line, so that a cell around
+# the op-amp finds room beside the trunks there to take the port up to Metal5.
+PORT_REACH = 12.0
 
 # A stub with no room widens its part's slot by a wire pitch at a time, up to this much.
 MOST_SPARE = 8 * tech.WIRE_PITCH
@@ -308,55 +312,12 @@ def assemble(circuit, sizing, spare):
     if unplaced:
         raise LayoutError(f"netlist instances with no place in the layout: {', '.join(unplaced)}")
 
-    # Edge straps
-    # Each supply has a Metal2 strap at both sides, with vdd inside vss. Every rail reaches its own.
-    left = min(item.extent.left for item in bands)
-    right = max(item.extent.right for item in bands)
-    step = tech.EDGE_STRAP + tech.EDGE_STRAP_GAP
-    straps = {net: (snap(left - steps * step + tech.EDGE_STRAP / 2), snap(right + steps * step - tech.EDGE_STRAP / 2))
-              for net, steps in ((SUPPLY, 1), (SUBSTRATE, 2))}
-    reached = {net: xs[0] for net, xs in straps.items()}
-
-    # Routing and stacking
-    route = plan(bands, reached)
-    offsets, y = [], 0.0
-    for index, item in enumerate(bands):
-        offsets.append(snap(y - item.extent.bottom))
-        y = offsets[-1] + item.extent.top
-        if index < len(route.channels):
-            route.channels[index].bottom = snap(y)
-            y += route.channels[index].height()
-    height = snap(y)
-    for item, offset in zip(bands, offsets):
-        top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(0, offset))))
-    draw(kit, top, route, offsets, reached)
-
-    # Supplies
-    pitch = tech.VIA + tech.VIA_SPACE
-    for net, xs in straps.items():
-        for x in xs:
-            kit.box(top, "Metal2", x - tech.EDGE_STRAP / 2, 0.0, x + tech.EDGE_STRAP / 2, height)
-    for item, offset in zip(bands, offsets):
-        for net, rail_y in item.rails:
-            y = offset + rail_y
-            xs = straps[net]
-            kit.box(top, "Metal1", xs[0] - tech.EDGE_STRAP / 2, y - tech.RAIL / 2, xs[1] + tech.EDGE_STRAP / 2, y + tech.RAIL / 2)
-            for x in xs:
-                for dx in (-pitch / 2, pitch / 2):
-                    for dy in (-pitch / 2, pitch / 2):
-                        kit.square(top, "Via1", x + dx, y + dy, tech.VIA)
+    singles = [port for port in PORTS if port not in (SUPPLY, SUBSTRATE) and differential(port, PORTS) is None]
+    frame = stack(kit, top, bands, wide={port: PORT_REACH for port in singles})
 
     # Port labels
-    for port in PORTS:
-        if port in straps:
-            kit.label(top, "Metal2", port, straps[port][0], height / 2)
-            continue
-        channel = next((channel for channel in route.channels if port in channel.nets), None)
-        if channel is None:
-            raise LayoutError(f"port {port} reaches no routing channel")
-        low, high = channel.spans[port]
-        kit.label(top, "Metal3", port, (low + high) / 2, channel.track_y(port))
-    return layout
+    label_ports(kit, top, frame, PORTS)
+    return layout, frame
 
 
 def write(layout, output):
@@ -374,7 +335,7 @@ def write(layout, output):
 
 def main(sizing_path, netlist_path, output):
     try:
-        layout = build(sizing_path, netlist_path)
+        layout, _ = build(sizing_path, netlist_path)
     except (SizingError, NetlistError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -384,10 +384,11 @@ def assign_tracks(channel, extra, straps, rising):
     channel.count = len(tracks)
 
 
-def plan(bands, straps):
+def plan(bands, straps, wide=None):
     """Route every band pin into the channel it faces. Channel i lies between bands i and i + 1.
 
     straps maps a supply net to the x of its Metal2 edge strap, which that net's tracks reach.
+    wide maps a net to a half width that each of its tracks spans at least.
     """
     stubs, channels = [], [Channel() for _ in range(len(bands) - 1)]
     for index, band in enumerate(bands):
@@ -407,13 +408,25 @@ def plan(bands, straps):
         for net, x in straps.items():
             if net in channel.nets:
                 extra.setdefault(net, []).append(x)
+        for net, reach_x in (wide or {}).items():
+            if net in channel.nets:
+                extra.setdefault(net, []).extend((-reach_x, reach_x))
         assign_tracks(channel, extra, straps, rising[index])
     return Plan(stubs, channels, trunks, reach)
 
 
-def draw(kit, cell, plan, band_y, straps):
-    """Stubs, tracks and trunks into cell, once each band's y offset and each channel's bottom are known."""
+def draw(kit, cell, plan, band_y, straps, wiring=None):
+    """Stubs, tracks and trunks into cell, once each band's y offset and each channel's bottom are known.
+
+    wiring, where given, gathers each net's Metal2, Metal3 and Metal4 boxes.
+    """
     half = tech.WIRE / 2
+
+    def wire(net, layer, x0, y0, x1, y1):
+        box = kit.box(cell, layer, x0, y0, x1, y1)
+        if wiring is not None:
+            wiring.setdefault(net, []).append((layer, box))
+
     for stub in plan.stubs:
         channel = plan.channels[stub.channel]
         y_pin = snap(band_y[stub.band] + stub.pin.y)
@@ -424,7 +437,7 @@ def draw(kit, cell, plan, band_y, straps):
             raise LayoutError(f"{stub.owner} pin {stub.pin.role} is on {stub.pin.layer}; stubs start on Metal1 or Metal2")
         y_end = channel.reach_y(stub.net, y_pin)
         low, high = min(y_pin, y_end) - tech.LANDING, max(y_pin, y_end) + tech.LANDING
-        kit.box(cell, "Metal2", stub.x - half, low, stub.x + half, high)
+        wire(stub.net, "Metal2", stub.x - half, low, stub.x + half, high)
         kit.square(cell, "Via2", stub.x, y_track, tech.VIA)
 
     for channel in plan.channels:
@@ -433,7 +446,7 @@ def draw(kit, cell, plan, band_y, straps):
                 kit.square(cell, "Via2", straps[net], channel.track_y(net), tech.VIA)
             y = channel.track_y(net)
             low, high = channel.spans[net]
-            kit.box(cell, "Metal3", low, y - half, high, y + half)
+            wire(net, "Metal3", low, y - half, high, y + half)
 
     for net, x in plan.trunks.items():
         first, last = plan.reach[net]
@@ -443,4 +456,78 @@ def draw(kit, cell, plan, band_y, straps):
             kit.square(cell, "Via3", x, y, tech.VIA)
         # A trunk runs on to its mate's track where the halves of a pair lie on tracks of their own.
         low, high = channels[0].reach_y(net, math.inf), channels[-1].reach_y(net, -math.inf)
-        kit.box(cell, "Metal4", x - tech.TRUNK / 2, low - tech.LANDING, x + tech.TRUNK / 2, high + tech.LANDING)
+        wire(net, "Metal4", x - tech.TRUNK / 2, low - tech.LANDING, x + tech.TRUNK / 2, high + tech.LANDING)
+
+
+@dataclass
+class Frame:
+    """A stack of bands as drawn: its routing plan, each band's y offset, the supply straps'
+    x at either side, and the height."""
+    route: Plan
+    offsets: list
+    straps: dict
+    height: float
+    rails: list
+    wiring: dict
+
+
+def stack(kit, top, bands, supply="vdd", substrate="vss", wide=None):
+    """Bands stacked from the bottom up with their channels between them, routed and fed.
+
+    Each supply has a Metal2 strap at both sides, with the supply inside the substrate, and
+    every rail reaches its own. wide is as for plan.
+    """
+    import klayout.db as db
+
+    left = min(item.extent.left for item in bands)
+    right = max(item.extent.right for item in bands)
+    step = tech.EDGE_STRAP + tech.EDGE_STRAP_GAP
+    straps = {net: (snap(left - steps * step + tech.EDGE_STRAP / 2), snap(right + steps * step - tech.EDGE_STRAP / 2))
+              for net, steps in ((supply, 1), (substrate, 2))}
+    reached = {net: xs[0] for net, xs in straps.items()}
+
+    # Routing and stacking
+    route = plan(bands, reached, wide)
+    offsets, y = [], 0.0
+    for index, item in enumerate(bands):
+        offsets.append(snap(y - item.extent.bottom))
+        y = offsets[-1] + item.extent.top
+        if index < len(route.channels):
+            route.channels[index].bottom = snap(y)
+            y += route.channels[index].height()
+    height = snap(y)
+    for item, offset in zip(bands, offsets):
+        top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(0, offset))))
+    wiring = {}
+    draw(kit, top, route, offsets, reached, wiring)
+
+    # Supplies
+    pitch = tech.VIA + tech.VIA_SPACE
+    for net, xs in straps.items():
+        for x in xs:
+            kit.box(top, "Metal2", x - tech.EDGE_STRAP / 2, 0.0, x + tech.EDGE_STRAP / 2, height)
+    rails = []
+    for item, offset in zip(bands, offsets):
+        for net, rail_y in item.rails:
+            y = offset + rail_y
+            rails.append((net, y))
+            xs = straps[net]
+            kit.box(top, "Metal1", xs[0] - tech.EDGE_STRAP / 2, y - tech.RAIL / 2, xs[1] + tech.EDGE_STRAP / 2, y + tech.RAIL / 2)
+            for x in xs:
+                for dx in (-pitch / 2, pitch / 2):
+                    for dy in (-pitch / 2, pitch / 2):
+                        kit.square(top, "Via1", x + dx, y + dy, tech.VIA)
+    return Frame(route, offsets, straps, height, rails, wiring)
+
+
+def label_ports(kit, top, frame, ports):
+    """Each port once: a supply on its left strap, any other net on its track."""
+    for port in ports:
+        if port in frame.straps:
+            kit.label(top, "Metal2", port, frame.straps[port][0], frame.height / 2)
+            continue
+        channel = next((channel for channel in frame.route.channels if port in channel.nets), None)
+        if channel is None:
+            raise LayoutError(f"port {port} reaches no routing channel")
+        low, high = channel.spans[port]
+        kit.label(top, "Metal3", port, (low + high) / 2, channel.track_y(port))
