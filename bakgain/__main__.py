@@ -92,7 +92,8 @@ def run(argv=None):
     predict.add_argument("--strict", action="store_true", help="exit 1 when a predicted figure misses its locked row")
     area = commands.add_parser("area", help="the op-amp's and the stage's estimated layout area with their parts")
     area.add_argument("sizing", type=Path)
-    area.add_argument("--drawn", type=Path, help="the op-amp's GDS, whose bounding box the estimate is held against")
+    area.add_argument("--drawn", type=Path, help="a GDS of cell ota, or of cell mdac with ota as its subcell, "
+                                                 "whose bounding boxes the estimates are held against")
     area.add_argument("--output", type=Path, help="also write the tables here")
     guesses = commands.add_parser("guess", help="a hand-style first sized point from a specification, its minimums and the gm/ID tables")
     guesses.add_argument("spec", type=Path)

@@ -151,12 +151,12 @@ Findings
      - Margins taken as figure differences at one point do not carry to another, since settling error is exponential in the loop's speed, and an extraction whose LVS failed could set them.
      - serious
      - The stage's extracted capacitances go into every candidate's benches, figure differences stay only for the op-amp's rows, only an extraction whose LVS passed counts, and no margin falls between rounds.
-     - In part. Every candidate carries 20 fF on each summing node as capacitance, and only the op-amp's rows take figure differences, from the committed point whose LVS passes in ``signoff run``. The stage's own extracted capacitances wait on ``brief:layout:mdac``.
+     - In part. Every candidate carries 20 fF on each summing node as capacitance, and only the op-amp's rows take figure differences, from the committed point whose LVS passes in ``signoff run``. ``bakgain.benches.wiring.stage`` reads the wiring of the summing nodes, C1's and C3's plates and the outputs from an extracted stage, and ``constraints.with_wiring`` puts each on its net in the benches (``tests/test_wiring.py::test_stage_nets_read_back_on_their_own_halves``, ``tests/test_constraints.py::test_extracted_wiring_adds_one_capacitor_a_net``). The stage's own extraction waits on ``brief:layout:mdac``.
    * - R28
      - Nothing set the array's sub-unit count, so the layout could draw nothing common-centroid, and the area model priced 16 units of Cu where 36 sub-units of Cu/4 are drawn.
      - serious
      - Each capacitor is four sub-units of Cu/4 in the guess, the sizer and the committed point, the solver's minimums hold their sum, and the area model prices the 6 × 6 array.
-     - The reader refuses any count but four (``tests/test_sizing.py::test_residue_stage_equal_units_other_than_four``), the first guess and the sizer write four sub-units holding a quarter of Cu and of the matching area (``tests/test_guess.py::test_written_point_holds_the_guess``), and ``tests/test_area.py::test_stage_adds_its_parts_with_the_op_amp_factor`` prices 36 sub-units. The centroid test and the stage's drawn box wait on ``brief:layout:mdac``.
+     - The reader refuses any count but four (``tests/test_sizing.py::test_residue_stage_equal_units_other_than_four``), the first guess and the sizer write four sub-units holding a quarter of Cu and of the matching area (``tests/test_guess.py::test_written_point_holds_the_guess``), and ``tests/test_area.py::test_stage_adds_its_parts_with_the_op_amp_factor`` prices 36 sub-units. ``bakgain area --drawn`` holds the stage's estimate against the box of cell ``mdac`` (``tests/test_area.py::test_drawn_stage_and_its_op_amp_are_held``). The centroid test and the stage's drawn box wait on ``brief:layout:mdac``.
    * - R29
      - The first sized point would have been committed on a sign-off that judges none of the stage's rows.
      - moderate

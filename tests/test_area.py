@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import tempfile
@@ -220,3 +221,97 @@ def test_drawn_op_amp_is_held_against_the_estimate(capsys):
         pytest.fail(f"{gds} is missing: run make views first")
     assert main(["area", str(SIZING), "--drawn", str(gds)]) == 0
     assert "within the 30 % bound" in capsys.readouterr().out
+
+
+# DRAWN STAGE
+def side(area_um2):
+    return round(math.sqrt(area_um2) / tech.DBU)
+
+
+def draw(path, stage_ratio=None, ota_ratio=1.1, cells=("mdac", "ota")):
+    """A GDS whose ota is a square at its estimate over ota_ratio. With stage_ratio, mdac holds ota beside a
+    box, the two filling a square at the stage's estimate over stage_ratio."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    made = {name: layout.create_cell(name) for name in cells}
+    layer = layout.layer(1, 0)
+    if "ota" in made:
+        amplifier = side(area.ota(POINT).area / ota_ratio)
+        made["ota"].shapes(layer).insert(db.Box(0, 0, amplifier, amplifier))
+    if stage_ratio is not None:
+        stage = side(area.mdac(POINT).area / stage_ratio)
+        assert stage > amplifier
+        made["mdac"].shapes(layer).insert(db.Box(0, 0, stage - amplifier, stage))
+        made["mdac"].insert(db.CellInstArray(made["ota"].cell_index(), db.Trans(db.Point(stage - amplifier, 0))))
+    layout.write(str(path))
+    return path
+
+
+def verdicts(text):
+    """(cell, verdict) of each line that holds an estimate against a drawn box."""
+    return [(line.split()[0], line.split(" um2. ")[1]) for line in text.splitlines() if " drawn in " in line]
+
+
+def held(error):
+    word = "within" if abs(error) < 0.3 else "outside"
+    return f"The estimate is {error * 100:+.1f} % off, {word} the 30 % bound."
+
+
+# Each estimate over its box, just inside and just outside the bound on both sides
+@pytest.mark.parametrize("stage_ratio, ota_ratio, status", [
+    (1.299, 1.1, 0), (0.701, 1.1, 0), (1.301, 1.1, 1), (0.699, 1.1, 1),
+    (1.1, 1.299, 0), (1.1, 0.701, 0), (1.1, 1.301, 1), (1.1, 0.699, 1),
+])
+def test_drawn_stage_and_its_op_amp_are_held(tmp_path, capsys, stage_ratio, ota_ratio, status):
+    gds = draw(tmp_path / "mdac.gds", stage_ratio, ota_ratio)
+    output = tmp_path / "area.md"
+    assert main(["area", str(SIZING), "--drawn", str(gds), "--output", str(output)]) == status
+    text = capsys.readouterr().out
+    assert verdicts(text) == [("ota", held(ota_ratio - 1)), ("mdac", held(stage_ratio - 1))]
+    assert "The stage has no drawn layout" not in text
+    assert output.read_text() == text
+
+
+@pytest.mark.parametrize("ota_ratio, status", [(1.299, 0), (0.701, 0), (1.301, 1), (0.699, 1)])
+def test_drawn_op_amp_alone_is_held_alone(tmp_path, capsys, ota_ratio, status):
+    gds = draw(tmp_path / "ota.gds", ota_ratio=ota_ratio, cells=("ota",))
+    assert main(["area", str(SIZING), "--drawn", str(gds)]) == status
+    text = capsys.readouterr().out
+    assert verdicts(text) == [("ota", held(ota_ratio - 1))]
+    assert "The stage has no drawn layout" in text
+
+
+def garbled(path):
+    whole = draw(path.with_name("whole.gds"), 1.1)
+    path.write_bytes(whole.read_bytes()[:100])
+    return path
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "no such layout"),
+    ("garbled", "not a layout"),
+    ("empty mdac", "cell mdac is empty"),
+    ("mdac without ota", "cell mdac holds no subcell ota"),
+    ("no cell", "has no cell ota"),
+])
+def test_unusable_drawn_stage_fails_and_writes_nothing(tmp_path, capsys, fault, message):
+    import klayout.db as db
+
+    gds = tmp_path / "mdac.gds"
+    if fault == "garbled":
+        garbled(gds)
+    elif fault == "empty mdac":
+        draw(gds, cells=("mdac", "ota"))
+    elif fault == "mdac without ota":
+        layout = db.Layout()
+        layout.create_cell("mdac").shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 100000, 100000))
+        layout.create_cell("ota").shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 70000, 70000))
+        layout.write(str(gds))
+    elif fault == "no cell":
+        draw(gds, cells=("nocell",))
+    output = tmp_path / "area.md"
+    assert main(["area", str(SIZING), "--drawn", str(gds), "--output", str(output)]) == 2
+    assert message in capsys.readouterr().err
+    assert not output.exists()

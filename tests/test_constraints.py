@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from bakgain import requirements, spice
+from bakgain.benches import wiring
 from bakgain.sizing import constraints
 from bakgain.sizing.constraints import ConstraintError
 from conftest import ROOT
@@ -207,7 +208,7 @@ def test_wiring_adds_two_capacitors_inside_mdac(netlist_path, mdac_netlist_path)
         if name != "mdac":
             assert added == [], name
             continue
-        assert sorted(added) == ["cwiring_n summing_n vss 2e-14", "cwiring_p summing_p vss 2e-14"]
+        assert sorted(added) == ["cwiring_summing_n summing_n vss 2e-14", "cwiring_summing_p summing_p vss 2e-14"]
     assert len(wired.splitlines()) == len(constraints.spice_netlist.logical_lines(text)) + 2
 
 
@@ -220,6 +221,33 @@ def test_wiring_lands_on_nets_the_stage_uses(mdac_netlist_path):
 def test_wiring_without_mdac_fails(netlist_path):
     with pytest.raises(ConstraintError, match="no mdac subcircuit"):
         constraints.with_wiring(netlist_path.read_text(), 20e-15)
+
+
+@pytest.mark.parametrize("case", ["stage.spice", "stage_swapped.spice"])
+def test_extracted_wiring_adds_one_capacitor_a_net(netlist_path, mdac_netlist_path, case):
+    nets = wiring.stage(CASES / "wiring" / case)
+    text = netlist_path.read_text() + mdac_netlist_path.read_text()
+    after = subcircuits(constraints.with_wiring(text, nets))
+    for name, lines in after.items():
+        added = [line.split() for line in lines if line.lower().startswith("cwiring")]
+        if name != "mdac":
+            assert added == [], name
+            continue
+        assert [words[1:3] for words in added] == [[net, "vss"] for net in wiring.STAGE_NETS]
+        assert {words[1]: float(words[3]) for words in added} == pytest.approx(nets, rel=1e-6)
+    assert nets["summing_p"] != nets["summing_n"]
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({}, "no net to add the wiring to"),
+    ({"summing_p": 0.0}, "the wiring of summing_p is 0.0, not a capacitance"),
+    ({"summing_p": -1e-15}, "not a capacitance"),
+    ({"summing_p": float("nan")}, "not a capacitance"),
+    ({"summing_p": 1e-15, "nonet": 1e-15}, "mdac subcircuit has no net nonet"),
+])
+def test_unusable_wiring_fails(mdac_netlist_path, nets, message):
+    with pytest.raises(ConstraintError, match=message):
+        constraints.with_wiring(mdac_netlist_path.read_text(), nets)
 
 
 # MARGINS

@@ -80,3 +80,47 @@ def test_signoff_run_prints_every_pair_and_the_worst(monkeypatch, capsys):
 def test_signoff_run_without_netlist_can_not_run(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "absent.spice"))
     assert main(["wiring"]) == 2
+
+
+# STAGE
+# Each net's wiring to every other net in stage.spice, in fF, coupling counted on both of its nets
+STAGE = {"summing_p": 15.0, "summing_n": 13.0, "inner_p": 5.0, "inner_n": 6.0,
+         "outer_p": 7.0, "outer_n": 8.5, "voutp": 21.0, "voutn": 19.0}
+
+
+def swapped(nets):
+    return {net[:-1] + {"p": "n", "n": "p"}[net[-1]]: farads for net, farads in nets.items()}
+
+
+@pytest.mark.parametrize("case, wanted", [("stage.spice", STAGE), ("stage_swapped.spice", swapped(STAGE))])
+def test_stage_nets_read_back_on_their_own_halves(case, wanted):
+    found = wiring.stage(CASES / case)
+    assert list(found) == list(wiring.STAGE_NETS)
+    assert {net: farads * 1e15 for net, farads in found.items()} == pytest.approx(wanted)
+
+
+def test_stage_leaves_out_other_nets():
+    assert "fold_p" in wiring.totals(CASES / "stage.spice", "mdac")
+    assert set(wiring.stage(CASES / "stage.spice")) == set(wiring.STAGE_NETS)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.spice", "no such netlist"),
+    ("inside.spice", "no subcircuit mdac"),
+    ("stage_bad_number.spice", "not a capacitance"),
+    ("stage_bad_fields.spice", "wants two nets and a value"),
+    ("stage_missing_net.spice", "no wiring capacitance on outer_n$"),
+])
+def test_unusable_stage_fails(case, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.stage(CASES / case)
+
+
+@pytest.mark.parametrize("net", wiring.STAGE_NETS)
+def test_each_stage_net_without_wiring_fails(tmp_path, net):
+    lines = (CASES / "stage.spice").read_text().splitlines()
+    kept = [line for line in lines if not (line.lower().startswith("cw") and net in line.split()[1:3])]
+    case = tmp_path / "stage.spice"
+    case.write_text("\n".join(kept) + "\n")
+    with pytest.raises(wiring.WiringError, match=f"no wiring capacitance on {net}$"):
+        wiring.stage(case)

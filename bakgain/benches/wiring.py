@@ -18,6 +18,10 @@ PAIRS = {
     "zero": ("zero_p", "zero_n"),
 }
 
+# Nets of the stage whose extracted wiring the sizer's benches carry, each as one capacitor to vss (review R27)
+STAGE = "mdac"
+STAGE_NETS = ("summing_p", "summing_n", "inner_p", "inner_n", "outer_p", "outer_n", "voutp", "voutn")
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?f?", re.I)
 
@@ -59,6 +63,15 @@ def totals(path, cell=CELL):
         for net in (first, second):
             found[net] = found.get(net, 0.0) + farads
     return found
+
+
+def stage(path):
+    """{net: F} of each of STAGE_NETS in an extracted stage, its wiring to every other net."""
+    nets = totals(path, STAGE)
+    missing = [net for net in STAGE_NETS if nets.get(net, 0.0) <= 0]
+    if missing:
+        raise WiringError(f"{path}: no wiring capacitance on {', '.join(missing)}")
+    return {net: nets[net] for net in STAGE_NETS}
 
 
 def mismatch(positive, negative):

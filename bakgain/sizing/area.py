@@ -229,8 +229,7 @@ def agrees(estimated, drawn):
 
 
 # DRAWN LAYOUT
-def drawn(gds, cell="ota"):
-    """Width and height of the bounding box of cell in a GDS file, in um."""
+def read(gds):
     import klayout.db as db
 
     gds = Path(gds)
@@ -241,12 +240,28 @@ def drawn(gds, cell="ota"):
         layout.read(str(gds))
     except RuntimeError as error:
         raise AreaError(f"{gds}: not a layout ({error})") from None
+    return layout
+
+
+def bounding(layout, gds, cell):
+    """Width and height of the bounding box of cell, in um."""
     if not layout.has_cell(cell):
         raise AreaError(f"{gds} has no cell {cell}")
     box = layout.cell(cell).dbbox()
     if box.empty():
         raise AreaError(f"{gds}: cell {cell} is empty")
     return Footprint(box.width(), box.height())
+
+
+def drawn_cells(gds):
+    """{cell: box} of the stage and its op-amp where the GDS holds mdac, or of the op-amp alone."""
+    layout = read(gds)
+    if not layout.has_cell("mdac"):
+        return {"ota": bounding(layout, gds, "ota")}
+    stage = bounding(layout, gds, "mdac")
+    if "ota" not in {layout.cell(index).name for index in layout.cell("mdac").called_cells()}:
+        raise AreaError(f"{gds}: cell mdac holds no subcell ota")
+    return {"ota": bounding(layout, gds, "ota"), "mdac": stage}
 
 
 # REPORT
@@ -262,20 +277,30 @@ def table(estimate):
     return "\n".join(lines)
 
 
+def verdict(estimate, box, gds):
+    error = estimate.area / box.area - 1
+    word = "within" if agrees(estimate.area, box.area) else "outside"
+    return (f"{estimate.name} drawn in {gds}: {box.width:.2f} x {box.height:.2f} um, {box.area:.0f} um2. "
+            f"The estimate is {error * 100:+.1f} % off, {word} the {AGREEMENT * 100:.0f} % bound.")
+
+
 def report(sizing_path, gds=None):
+    """The tables, each estimate held against its drawn box, and whether every one held lies within the bound.
+    A GDS holding mdac holds the stage to its box and the op-amp to its subcell ota, any other the op-amp only."""
     sizing = load(sizing_path)
-    amplifier, stage = ota(sizing), mdac(sizing)
-    text = [f"ota from {sizing_path}", "", table(amplifier)]
-    if gds is not None:
-        box = drawn(gds)
-        error = amplifier.area / box.area - 1
-        verdict = "within" if agrees(amplifier.area, box.area) else "outside"
-        text += ["", f"drawn in {gds}: {box.width:.2f} x {box.height:.2f} um, {box.area:.0f} um2. "
-                     f"The estimate is {error * 100:+.1f} % off, {verdict} the {AGREEMENT * 100:.0f} % bound."]
-    text += ["", "mdac", "",
-             "The stage has no drawn layout, so its estimate is the op-amp's plus its own parts times the op-amp's routing factor.",
-             "", table(stage)]
-    return "\n".join(text), gds is None or agrees(amplifier.area, box.area)
+    estimates = {"ota": ota(sizing), "mdac": mdac(sizing)}
+    boxes = drawn_cells(gds) if gds is not None else {}
+    text = [f"ota from {sizing_path}", "", table(estimates["ota"])]
+    if "ota" in boxes:
+        text += ["", verdict(estimates["ota"], boxes["ota"], gds)]
+    if "mdac" in boxes:
+        opening = "The stage's estimate is"
+    else:
+        opening = "The stage has no drawn layout, so its estimate is"
+    text += ["", "mdac", "", f"{opening} the op-amp's plus its own parts times the op-amp's routing factor.", "", table(estimates["mdac"])]
+    if "mdac" in boxes:
+        text += ["", verdict(estimates["mdac"], boxes["mdac"], gds)]
+    return "\n".join(text), all(agrees(estimates[cell].area, box.area) for cell, box in boxes.items())
 
 
 def command(sizing_path, gds=None, output=None):

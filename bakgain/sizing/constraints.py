@@ -20,6 +20,7 @@ ORDER = ("ss_hot", "ff_hot_hv", "ff_cold", "ss_cold", "ff_hot", "tt")
 # Until the stage is laid out, each summing node carries this much wiring in every candidate's stage benches
 # (Bakgain architecture, Sizer, and design review of the plan, R21).
 WIRING = 20e-15
+SUMMING = ("summing_p", "summing_n")
 
 # The stage offset case's short form runs the residue bench's worst sequence only. With the extracted
 # op-amp, forced_minus gave the worst settling at every corner of the crossings and of the sign-off runs.
@@ -181,28 +182,43 @@ class Netlists:
 
 
 def with_wiring(text, capacitance):
-    """The stage's netlist with capacitance from each summing node to ground inside the mdac subcircuit.
-    The capacitors belong to the sizer's benches and never to the cell."""
-    lines, inside, added = [], False, 0
+    """The stage's netlist with a capacitor from each net of capacitance, {net: F}, to vss inside the mdac
+    subcircuit, or from each summing node where capacitance is one number. The capacitors belong to the
+    sizer's benches and never to the cell."""
+    if not isinstance(capacitance, dict):
+        capacitance = {net: capacitance for net in SUMMING}
+    if not capacitance:
+        raise ConstraintError("no net to add the wiring to")
+    for net, farads in capacitance.items():
+        if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not math.isfinite(farads) or farads <= 0:
+            raise ConstraintError(f"the wiring of {net} is {farads!r}, not a capacitance")
+
+    lines, inside, nets, added = [], False, set(), 0
     for line in spice_netlist.logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "mdac"
         elif keyword == ".ends" and inside:
-            for side in ("p", "n"):
-                lines.append(f"cwiring_{side} summing_{side} vss {capacitance:.6g}")
-                added += 1
+            missing = [net for net in (*capacitance, "vss") if net.lower() not in nets]
+            if missing:
+                raise ConstraintError(f"the stage's mdac subcircuit has no net {', '.join(missing)}")
+            lines += [f"cwiring_{net} {net} vss {farads:.6g}" for net, farads in capacitance.items()]
+            added += 1
             inside = False
+        if inside:
+            nets.update(word.lower() for word in words if "=" not in word)
         lines.append(line)
-    if added != 2:
-        raise ConstraintError("the stage's netlist holds no mdac subcircuit to add the wiring to")
+    if added != 1:
+        raise ConstraintError("the stage's netlist holds no mdac subcircuit to add the wiring to" if not added
+                              else f"the stage's netlist defines mdac {added} times")
     return "\n".join(lines) + "\n"
 
 
 def prepare(sizing, folder, wiring=WIRING, extracted=None):
     """The candidate's netlists in folder, the stage's with its op-amp, or the extracted op-amp given, and
-    with the wiring unless it is None."""
+    with the wiring unless it is None. wiring is one number for each summing node, or {net: F} as
+    bakgain.benches.wiring.stage reads it from an extracted stage."""
     folder = Path(folder)
     ota, mdac = stage.generate(sizing, folder / "netlist")
     used = Path(extracted) if extracted is not None else ota

@@ -27,7 +27,7 @@ Every `bakgain` command reads the tables, benches and cells of the project it be
 
 `.venv/bin/bakgain netlist SIZING --output DIR` writes the op-amp's and the stage's netlists and their conditions of any sized point into DIR, the same four files that `make netlist SIZING=...` writes into `build/cells/`. It exits 2 and writes nothing when the sizing file or a generator fails.
 
-`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts, and with `--drawn GDS` holds the op-amp's against a drawn box (note "First guess, predicted figures and area model").
+`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts. With `--drawn GDS` it holds the op-amp's estimate against the box of cell `ota`, and where GDS holds the stage's cell `mdac`, as `build/gds/mdac.gds` will, the stage's estimate against the box of `mdac` as well. It exits 1 when an estimate lies outside the plan's bound (note "First guess, predicted figures and area model").
 
 After `make`, `.venv/bin/bakgain size specs/adc10.toml --trials 200 --seed 1` searches for the stage of least estimated area that meets every row at every locked corner, with optuna's TPE sampler (`--sampler random` for random search) on the stage's schematic. It writes every trial to `build/sizer/adc10/trials.csv` and the best point to `build/sizer/adc10/best.toml`, or, when no candidate meets every row, the one of least violation to `best_infeasible.toml` and exits 1. It never writes into `designs/`. Its margins come from `designs/adc10/margins.toml`, which `.venv/bin/bakgain margins designs/adc10/sizing.toml --output designs/adc10/margins.toml` writes after `make` (note "Sizer").
 

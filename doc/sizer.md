@@ -95,6 +95,17 @@ The margins that `designs/adc10/margins.toml` of d3f66e5 gives, the phase margin
 | ff_hot | 0 | 2.53 | 0.0006 | 1.47 | 0.0107 | 0.0115 | 0 | 0.0081 |
 | tt | 0 | 2.89 | 0.0001 | 1.3 | 0.0055 | 0.0058 | 0 | 0.0054 |
 
+Once the stage is extracted, its benches will carry the stage's own wiring in place of the 20 fF (review R27). `bakgain.benches.wiring.stage` reads the extraction that signoff writes, `build/signoff/mdac/netlists/mdac.spice`, and gives each net below its wiring to every other net, in farads. `prepare` takes that map in place of the one number and adds each value as one capacitor from its net to vss inside `mdac`, again in the sizer's copy only. The sizer does not read an extraction yet, since the stage has none.
+
+| Nets | Node |
+|---|---|
+| summing_p, summing_n | the summing nodes, the op-amp's inputs |
+| inner_p, inner_n | C1's and C3's inner plates |
+| outer_p, outer_n | C1's and C3's outer plates |
+| voutp, voutn | the stage's outputs |
+
+The reader refuses a missing file, a netlist without `mdac`, a garbled wiring capacitor and any of the eight nets without wiring. `prepare` refuses a net that `mdac` does not hold and a value that is not a positive capacitance.
+
 ## Output
 
 - One line a trial as it ends, with its area, its state and the worst row's signed miss over its limit. `trials.csv` holds every trial's variables, state (refused, screened, stopped with its corner, or whole), each row's violation and each figure it ran.
@@ -138,4 +149,5 @@ The committed point, run through `judge` at all six corners with every short ben
 - The variables' ranges fit the 10-bit specification. The 8- and 12-bit first guesses lie outside several of them, and optuna runs such a queued value with only a warning.
 - The predicted operating point refuses some candidates before any simulation, for example a PMOS cascode read at 97.9 mV, below the tables' 100 mV.
 - The sense capacitor of a tenth misses cm_settling only through the 3.0 mV extraction margin at ff_hot_hv. In the sizer's own corner order that candidate stops first at ss_hot on offset_step_error.
+- The stage's extracted wiring goes to vss from each net. A capacitor between the halves so counts once where the differential signal sees it twice, and one from an output back to a summing node loads both nets instead of feeding back.
 

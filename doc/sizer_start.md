@@ -191,11 +191,19 @@ Each point was drawn with `make views SIZING=...` in its own copy of the work tr
 - Every point is within the plan's 30 %. The five fitted points lie close together, and the first guess, the one point the fit never saw, is the farthest off.
 - The drawn box does not shrink with every device. It is set by the widest row and the tallest parts, so halving the Miller capacitors takes 292 um2 off the parts and nothing off the box (the half_cc fault's point, −16.6 %), and the 17th load finger adds 19 um2 of parts and 320 um2 of box.
 
+### The stage's drawn box
+
+The stage's layout will be written to `build/gds/mdac.gds`, its top cell `mdac` holding the op-amp as the subcell `ota`. Given a GDS that holds `mdac`, `bakgain area SIZING --drawn GDS` holds the stage's estimate against the bounding box of `mdac` and the op-amp's against that of `ota`, both to the same bound, and prints each verdict under its table. A GDS without `mdac` holds the op-amp alone, as above.
+
+- The command exits 1 when either estimate lies outside the bound.
+- It exits 2 and writes nothing when the file is missing or not a layout, when it holds neither cell, when `mdac` is empty or when `mdac` holds no `ota`.
+- `tests/test_area.py` draws such files with klayout.db, each estimate just inside and just outside the bound on both sides. No stage is drawn yet, so its estimate has met no real box.
+
 ## Weaknesses
 
 - The predicted gain and phase margin are low at every corner, since the cascodes are read without body effect. At ff_hot_hv the predicted margin is 59.98 deg against 63.75 deg simulated.
 - The predicted noise is within its bound by only 2.7 to 5.5 %, and the model's noise change was made after the first comparison (section Predicted figures).
-- A sizer that minimises the area estimate gets credit for shrinks the drawn box does not show. The stage's estimate has no drawn layout to hold it.
+- A sizer that minimises the area estimate gets credit for shrinks the drawn box does not show. The stage's estimate has no drawn layout to hold it yet.
 - The area model assumes finger widths of 0.3 um and more. Below that the kit's MOS PCell draws a wider pitch than the layout generator and the model take (0.87 um against 0.81 um for a 0.15 / 0.13 um NMOS), and the reader allows fingers down to 0.15 um.
 - The 10-bit guess's supply is predicted at 355.9 uA at ss_hot and 400.0 uA at ff_hot_hv, past the row, and the simulated current misses it too. The second stage at 2.2 times the crossover takes 220 uA, where the hand point takes 170 uA. No rule of the guess holds the supply.
 - The locked rows are the 10-bit stage's, and the guess holds the 8- and 12-bit guesses to them as well. The 8-bit guess's settling of 1.08 mV misses the 0.5 mV row, though its own specification asks 2 mV.
