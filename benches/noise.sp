@@ -49,11 +49,12 @@ xdut vinp vinn voutp voutn vrefp vrefn vcm vcmi ibias ps psb pse pseb rs rsb pa 
 * HELD CHARGE
 * C1 and C2 keep their charge when the inner plates open and amplify joins it on the summing node, so the
 * sampled part is that charge over C1 + C2, the differential voltage across C1 and C2 in parallel.
-* Each voltage is read inside cap_cmim, past the kit's 55 mOhm series resistor, whose white noise never rolls off.
+* Each voltage is read across the stage's own nets, which keep their names in the extracted netlist. That takes in
+* the white noise of cap_cmim's 55 mOhm series resistors, about 0.05 % of the sampled figure over this band.
 * The sized point gives C1 to C4 the same count of units, so each holds half.
 .param c1_share=0.5 c2_share=0.5
-bheld held 0 v = c1_share*(v(xdut.xc1_0.1)-v(xdut.outer_p)) + c2_share*(v(xdut.xc2_0.1)-v(xdut.fed_p))
-+ - c1_share*(v(xdut.xc3_0.1)-v(xdut.outer_n)) - c2_share*(v(xdut.xc4_0.1)-v(xdut.fed_n))
+bheld held 0 v = c1_share*(v(xdut.inner_p)-v(xdut.outer_p)) + c2_share*(v(xdut.summing_p)-v(xdut.fed_p))
++ - c1_share*(v(xdut.inner_n)-v(xdut.outer_n)) - c2_share*(v(xdut.summing_n)-v(xdut.fed_n))
 
 * CHARGE AT DC
 * The summing nodes float in amplify. A noiseless resistor across each capacitor, in proportion to its

@@ -3,6 +3,7 @@ from collections import namedtuple
 import pytest
 
 from bakgain import sizing
+from bakgain.layout import pattern
 from bakgain.netlist import TERMINALS, Instance, instance, number, read, subcircuit
 from conftest import SIZING
 
@@ -106,6 +107,7 @@ def test_planned_devices(stage, point):
     devices, _, _ = stage
     plan = [f"{gate.name}_{kind}" for gate in planned_gates() for kind in KIT]
     plan += [f"{name}_{index}" for name in CAPACITORS for index in range(point.units[name])]
+    plan += [f"dummy_{index}" for index in range(pattern.dummies(point.units))]
     plan += list(LOADS)
     assert sorted(devices) == sorted(plan)
 
@@ -141,6 +143,19 @@ def test_capacitors(stage, point):
             assert item.nets["top"] in summing_side and item.nets["bottom"] not in summing_side, item.name
             assert item.parameters["w"] == pytest.approx(point.unit.w * 1e-6, rel=1e-9), item.name
             assert item.parameters["l"] == pytest.approx(point.unit.l * 1e-6, rel=1e-9), item.name
+
+
+def test_dummies_ring_the_core_on_vss(stage, point):
+    devices, _, _ = stage
+    count = pattern.dummies(point.units)
+    assert count == 4 * pattern.core_side(point.units["c1"]) + 4
+    dummies = [item for item in devices.values() if item.name.startswith("dummy_")]
+    assert sorted(item.name for item in dummies) == sorted(f"dummy_{index}" for index in range(count))
+    for item in dummies:
+        assert item.model == "cap_cmim", item.name
+        assert item.nets == {"top": "vss", "bottom": "vss"}, item.name
+        assert item.parameters["w"] == pytest.approx(point.unit.w * 1e-6, rel=1e-9), item.name
+        assert item.parameters["l"] == pytest.approx(point.unit.l * 1e-6, rel=1e-9), item.name
 
 
 def test_load_across_the_outputs_both_ways(stage, point):

@@ -1,8 +1,10 @@
 import math
+import re
 
 import pytest
 
 from bakgain import sizing, spice
+from bakgain.netlist import subcircuit
 from conftest import ROOT, SIZING
 
 BENCH = ROOT / "benches" / "noise.sp"
@@ -42,6 +44,14 @@ def test_bench_shares_follow_the_units():
     share = units["c1"] / (units["c1"] + units["c2"])
     assert units["c3"] / (units["c3"] + units["c4"]) == share
     assert f".param c1_share={share:g} c2_share={1 - share:g}" in BENCH.read_text()
+
+
+def test_bench_reads_only_the_stage_nets(mdac_netlist_path):
+    # The extraction renumbers the devices but keeps the stage's nets, so signoff can run the bench on it.
+    _, lines = subcircuit(mdac_netlist_path, "mdac")
+    nets = {node for line in lines for node in [word for word in line.split() if "=" not in word][1:-1]}
+    read = set(re.findall(r"xdut\.([\w.]+)", BENCH.read_text()))
+    assert read and read <= nets, sorted(read - nets)
 
 
 def test_sampled_noise_by_hand(noise_run):
@@ -96,6 +106,7 @@ def test_operating_point_imbalance(tmp_path, current, refused):
     ("noise v(voutp,voutn) vinp dec 20 1 1e11\n", "", "the amplify analysis missing"),
     ("let amplified = 1000*onoise_total/2", "let amplified = 1000*onoise_totl/2", "the amplify figure garbled"),
     ("let sampled = 1000*onoise_total", "let sampled = 1000*onoise", "the sampled figure garbled"),
+    ("v(xdut.inner_p)-v(xdut.outer_p)", "v(xdut.inner_x)-v(xdut.outer_p)", "the held charge read on a net the stage lacks"),
 ])
 def test_missing_figure_fails(tmp_path, old, new, what):
     deck = planted(BENCH.read_text(), old, new, what)

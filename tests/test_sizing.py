@@ -192,25 +192,33 @@ def test_residue_stage_units_missing(tmp_path):
 
 
 @pytest.mark.parametrize("name", sizing.MDAC_CAPACITORS)
-@pytest.mark.parametrize("count", ["3", "5"])
+@pytest.mark.parametrize("count", ["3", "5", "16"])
 def test_residue_stage_unequal_units(tmp_path, name, count):
+    # 16 is a count the array holds, but not beside three capacitors of 4.
     path = write(tmp_path, change(SIZING.read_text(), "units", name, count, part="mdac"))
-    with pytest.raises(sizing.SizingError, match=rf"4 sub-units, for a gain of two.*{name} = {count}"):
+    with pytest.raises(sizing.SizingError, match=rf"equal counts of sub-units, for a gain of two.*{name} = {count}"):
         sizing.load(path)
 
 
-@pytest.mark.parametrize("count", ["1", "2", "8"])
-def test_residue_stage_equal_units_other_than_four(tmp_path, count):
-    # Equal counts keep the gain of two but not the 4 x 4 common-centroid core.
+def equal_units(count):
     text = SIZING.read_text()
     for name in sizing.MDAC_CAPACITORS:
-        text = change(text, "units", name, count, part="mdac")
-    with pytest.raises(sizing.SizingError, match="common-centroid array"):
-        sizing.load(write(tmp_path, text))
+        text = change(text, "units", name, str(count), part="mdac")
+    return text
 
 
-def test_residue_stage_four_sub_units_each():
-    assert sizing.load(SIZING).mdac.units == {name: sizing.SUB_UNITS for name in sizing.MDAC_CAPACITORS}
+@pytest.mark.parametrize("count", [1, 2, 3, 5, 8, 9, 15, 17])
+def test_residue_stage_equal_units_the_array_refuses(tmp_path, count):
+    # Equal counts keep the gain of two, but only an even square shares the centre of the core.
+    given = ", ".join(f"{name} = {count}" for name in sizing.MDAC_CAPACITORS)
+    with pytest.raises(sizing.SizingError, match=rf"mdac\.units gives {given}\. {count} sub-units a capacitor can't share"):
+        sizing.load(write(tmp_path, equal_units(count)))
+
+
+@pytest.mark.parametrize("count", [4, 16, 36])
+def test_residue_stage_equal_units_the_array_holds(tmp_path, count):
+    point = sizing.load(write(tmp_path, equal_units(count)))
+    assert point.mdac.units == {name: count for name in sizing.MDAC_CAPACITORS}
 
 
 # Each residue stage limit, with a value on its edge and one just past it.

@@ -4,6 +4,7 @@ import hdl21 as h
 
 from bakgain.circuits.ota import PORTS as OTA_PORTS
 from bakgain.circuits.ota import capacitor, cell, command, mos, spice
+from bakgain.layout import pattern
 
 PORTS = ("vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "vcmi", "ibias",
          "ps", "psb", "pse", "pseb", "rs", "rsb", "pa", "pab", "pae", "paeb",
@@ -80,6 +81,13 @@ def mdac(sizing):
     module.add(OTA(NoParameters())(
         inp=net("summing_n"), inn=net("summing_p"), outp=net("voutp"), outn=net("voutn"), vcm=net("vcm"),
         ibias=net("ibias"), rs=net("rs"), rsb=net("rsb"), vdd=net("vdd"), vss=net("vss")), name="ota")
+
+    # DUMMIES
+    # The array's ring of dummy sub-units, both plates on vss as the layout draws them. LVS drops shorted
+    # capacitors on both sides, so the schematic carries them to compare like with like. They come last, so
+    # that a mismatch run draws the same values for every other device as in a stage without them.
+    for index in range(pattern.dummies(stage.units)):
+        module.add(capacitor(stage.unit)(p=net("vss"), n=net("vss")), name=f"dummy_{index}")
     return module
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bakgain import requirements
+from bakgain.layout import pattern
 
 
 class SizingError(Exception):
@@ -57,8 +58,9 @@ MDAC_SWITCHES = ("input", "feedback", "dac", "summing_reset", "summing", "short"
 # The four capacitors of the stage, each a whole number of units.
 MDAC_CAPACITORS = ("c1", "c2", "c3", "c4")
 
-# Each capacitor is four sub-units of Cu/4, so that all four share the centre of a 4 x 4 common-centroid
-# core (design review of the plan, R28). [mdac.unit] is the sub-unit.
+# The first guess makes each capacitor four sub-units of Cu/4, so that all four share the centre of a 4 x 4
+# common-centroid core (design review of the plan, R28). [mdac.unit] is the sub-unit. The reader takes any
+# equal count that the array holds common-centroid.
 SUB_UNITS = 4
 
 # Smallest drawable sizes in um, from the kit's PCell limits.
@@ -212,9 +214,14 @@ def _mdac(table, path):
         raise SizingError(f"{path}: [mdac.units] has unknown entries: {', '.join(unknown)}")
 
     # The RSD stage needs a gain of two on each side and equal sides, and the array its common centroid.
-    if any(count != SUB_UNITS for count in counts.values()):
-        raise SizingError(f"{path}: mdac.units must give each of C1 to C4 {SUB_UNITS} sub-units, for a gain of two and "
-                          f"a common-centroid array, not " + ", ".join(f"{name} = {counts[name]}" for name in MDAC_CAPACITORS))
+    given = ", ".join(f"{name} = {counts[name]}" for name in MDAC_CAPACITORS)
+    if len(set(counts.values())) != 1:
+        raise SizingError(f"{path}: mdac.units must give C1 to C4 equal counts of sub-units, for a gain of two and "
+                          f"a common-centroid array, not {given}")
+    try:
+        pattern.core_side(counts["c1"])
+    except pattern.PatternError as error:
+        raise SizingError(f"{path}: mdac.units gives {given}. {error}") from None
     switches = {}
     for group in MDAC_SWITCHES:
         sides = {}

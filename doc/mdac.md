@@ -2,7 +2,7 @@
 
 ## Design
 
-The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakgain architecture plan (section "Residue stage"). Each side has a sampling capacitor C1 (C3 on the negative side) and a feedback capacitor C2 (C4), each four sub-units of Cu/4, around the op-amp `ota`. The four sub-units let all four capacitors share the centre of a 4 × 4 common-centroid core in the layout (design review of the plan, R28), and the reader refuses any other count. `bakgain/circuits/mdac.py` writes it from the sized point into `build/cells/mdac.spice`, with the op-amp as one instance of its own netlist. Every switch is a transmission gate of sg13_lv_nmos and sg13_lv_pmos, its NMOS on the phase and its PMOS on the complement.
+The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakgain architecture plan (section "Residue stage"). Each side has a sampling capacitor C1 (C3 on the negative side) and a feedback capacitor C2 (C4), each four sub-units of Cu/4, around the op-amp `ota`. The four sub-units let all four capacitors share the centre of a 4 × 4 common-centroid core in the layout (design review of the plan, R28). The reader takes any equal count that such a core holds, 4, 16, 36 and so on, and refuses the rest (`bakgain/layout/pattern.py`). A ring of dummy sub-units surrounds the core, and the netlist carries them as `dummy_0` onward with both plates on vss, as the layout draws them. They come last in the cell, so a mismatch run draws the same values for every other device as without them. `bakgain/circuits/mdac.py` writes it from the sized point into `build/cells/mdac.spice`, with the op-amp as one instance of its own netlist. Every switch is a transmission gate of sg13_lv_nmos and sg13_lv_pmos, its NMOS on the phase and its PMOS on the complement.
 
 | Phase | C1 outer plate | C2 outer plate | C1 inner plate | Output |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ We reached this point in three steps from the sized point of ef315df, with the r
 
 `benches/noise.sp` holds the stage in each phase and runs `.noise` from 1 Hz to 100 GHz.
 
-- The sampled part is the noise of the charge that C1 and C2 hold when the inner plates open, read as the differential voltage across C1 and C2 in parallel. Each voltage is read inside cap_cmim, past the kit's 55 mOhm series resistor, whose white noise never rolls off.
+- The sampled part is the noise of the charge that C1 and C2 hold when the inner plates open, read as the differential voltage across C1 and C2 in parallel. Each voltage is read across the stage's own nets, which keep their names in the extracted netlist. That takes in the white noise of cap_cmim's 55 mOhm series resistors, about 0.05 % of the sampled part at tt, ss_hot and ff_hot_hv. A read inside one sub-unit past its resistor took in about three times as much. Both came from ngspice's noise contributions of each device, by a script outside the project, not kept.
 - The amplify part is the output noise with D = 0, halved to refer it to the stage input.
 - In amplify the summing nodes float. A noiseless 100 MOhm resistor across each capacitor closes the loop at DC with the capacitors' own ratio, and a tenth of it moves no figure. A common-mode servo holds the summing nodes at vcmi.
 - The deck refuses an amplify operating point that puts a summing node more than 5 mV from vcmi or leaves more than 1 mV across the outputs, and a part of zero. ngspice takes an unknown output node for a new and silent one.
