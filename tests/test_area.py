@@ -10,7 +10,7 @@ import pytest
 
 from bakgain.__main__ import main
 from bakgain import netlist as spice_netlist
-from bakgain.layout import tech
+from bakgain.layout import pattern, tech
 from bakgain.sizing import KINDS, MDAC_SWITCHES, OTA_GROUPS, Device, SizingError, area, load
 from conftest import ROOT, SIZING
 from test_sizing import change
@@ -132,7 +132,8 @@ def test_stage_parts_match_its_netlist(mdac_netlist_path):
     _, lines = spice_netlist.subcircuit(mdac_netlist_path, "mdac")
     items = [spice_netlist.instance(line, "mdac") for line in lines if line.split()[-1].lower() != "ota"]
     stage = POINT.mdac
-    wanted = Counter({sizes("cmim", stage.unit): sum(stage.units.values()), sizes("cmim", stage.load): 2})
+    units = sum(stage.units.values()) + pattern.dummies(stage.units)
+    wanted = Counter({sizes("cmim", stage.unit): units, sizes("cmim", stage.load): 2})
     for group, count in area.STAGE_GATES.items():
         wanted[sizes("nmos", stage[group].nmos)] += count
         wanted[sizes("pmos", stage[group].pmos)] += count

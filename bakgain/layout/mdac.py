@@ -1,5 +1,4 @@
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -38,21 +37,13 @@ GROUPS = {"dac": "dac", "input": "input", "resample": "resample", "feedback": "f
 
 # ARRAY
 # The array's own channels keep this margin, and its side trunks this far from its units.
-ARRAY_TRUNK_GAP = 1.0
+ARRAY_TRUNK_GAP = 2.0
 # Room under the op-amp for the via stacks at the foot of its port risers. Each foot carries a
 # Metal2 bar this far either side, so that the stub below it can move clear of the switch stubs.
 RISER_FOOT = 1.2
 FOOT_REACH = 2 * tech.WIRE_PITCH
 # A stub with no room widens its gate's slot by a wire pitch at a time, up to this much.
 MOST_SPARE = 8 * tech.WIRE_PITCH
-
-
-@dataclass(frozen=True)
-class Gate:
-    name: str
-    group: str
-    nmos: object
-    pmos: object
 
 
 def gate_names(side, names):
@@ -110,18 +101,31 @@ def check_sizes(circuit, sizing):
 
 
 # ARRAY
+# Nets below the array take this prefix in the router, so that no trunk of the router crosses
+# the array. The array's own feedthroughs join each such net to its namesake above.
+BELOW = "below_"
+FEEDTHROUGHS = ("voutp", "voutn", "vcm")
+SHIELD = "shield"
+
+
 def mirror_net(net):
     return differential(net, {net[:-1] + "p", net[:-1] + "n"}) or net
 
 
-def array_band(kit, circuit, sizing, units, wiring):
-    """The capacitor array with its dummy ring and the two load capacitors, as a band whose pins face up.
+def real_net(net):
+    return net[len(BELOW):] if net.startswith(BELOW) else net
 
-    Each row of units drops its plates to Metal3 tracks in a channel below it. A unit left of
-    the centre line takes its tracks to Metal4 trunks at the array's left, one on the right to
-    trunks at its right, and the right side is the mirror image of the left with the p and n
-    nets exchanged. Each net so has a trunk on both sides, and both trunk tops are pins that the
-    channel above joins. The load capacitors stand at the upper corners with their pins on top.
+
+def array_band(kit, circuit, sizing, units, wiring):
+    """The capacitor array with its dummy ring, the load capacitors and the feedthroughs, as a band.
+
+    Each row of units drops its plates to Metal3 tracks in a channel below it. A top plate's
+    track runs to a spine of Metal4 trunks in the middle of the array, which leaves at the
+    bottom towards the summing-node gates and the op-amp. A bottom plate's track runs to a
+    trunk at the array's side, which leaves at the top towards the plate gates. A unit right
+    of the centre line is the mirror image of its twin on the left, and so is its wiring with
+    the p and n nets exchanged. Each net so has a trunk on either side, and the channel beyond
+    joins the two. The load capacitors stand at the upper corners with their pins up.
     """
     stage = sizing.mdac
     try:
@@ -132,8 +136,13 @@ def array_band(kit, circuit, sizing, units, wiring):
     result = Band("array", cell)
     part = capacitor(kit, stage.unit.w, stage.unit.l)
     size = len(rows)
-    pitch_x = part.extent.width() + tech.CAP_SPACE
-    first_x = snap(-(size * pitch_x - tech.CAP_SPACE) / 2 - part.extent.left)
+    half = tech.WIRE / 2
+
+    def wire(net, layer, x0, y0, x1, y1):
+        box = kit.box(cell, layer, x0, y0, x1, y1)
+        if net != SUBSTRATE:
+            wiring.setdefault(real_net(net), []).append((layer, box))
+        return box
 
     # Units
     counters = {name: iter(names) for name, names in units.items()}
@@ -143,84 +152,124 @@ def array_band(kit, circuit, sizing, units, wiring):
         for column, name in enumerate(line):
             instance = next(dummies) if name == pattern.DUMMY else next(counters[name])
             item = circuit.instances[instance]
-            placed.append((row, column, instance, item.nets["top"], item.nets["bottom"]))
+            placed.append((row, column, item.nets["top"], item.nets["bottom"]))
+    tops = []
+    bottoms = []
+    for row, column, top, bottom in placed:
+        if column < size / 2 and top != SUBSTRATE:
+            tops += [top] if top not in tops else []
+            bottoms += [bottom] if bottom not in bottoms else []
+
+    # Columns
+    # The spine between the two middle columns holds a trunk for each top plate's net on either side.
+    spine = [snap((index + 0.5) * tech.TRUNK_PITCH) for index in range(len(tops))]
+    middle_gap = 2 * (spine[-1] + tech.TRUNK / 2 + ARRAY_TRUNK_GAP)
+    pitch_x = part.extent.width() + tech.CAP_SPACE
+    width = part.extent.width()
+    lefts = []
+    for column in range(size):
+        if column < size / 2:
+            lefts.append(snap(-middle_gap / 2 - (size // 2 - column) * width - (size // 2 - 1 - column) * tech.CAP_SPACE))
+        else:
+            lefts.append(snap(-lefts[size - 1 - column] - width))
+    trunk_x = {}
+    for net, x in zip(tops, spine):
+        trunk_x[("left", net)] = snap(-x)
+        trunk_x[("right", mirror_net(net))] = x
+    array_left = lefts[0]
+    sides = bottoms + [SUBSTRATE]
+    for index, net in enumerate(sides):
+        x = snap(array_left - ARRAY_TRUNK_GAP - tech.TRUNK / 2 - index * tech.TRUNK_PITCH)
+        trunk_x[("left", net)] = x
+        trunk_x[("right", mirror_net(net))] = snap(-x)
 
     # Rows and their channels
-    # Each channel holds one track for each net of a half of its row, outermost unit's nets lowest.
-    half_nets = []
-    for row, line in enumerate(rows):
-        nets = []
-        for unit_row, column, _, top, bottom in placed:
-            if unit_row == row and column < size / 2:
-                nets += [net for net in (bottom, top) if net not in nets]
-        half_nets.append(nets)
-    heights = [len(nets) * tech.WIRE_PITCH - (tech.WIRE_PITCH - tech.WIRE) + 2 * tech.CHANNEL_MARGIN for nets in half_nets]
-    row_y, track_y, y = [], [], 0.0
+    # A channel holds the left half's nets of its row: the top plates' tracks, the outermost
+    # unit's lowest, then the bottom plates', with a vss track across the whole array below,
+    # between and above them. The lower one keeps the top plates' tracks from the plates of the
+    # row below, the middle one keeps a top plate's track from a bottom plate's that runs beside
+    # it towards the other end, and the upper one keeps the bottom plates' tracks from the top
+    # plates' strips of their own row.
+    # The rows start above the via stacks of the spine's pins.
+    row_y, tracks, shields, y = [], [], [], tech.SHORTEST_WIRE
     for row in range(size):
-        channel_bottom = y
-        track_y.append({net: snap(channel_bottom + tech.CHANNEL_MARGIN + tech.WIRE / 2 + index * tech.WIRE_PITCH)
-                        for index, net in enumerate(half_nets[row])})
-        y = channel_bottom + heights[row]
+        left_units = sorted((column, top, bottom) for unit_row, column, top, bottom in placed if unit_row == row and column < size / 2)
+        order = [SHIELD] + [top for _, top, _ in left_units if top != SUBSTRATE] + [SHIELD]
+        order += [bottom for _, _, bottom in left_units if bottom != SUBSTRATE]
+        order.append(SUBSTRATE)
+        places = [snap(y + tech.CHANNEL_MARGIN + tech.WIRE / 2 + index * tech.WIRE_PITCH) for index in range(len(order))]
+        ys = {net: place for net, place in zip(order, places) if net != SHIELD}
+        shields += [place for net, place in zip(order, places) if net in (SHIELD, SUBSTRATE)]
+        tracks.append(ys)
+        y += len(order) * tech.WIRE_PITCH - (tech.WIRE_PITCH - tech.WIRE) + 2 * tech.CHANNEL_MARGIN
         row_y.append(snap(y - part.extent.bottom))
         y = row_y[-1] + part.extent.top
+    band_top = snap(y + tech.CHANNEL_MARGIN)
 
-    # Trunks
-    # The left side's trunks go outwards in the order the nets first appear from the bottom row up.
-    order = []
-    for nets in half_nets:
-        order += [net for net in nets if net not in order]
-    order += [mirror_net(net) for net in list(order) if mirror_net(net) not in order]
-    array_left = first_x + part.extent.left
-    left = {net: snap(array_left - ARRAY_TRUNK_GAP - tech.TRUNK / 2 - index * tech.TRUNK_PITCH) for index, net in enumerate(order)}
-    trunk_x = {("left", net): x for net, x in left.items()}
-    trunk_x.update({("right", mirror_net(net)): snap(-x) for net, x in left.items()})
-    band_top = snap(row_y[-1] + part.extent.top)
-
-    def wire(net, layer, x0, y0, x1, y1):
-        wiring.setdefault(net, []).append((layer, kit.box(cell, layer, x0, y0, x1, y1)))
-
-    half = tech.WIRE / 2
-    lowest = {}
-    stub_xs = {}
-    for unit_row, column, instance, top, bottom in placed:
-        x = snap(first_x + column * pitch_x)
+    # Units and stubs
+    ends = {}
+    for row, column, top, bottom in placed:
         side = "left" if column < size / 2 else "right"
-        # A unit right of the centre line is the mirror image of its twin on the left.
         if side == "left":
-            transform = db.DTrans(db.DVector(x, row_y[unit_row]))
+            transform = db.DTrans(db.DVector(lefts[column] - part.extent.left, row_y[row]))
         else:
-            transform = db.DTrans(db.DTrans.M90, db.DVector(snap(x + stage.unit.w), row_y[unit_row]))
+            transform = db.DTrans(db.DTrans.M90, db.DVector(lefts[column] + part.extent.right, row_y[row]))
         cell.insert(db.DCellInstArray(part.cell.cell_index(), transform))
         for pin in part.pins:
             net = top if pin.role == "top" else bottom
             moved = pin.moved(transform)
-            stub_x, pin_y = moved.choices[0][0], moved.y
-            stub_xs.setdefault((unit_row, side, net), []).append(stub_x)
-            ty = track_y[unit_row][net if side == "left" else mirror_net(net)]
-            wire(net, "Metal2", stub_x - half, ty - tech.LANDING, stub_x + half, pin_y + tech.LANDING)
-            kit.square(cell, "Via2", stub_x, ty, tech.VIA)
-            lowest[(side, net)] = min(lowest.get((side, net), ty), ty)
+            x = moved.choices[0][0]
+            ty = tracks[row][net if side == "left" else mirror_net(net)]
+            wire(net, "Metal2", x - half, ty - tech.LANDING, x + half, moved.y + tech.LANDING)
+            kit.square(cell, "Via2", x, ty, tech.VIA)
+            ends.setdefault((row, side, net), []).append(x)
 
     # Tracks
-    for row in range(size):
-        for net, ty in track_y[row].items():
-            for side, name in (("left", net), ("right", mirror_net(net))):
-                xs = stub_xs[(row, side, name)] + [trunk_x[(side, name)]]
-                wire(name, "Metal3", min(xs) - tech.LANDING, ty - half, max(xs) + tech.LANDING, ty + half)
-                kit.square(cell, "Via3", trunk_x[(side, name)], ty, tech.VIA)
-
-    # Trunk tops
-    pin_y = snap(band_top - tech.SHORTEST_WIRE / 2)
-    for (side, net), x in sorted(trunk_x.items()):
-        if (side, net) not in lowest:
+    reach = {}
+    for ty in shields:
+        wire(SUBSTRATE, "Metal3", trunk_x[("left", SUBSTRATE)] - tech.LANDING, ty - half, trunk_x[("right", SUBSTRATE)] + tech.LANDING, ty + half)
+        for side in ("left", "right"):
+            kit.square(cell, "Via3", trunk_x[(side, SUBSTRATE)], ty, tech.VIA)
+            reach[(side, SUBSTRATE)] = (min(shields), max(shields))
+    for (row, side, net), xs in sorted(ends.items()):
+        if net == SUBSTRATE:
             continue
-        wire(net, "Metal4", x - tech.TRUNK / 2, lowest[(side, net)] - tech.LANDING, x + tech.TRUNK / 2, pin_y + tech.LANDING)
+        ty = tracks[row][net if side == "left" else mirror_net(net)]
+        x = trunk_x[(side, net)]
+        wire(net, "Metal3", min(xs + [x]) - tech.LANDING, ty - half, max(xs + [x]) + tech.LANDING, ty + half)
+        kit.square(cell, "Via3", x, ty, tech.VIA)
+        low, high = reach.get((side, net), (ty, ty))
+        reach[(side, net)] = (min(low, ty), max(high, ty))
+
+    # Trunks and pins
+    # Spine trunks run down to pins at the band's foot, side trunks up to pins at its top. Each
+    # pair of mirror trunks spans the same rows.
+    foot, head = snap(tech.SHORTEST_WIRE / 2), snap(band_top - tech.SHORTEST_WIRE / 2)
+    for (side, net), x in sorted(trunk_x.items()):
+        low, high = reach[(side, net)]
+        other = reach[("right" if side == "left" else "left", mirror_net(net))]
+        low, high = min(low, other[0]), max(high, other[1])
+        pin_y, facing = (foot, "down") if net in tops or mirror_net(net) in tops else (head, "up")
+        wire(net, "Metal4", x - tech.TRUNK / 2, min(low, pin_y) - tech.LANDING, x + tech.TRUNK / 2, max(high, pin_y) + tech.LANDING)
         via_stack(kit, cell, "Metal2", "Metal4", x, pin_y)
-        result.pins.append(BandPin(net, f"array {side}", Pin(net, "Metal2", ((x, x),), pin_y), "up"))
+        result.pins.append(BandPin(net, f"array {side}", Pin(net, "Metal2", ((x, x),), pin_y), facing))
     outline = db.DBox(min(trunk_x.values()) - tech.TRUNK, 0.0, max(trunk_x.values()) + tech.TRUNK, band_top)
 
+    # Feedthroughs
+    # voutp on the left, voutn on the right and vcm on both, each a Metal4 trunk from foot to top.
+    x = snap(outline.left - ARRAY_TRUNK_GAP)
+    for net in ("voutp", "vcm"):
+        for side, place, name in (("left", x, net), ("right", snap(-x), mirror_net(net))):
+            wire(name, "Metal4", place - tech.TRUNK / 2, foot - tech.LANDING, place + tech.TRUNK / 2, head + tech.LANDING)
+            for pin_y, label, facing in ((foot, BELOW + name, "down"), (head, name, "up")):
+                via_stack(kit, cell, "Metal2", "Metal4", place, pin_y)
+                result.pins.append(BandPin(label, f"feedthrough {side}", Pin(name, "Metal2", ((place, place),), pin_y), facing))
+        x = snap(x - tech.TRUNK_PITCH)
+    outline += db.DBox(x - tech.TRUNK, 0.0, -x + tech.TRUNK, band_top)
+
     # Load capacitors
-    # Turned over so that their pins face up, the right one the mirror image of the left.
+    # At the upper corners, turned over so that their pins face up, the right one the mirror image
+    # of the left. Below the array each output would cross to the other side next to the spine's tracks.
     load = capacitor(kit, stage.load.w, stage.load.l)
     turned = load.extent.transformed(db.DTrans(db.DTrans.R180))
     x_inner = snap(outline.left - tech.CAP_SPACE - turned.right)
@@ -230,11 +279,9 @@ def array_band(kit, circuit, sizing, units, wiring):
         cell.insert(db.DCellInstArray(load.cell.cell_index(), transform))
         item = circuit.instances[name]
         for pin in load.pins:
-            moved = pin.moved(transform)
-            net = item.nets[pin.role]
-            result.pins.append(BandPin(net, name, moved, "up"))
+            result.pins.append(BandPin(item.nets[pin.role], name, pin.moved(transform), "up"))
         outline += load.extent.transformed(transform)
-    result.extent = db.DBox(outline.left, 0.0, outline.right, band_top)
+    result.extent = db.DBox(outline.left, 0.0, outline.right, max(band_top, outline.top))
     return result
 
 
@@ -287,22 +334,27 @@ def gate_row(kit, circuit, names, kind, spare, axis=False):
 
 # OP-AMP
 def amplifier_band(kit, layout, sizing_path, netlist_path, nets):
-    """The op-amp's own layout with a Metal5 riser from each port's track down to a pin under it.
+    """The op-amp's own layout upside down, with a Metal5 riser from each port's track up to a pin above it.
 
-    The op-amp's labels are dropped, since the stage names the nets it joins. nets maps each of
-    the op-amp's ports to the stage's net on it.
+    Turned over, its transistor bands face the stage and its capacitors lie at the far side, so
+    the risers cross no Metal5. The op-amp's labels are dropped, since the stage names the nets
+    it joins. nets maps each of the op-amp's ports to the net that the router knows it by. A
+    pair's risers are mirror images, and a single port gets two risers, one each side, so that
+    both halves of the stage see it alike.
     """
     source, frame = ota.build(sizing_path, netlist_path)
     amplifier = layout.create_cell(ota.CELL)
     amplifier.copy_tree(source.cell(ota.CELL))
     for index in kit.texts.values():
         amplifier.shapes(index).clear()
-    cell = kit.new_cell("ota_band")
-    cell.insert(db.DCellInstArray(amplifier.cell_index(), db.DTrans()))
-    result = Band("ota", cell, rails=list(frame.rails))
     box = amplifier.dbbox()
-    metal4 = db.Region(amplifier.begin_shapes_rec(kit.layers["Metal4"])).merged()
-    foot = snap(box.bottom - RISER_FOOT / 2)
+    flip = db.DTrans(db.DTrans.M0, db.DVector(0, box.top + box.bottom))
+    cell = kit.new_cell("ota_band")
+    cell.insert(db.DCellInstArray(amplifier.cell_index(), flip))
+    result = Band("ota", cell, rails=[(net, snap(box.top + box.bottom - y)) for net, y in frame.rails])
+    integer_flip = db.Trans(db.Trans.M0, db.Vector(0, round((box.top + box.bottom) / layout.dbu)))
+    metal4 = db.Region(amplifier.begin_shapes_rec(kit.layers["Metal4"])).merged().transformed(integer_flip)
+    foot = snap(box.top + RISER_FOOT / 2)
 
     def free(x, y):
         pad = db.DBox(x - tech.WIRE / 2, y - tech.SHORTEST_WIRE / 2, x + tech.WIRE / 2, y + tech.SHORTEST_WIRE / 2)
@@ -311,65 +363,65 @@ def amplifier_band(kit, layout, sizing_path, netlist_path, nets):
 
     risers = {}
 
-    def riser(port, x, y, top=None):
+    def riser(port, x, y, low):
         kit.square(cell, "Via3", x, y, tech.VIA)
         kit.box(cell, "Metal4", x - tech.WIRE / 2, y - tech.SHORTEST_WIRE / 2, x + tech.WIRE / 2, y + tech.SHORTEST_WIRE / 2)
         kit.square(cell, "Via4", x, y, tech.VIA)
         net = nets[port]
-        risers.setdefault(net, []).append(("Metal5", kit.box(cell, "Metal5", x - tech.WIRE / 2, foot, x + tech.WIRE / 2, max(y, top or y) + tech.LANDING)))
+        risers.setdefault(real_net(net), []).append(("Metal5", kit.box(cell, "Metal5", x - tech.WIRE / 2, low - tech.LANDING, x + tech.WIRE / 2, foot)))
         via_stack(kit, cell, "Metal2", "Metal5", x, foot)
         kit.box(cell, "Metal2", x - FOOT_REACH, foot - tech.WIRE / 2, x + FOOT_REACH, foot + tech.WIRE / 2)
         # A stub lands on the foot's via or a wire pitch clear of it.
         reach = FOOT_REACH - tech.LANDING
         choices = ((snap(x - reach), snap(x - tech.WIRE_PITCH)), (x, x), (snap(x + tech.WIRE_PITCH), snap(x + reach)))
-        result.pins.append(BandPin(net, "ota", Pin(port, "Metal2", choices, foot), "down"))
+        result.pins.append(BandPin(net, "ota", Pin(port, "Metal2", choices, foot), "up"))
 
-    def points(port):
-        """Grid points along each of the port's tracks, the lowest track first."""
+    def points(port, sign):
+        """Grid points along each of the port's tracks on one side of the centre line, the track
+        nearest the top first, then the point furthest out."""
         found = []
-        for channel in sorted(frame.route.channels, key=lambda channel: channel.bottom):
+        for channel in frame.route.channels:
             if port in channel.nets:
                 low, high = channel.spans[port]
-                y = channel.track_y(port)
+                y = snap(box.top + box.bottom - channel.track_y(port))
                 start, stop = round((low + tech.LANDING) / tech.GRID), round((high - tech.LANDING) / tech.GRID)
                 found += [(snap(step * tech.GRID), y) for step in range(start, stop + 1)]
         if not found:
             raise LayoutError(f"the op-amp's port {port} reaches no track")
-        return found
+        inside = FOOT_REACH + tech.WIRE_PITCH / 2
+        return sorted(((x, y) for x, y in found if sign * x >= inside), key=lambda point: (-point[1], -abs(point[0])))
 
     taken = []
 
     def clear(x, y):
         return free(x, y) and all(abs(x - other) >= 2 * FOOT_REACH + tech.WIRE_PITCH for other in taken)
 
-    # Pairs first, as mirror images with the p side's net on the left, then the rest nearest the centre.
     done = set()
     for port in [port for port in ota.PORTS if port not in (SUPPLY, SUBSTRATE)]:
         if port in done:
             continue
         mate = differential(port, set(ota.PORTS))
-        if mate is not None:
-            left_port, right_port = (port, mate) if nets[port].endswith("p") else (mate, port)
-            right = set(points(right_port))
-            found = next(((x, y) for x, y in points(left_port) if x <= -(FOOT_REACH + tech.WIRE_PITCH / 2) and clear(x, y)
-                          and any(abs(other_x + x) < 1e-6 and clear(other_x, other_y) for other_x, other_y in right)), None)
-            if found is None:
-                raise LayoutError(f"no mirror-image room for risers from the op-amp's {left_port} and {right_port}")
-            x, y = found
-            other_y = next(other_y for other_x, other_y in sorted(right, key=lambda point: point[1]) if abs(other_x + x) < 1e-6 and clear(other_x, other_y))
-            # Both risers of a pair run up to the higher of their two tracks, as the router's trunks do.
-            riser(left_port, x, y, other_y)
-            riser(right_port, snap(-x), other_y, y)
-            taken += [x, snap(-x)]
-            done |= {port, mate}
+        if mate is None:
+            left_port, right_port = port, port
         else:
-            found = next(((x, y) for x, y in sorted(points(port), key=lambda point: (point[1], abs(point[0]), point[0])) if clear(x, y)), None)
-            if found is None:
-                raise LayoutError(f"no room for a riser from the op-amp's {port}")
-            riser(port, *found)
-            taken.append(found[0])
-            done.add(port)
-    result.extent = db.DBox(box.left, box.bottom - RISER_FOOT, box.right, box.top)
+            left_port, right_port = (port, mate) if real_net(nets[port]).endswith("p") else (mate, port)
+        right = points(right_port, 1)
+        found = None
+        for x, y in points(left_port, -1):
+            other = next((other_y for other_x, other_y in right if abs(other_x + x) < 1e-6 and clear(other_x, other_y)), None)
+            if other is not None and clear(x, y):
+                found = (x, y, other)
+                break
+        if found is None:
+            raise LayoutError(f"no mirror-image room for risers from the op-amp's {left_port} and {right_port}")
+        x, y, other_y = found
+        # Both risers of a pair run down to the lower of their two tracks, as the router's trunks do.
+        low = min(y, other_y)
+        riser(left_port, x, y, low)
+        riser(right_port, snap(-x), other_y, low)
+        taken += [x, snap(-x)]
+        done |= {port, mate or port}
+    result.extent = db.DBox(box.left, box.bottom, box.right, box.top + RISER_FOOT)
     return result, risers
 
 
@@ -442,24 +494,33 @@ def assemble(circuit, sizing, units, spare, sizing_path, ota_netlist_path):
     layout.technology_name = tech.TECHNOLOGY
     kit = Kit(layout)
     top = kit.new_cell(CELL)
-    wiring = {}
+    wiring, array_wiring = {}, {}
 
-    array = array_band(kit, circuit, sizing, units, wiring)
-    # Each switch row faces a channel of its own, since two rows of alike small devices facing one
+    # Bands from the bottom up
+    # The op-amp, the summing-node and inner-plate gates, the array, then the plate gates. Each
+    # switch row faces a channel of its own, since two rows of alike small devices facing one
     # channel would put six stubs where a device's width holds three.
-    plates = band(kit, "plates_nmos", "p", SUBSTRATE, gate_row(kit, circuit, PLATE_GATES, "nmos", spare, axis=True), None)
-    sources = band(kit, "switch_pmos", "n", SUPPLY, gate_row(kit, circuit, PLATE_GATES, "pmos", spare, axis=True),
-                   gate_row(kit, circuit, INNER_GATES, "pmos", spare))
-    inner = band(kit, "inner_nmos", "p", SUBSTRATE, None, gate_row(kit, circuit, INNER_GATES, "nmos", spare))
-    amplifier, risers = amplifier_band(kit, layout, sizing_path, ota_netlist_path, circuit.instances["ota"].nets)
-    frame = stack(kit, top, [array, plates, sources, inner, amplifier])
+    inner_nmos = band(kit, "inner_nmos", "p", SUBSTRATE, gate_row(kit, circuit, INNER_GATES, "nmos", spare), None)
+    inner_pmos = band(kit, "inner_pmos", "n", SUPPLY, gate_row(kit, circuit, INNER_GATES, "pmos", spare), None)
+    array = array_band(kit, circuit, sizing, units, array_wiring)
+    plates_nmos = band(kit, "plates_nmos", "p", SUBSTRATE, gate_row(kit, circuit, PLATE_GATES, "nmos", spare, axis=True), None)
+    plates_pmos = band(kit, "plates_pmos", "n", SUPPLY, gate_row(kit, circuit, PLATE_GATES, "pmos", spare, axis=True), None)
+    # The op-amp's cells come in last, since a copied cell takes a new name where one is taken already.
+    below = {port: BELOW + net if net in FEEDTHROUGHS else net for port, net in circuit.instances["ota"].nets.items()}
+    amplifier, risers = amplifier_band(kit, layout, sizing_path, ota_netlist_path, below)
+    frame = stack(kit, top, [amplifier, inner_nmos, inner_pmos, array, plates_nmos, plates_pmos])
+    crossing = [net for channel in frame.route.channels[:3] for net in channel.nets if net in frame.route.trunks
+                and frame.route.reach[net][1] > 2]
+    if crossing:
+        raise LayoutError(f"router trunks of {', '.join(sorted(set(crossing)))} would cross the array")
 
     # Wiring of each net in the top cell's coordinates
     for net, shapes in frame.wiring.items():
-        wiring.setdefault(net, []).extend(shapes)
-    offset = frame.offsets[-1]
-    for net, shapes in risers.items():
-        wiring.setdefault(net, []).extend((layer, box.moved(db.DVector(0, offset))) for layer, box in shapes)
+        wiring.setdefault(real_net(net), []).extend(shapes)
+    for band_index, shapes in ((0, risers), (3, array_wiring)):
+        offset = frame.offsets[band_index]
+        for net, items in shapes.items():
+            wiring.setdefault(net, []).extend((layer, box.moved(db.DVector(0, offset))) for layer, box in items)
     faults = asymmetry(wiring, stage_pairs(circuit))
     if faults:
         raise LayoutError("the two sides' wiring is no mirror image: " + "; ".join(faults))

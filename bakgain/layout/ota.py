@@ -72,7 +72,7 @@ PASSIVES = ("sense_resistor", "nulling", "sense_capacitor", "miller")
 
 # Each single port's track spans at least this far either side of the centre line, so that a cell around
 # the op-amp finds room beside the trunks there to take the port up to Metal5.
-PORT_REACH = 12.0
+PORT_REACH = 20.0
 
 # A stub with no room widens its part's slot by a wire pitch at a time, up to this much.
 MOST_SPARE = 8 * tech.WIRE_PITCH
