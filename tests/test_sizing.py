@@ -211,7 +211,7 @@ def equal_units(count):
 def test_residue_stage_equal_units_the_array_refuses(tmp_path, count):
     # Equal counts keep the gain of two, but only an even square shares the centre of the core.
     given = ", ".join(f"{name} = {count}" for name in sizing.MDAC_CAPACITORS)
-    with pytest.raises(sizing.SizingError, match=rf"mdac\.units gives {given}\. {count} sub-units a capacitor can't share"):
+    with pytest.raises(sizing.SizingError, match=rf"mdac\.units gives {given}\. The sub-units of a capacitor of {count} can't share"):
         sizing.load(write(tmp_path, equal_units(count)))
 
 

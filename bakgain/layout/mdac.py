@@ -1,4 +1,5 @@
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -11,7 +12,7 @@ from bakgain.layout import ota, pattern, tech
 from bakgain.layout.cells import Kit, LayoutError, Pin, capacitor, switch, transistor, via_stack
 from bakgain.layout.pattern import PatternError
 from bakgain.layout.place import Band, BandPin, Row, Slot, band
-from bakgain.layout.route import MIRROR_TOLERANCE, RoomError, differential, label_ports, stack
+from bakgain.layout.route import RoomError, differential, label_ports, stack
 from bakgain.layout.tech import snap
 from bakgain.netlist import NetlistError, read
 from bakgain.sizing import SizingError, load
@@ -38,6 +39,9 @@ GROUPS = {"dac": "dac", "input": "input", "resample": "resample", "feedback": "f
 # ARRAY
 # The array's own channels keep this margin, and its side trunks this far from its units.
 ARRAY_TRUNK_GAP = 2.0
+# The spine's trunks stand two trunk pitches apart, which took a fifth off the summing nodes'
+# coupling to the other side against one pitch.
+SPINE_PITCH = 2 * tech.TRUNK_PITCH
 # Room under the op-amp for the via stacks at the foot of its port risers. Each foot carries a
 # Metal2 bar this far either side, so that the stub below it can move clear of the switch stubs.
 RISER_FOOT = 1.2
@@ -161,8 +165,11 @@ def array_band(kit, circuit, sizing, units, wiring):
             bottoms += [bottom] if bottom not in bottoms else []
 
     # Columns
-    # The spine between the two middle columns holds a trunk for each top plate's net on either side.
-    spine = [snap((index + 0.5) * tech.TRUNK_PITCH) for index in range(len(tops))]
+    # The spine between the two middle columns holds a trunk for each top plate's net on either
+    # side, the p side's and the n side's each after a vss trunk. A trunk beside one of the other
+    # side would load both summing nodes with a capacitor between them, which counts twice.
+    order = [SUBSTRATE] + [net for net in tops if net.endswith("p")] + [SUBSTRATE] + [net for net in tops if not net.endswith("p")]
+    spine = [snap((index + 0.5) * SPINE_PITCH) for index in range(len(order))]
     middle_gap = 2 * (spine[-1] + tech.TRUNK / 2 + ARRAY_TRUNK_GAP)
     pitch_x = part.extent.width() + tech.CAP_SPACE
     width = part.extent.width()
@@ -172,8 +179,11 @@ def array_band(kit, circuit, sizing, units, wiring):
             lefts.append(snap(-middle_gap / 2 - (size // 2 - column) * width - (size // 2 - 1 - column) * tech.CAP_SPACE))
         else:
             lefts.append(snap(-lefts[size - 1 - column] - width))
-    trunk_x = {}
-    for net, x in zip(tops, spine):
+    trunk_x, spine_shields = {}, []
+    for net, x in zip(order, spine):
+        if net == SUBSTRATE:
+            spine_shields += [snap(-x), x]
+            continue
         trunk_x[("left", net)] = snap(-x)
         trunk_x[("right", mirror_net(net))] = x
     array_left = lefts[0]
@@ -190,19 +200,21 @@ def array_band(kit, circuit, sizing, units, wiring):
     # row below, the middle one keeps a top plate's track from a bottom plate's that runs beside
     # it towards the other end, and the upper one keeps the bottom plates' tracks from the top
     # plates' strips of their own row.
-    # The rows start above the via stacks of the spine's pins.
-    row_y, tracks, shields, y = [], [], [], tech.SHORTEST_WIRE
+    # Every channel is as tall as the fullest, so that the rows stand at one pitch and the core's
+    # centroid is the centre of the whole array. The rows start above the via stacks of the spine's pins.
+    orders = []
     for row in range(size):
         left_units = sorted((column, top, bottom) for unit_row, column, top, bottom in placed if unit_row == row and column < size / 2)
         order = [SHIELD] + [top for _, top, _ in left_units if top != SUBSTRATE] + [SHIELD]
         order += [bottom for _, _, bottom in left_units if bottom != SUBSTRATE]
-        order.append(SUBSTRATE)
+        orders.append(order + [SUBSTRATE])
+    height = max(len(order) for order in orders) * tech.WIRE_PITCH - (tech.WIRE_PITCH - tech.WIRE) + 2 * tech.CHANNEL_MARGIN
+    row_y, tracks, shields, y = [], [], [], tech.SHORTEST_WIRE
+    for order in orders:
         places = [snap(y + tech.CHANNEL_MARGIN + tech.WIRE / 2 + index * tech.WIRE_PITCH) for index in range(len(order))]
-        ys = {net: place for net, place in zip(order, places) if net != SHIELD}
+        tracks.append({net: place for net, place in zip(order, places) if net != SHIELD})
         shields += [place for net, place in zip(order, places) if net in (SHIELD, SUBSTRATE)]
-        tracks.append(ys)
-        y += len(order) * tech.WIRE_PITCH - (tech.WIRE_PITCH - tech.WIRE) + 2 * tech.CHANNEL_MARGIN
-        row_y.append(snap(y - part.extent.bottom))
+        row_y.append(snap(y + height - part.extent.bottom))
         y = row_y[-1] + part.extent.top
     band_top = snap(y + tech.CHANNEL_MARGIN)
 
@@ -231,6 +243,10 @@ def array_band(kit, circuit, sizing, units, wiring):
         for side in ("left", "right"):
             kit.square(cell, "Via3", trunk_x[(side, SUBSTRATE)], ty, tech.VIA)
             reach[(side, SUBSTRATE)] = (min(shields), max(shields))
+    for x in spine_shields:
+        kit.box(cell, "Metal4", x - tech.TRUNK / 2, min(shields) - tech.LANDING, x + tech.TRUNK / 2, max(shields) + tech.LANDING)
+        for ty in shields:
+            kit.square(cell, "Via3", x, ty, tech.VIA)
     for (row, side, net), xs in sorted(ends.items()):
         if net == SUBSTRATE:
             continue
@@ -429,24 +445,26 @@ def amplifier_band(kit, layout, sizing_path, netlist_path, nets):
 def asymmetry(wiring, pairs):
     """Pairs of nets whose wiring is no mirror image about x = 0, each with what differs.
 
-    On each layer the mirror image of one half's wires must stand where the other half's do,
-    each horizontal wire with the same length and each vertical wire at the same x, with the
-    same length of vertical wire in all. Two halves that cross the centre line lie on tracks of
+    On each layer the mirror image of one half's wires must stand where the other half's do to
+    the database unit, each horizontal wire with the same length and each vertical wire at the
+    same x, with the same length of vertical wire in all. Two halves that cross the centre line lie on tracks of
     their own, and the output short on the centre line gives each half one long and one short
     stub, so neither a track's height nor a stub's own length is held.
     """
     faults = []
-    step = MIRROR_TOLERANCE
+
+    def units(value):
+        return round(value / tech.DBU)
 
     def summary(shapes, mirrored):
-        places, length = [], {}
+        places, length = Counter(), Counter()
         for layer, box in shapes:
             left, right = (-box.right, -box.left) if mirrored else (box.left, box.right)
             horizontal = box.width() > box.height()
-            places.append((layer, horizontal, round(left / step), round(right / step), round(box.height() / step) if horizontal else 0))
+            places[(layer, horizontal, units(left), units(right), units(box.height()) if horizontal else 0)] += 1
             if not horizontal:
-                length[layer] = length.get(layer, 0.0) + box.height()
-        return sorted(places), {layer: round(total / step) for layer, total in length.items()}
+                length[layer] += units(box.height())
+        return places, length
 
     for positive, negative in pairs:
         ours, theirs = wiring.get(positive, []), wiring.get(negative, [])
@@ -455,7 +473,7 @@ def asymmetry(wiring, pairs):
             continue
         (our_places, our_length), (their_places, their_length) = summary(ours, True), summary(theirs, False)
         if our_places != their_places:
-            extra = len(set(our_places) ^ set(their_places))
+            extra = sum(((our_places - their_places) + (their_places - our_places)).values())
             faults.append(f"{positive} and {negative}: {extra} wires stand where the other half has none")
         elif our_length != their_length:
             faults.append(f"{positive} and {negative}: vertical wire of unequal length")

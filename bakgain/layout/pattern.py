@@ -22,8 +22,8 @@ def core_side(count):
     root = round(count ** 0.5)
     if root * root != count or root % 2:
         holdable = ", ".join(str((2 * k) ** 2) for k in range(1, 4))
-        raise PatternError(f"{count} sub-units a capacitor can't share the centre of a square common-centroid core. "
-                           f"The array holds {holdable}, and so on")
+        raise PatternError(f"The sub-units of a capacitor of {count} can't share the centre of a square common-centroid core. "
+                           f"The array holds {holdable} a capacitor, and so on")
     return 2 * root
 
 

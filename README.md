@@ -2,7 +2,7 @@
 
 Bakgain turns a cyclic converter's specification into the smallest op-amp and capacitor set for its 1.5-bit residue stage (RSD, MDAC) on IHP SG13G2 at 1.2 V. It proves each answer by taking the sized stage through layout and sign-off. A sized point is one TOML file under `designs/`, and every netlist and layout is generated from it.
 
-This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to the schematic. The sizer has a first guess from a specification, predicted figures from the gm/ID tables, an area model and an optuna search over the stage's schematic, whose first 10-bit run found no feasible candidate (note "Sizer"). The stage's layout is not built yet and stands as a row of `signoff/pending`.
+This release holds the requirement solver, the gm/ID tables, the op-amp with its first-stage reset and the residue stage's schematic. The solver turns a converter specification into the minimums that the stage must reach. The tables hold the kit's core devices at every locked corner for the first guess and the sizer. The op-amp has a hand-sized point, its netlist, its layout, the loop, CMFB and charge-transfer step benches, its input-referred offset and three-sigma offset case, phase margin over 40 mismatch samples, a saturation check, a wiring-balance check, and sign-off in CI. The residue stage has a hand-sized point, its netlist, its layout with a common-centroid capacitor array, the residue, noise and Monte Carlo benches, its offset case, a ten-cycle conversion case and a crossings study, and signoff holds its rows to its extracted netlist. The sizer has a first guess from a specification, predicted figures from the gm/ID tables, an area model and an optuna search over the stage's schematic, whose first 10-bit run found no feasible candidate (note "Sizer").
 
 ## Use
 
@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Both make the Python environments
 
 | Command | What it does |
 |---|---|
-| `make` | writes the minimums and the first guess of every specification, builds the gm/ID tables, the op-amp's and the stage's netlists and the op-amp's layout from `designs/adc10/sizing.toml`, and runs `signoff run signoff/mdac.toml` |
+| `make` | writes the minimums and the first guess of every specification, builds the gm/ID tables, the op-amp's and the stage's netlists and layouts from `designs/adc10/sizing.toml`, and runs `signoff run signoff/mdac.toml` |
 | `make test` | builds the views and the tables and passes the tests (pytest) |
 
 The solver runs on its own too. After `make test`, `.venv/bin/bakgain requirements specs/adc10.toml` prints the minimums of one specification and writes them to `build/requirements/adc10.toml`. It refuses a specification it can't read or meet, and then writes nothing.
@@ -27,7 +27,7 @@ Every `bakgain` command reads the tables, benches and cells of the project it be
 
 `.venv/bin/bakgain netlist SIZING --output DIR` writes the op-amp's and the stage's netlists and their conditions of any sized point into DIR, the same four files that `make netlist SIZING=...` writes into `build/cells/`. It exits 2 and writes nothing when the sizing file or a generator fails.
 
-`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts. With `--drawn GDS` it holds the op-amp's estimate against the box of cell `ota`, and where GDS holds the stage's cell `mdac`, as `build/gds/mdac.gds` will, the stage's estimate against the box of `mdac` as well. It exits 1 when an estimate lies outside the plan's bound (note "First guess, predicted figures and area model").
+`.venv/bin/bakgain guess specs/adc10.toml` writes a first guess of the sized point to `build/sizer/adc10/first_guess.toml`, which the generators and `make views SIZING=...` read. `.venv/bin/bakgain predict SIZING` prints a sized point's figures at every locked corner by the two-stage hand model, and each locked row that holds one of them, met or missed at its worst corner. The guess prints the same figures for the point it draws. A missed row still exits 0, and exits 1 with `--strict`. With `--agreement` predict holds the figures against the loop and noise benches at tt, run in `--output` or under `build/predict/`. `.venv/bin/bakgain area SIZING` prints the op-amp's and the stage's estimated area with their parts. With `--drawn GDS` it holds the op-amp's estimate against the box of cell `ota`, and where GDS holds the stage's cell `mdac`, as `build/gds/mdac.gds` does, the stage's estimate against the box of `mdac` as well. It exits 1 when an estimate lies outside the plan's bound (note "First guess, predicted figures and area model").
 
 After `make`, `.venv/bin/bakgain size specs/adc10.toml --trials 200 --seed 1` searches for the stage of least estimated area that meets every row at every locked corner, with optuna's TPE sampler (`--sampler random` for random search) on the stage's schematic. It writes every trial to `build/sizer/adc10/trials.csv` and the best point to `build/sizer/adc10/best.toml`, or, when no candidate meets every row, the one of least violation to `best_infeasible.toml` and exits 1. It never writes into `designs/`. Its margins come from `designs/adc10/margins.toml`, which `.venv/bin/bakgain margins designs/adc10/sizing.toml --output designs/adc10/margins.toml` writes after `make` (note "Sizer").
 
@@ -63,7 +63,7 @@ The project needs these on the machine.
 | `designs/adc10/margins.toml` | the committed point's op-amp figures on the schematic and extracted, written by `bakgain margins`, from which the sizer takes its margins |
 | `bakgain/circuits/ota.py` | the op-amp's netlist generator, writes `build/cells/ota.spice` |
 | `bakgain/circuits/mdac.py` | the residue stage's netlist generator, writes `build/cells/mdac.spice` |
-| `bakgain/layout/` | layout generator, writes `build/gds/ota.gds` |
+| `bakgain/layout/` | layout generators, write `build/gds/ota.gds` and `build/gds/mdac.gds` |
 | `bakgain/spice.py` | runs a deck at a locked corner, for the tables and the tests |
 | `bakgain/netlist.py` | the SPICE netlist reader of the layout generator and the benches |
 | `bakgain/benches/saturation.py` | the saturation check, run by `signoff` as the saturation bench and as `bakgain saturation` |
