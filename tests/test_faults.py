@@ -5,8 +5,10 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, SIZING
 from bakgain.netlist import read
+from bakgain.sizing import load
+from test_mdac_layout import draw, merged
 
 # Each planted fault: the instances it aims at, and what it does to their parameter.
 TARGETS = {
@@ -53,8 +55,30 @@ def test_solver_patch_changes_its_target(tmp_path):
     assert len(changed) == 2
 
 
+def test_cmim_patch_grows_c1_alone(tmp_path, mdac_netlist_path, netlist_path):
+    patch = ROOT / "tests" / "faults" / "cmim_finger.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "bakgain", copy / "bakgain", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy, check=True)
+
+    drawn = {}
+    for name, generator in (("clean", ROOT / "bakgain" / "layout" / "mdac.py"), ("planted", copy / "bakgain" / "layout" / "mdac.py")):
+        drawn[name] = tmp_path / f"{name}.gds"
+        result = draw(drawn[name], SIZING, mdac_netlist_path, netlist_path, generator=generator)
+        assert result.returncode == 0, result.stderr
+
+    # Units of the sub-unit's width, so that the taller one counts too
+    width = load(SIZING).mdac.unit.w
+    clean, planted = merged(drawn["clean"], width), merged(drawn["planted"], width)
+    change = {name: planted[name] / clean[name] - 1 for name in clean}
+    assert sorted(change) == ["c1", "c2", "c3", "c4"]
+    assert change["c1"] > 0.01, change
+    assert all(abs(change[name]) < 1e-9 for name in ("c2", "c3", "c4")), change
+
+
 def test_every_patch_listed():
     patches = sorted(path.stem for path in (ROOT / "tests" / "faults").glob("*.patch"))
-    assert patches == sorted([*TARGETS, "solver_best_corner"])
+    assert patches == sorted([*TARGETS, "solver_best_corner", "cmim_finger"])
     configuration = tomllib.loads((ROOT / "signoff" / "mdac.toml").read_text())
     assert sorted(fault["name"] for fault in configuration["fault"]) == patches
