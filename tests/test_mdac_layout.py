@@ -538,3 +538,28 @@ def test_extracted_wiring_reads_into_the_sizer(capsys, mdac_netlist_path):
     added = [line for line in with_wiring(text, extracted).splitlines() if line.lower().startswith("cwiring_")]
     assert sorted(line.split()[1] for line in added) == sorted(STAGE_NETS), table
     assert all(line.split()[2] == "vss" for line in added)
+
+
+# PORTS
+def test_every_port_is_labelled_once_on_metal_in_the_top_cell(point):
+    layout, top = read_gds(point.gds)
+    found = Counter()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != LABEL_DATATYPE:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.find_layer(info.layer, 0)))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            spot = shape.text.trans.disp
+            assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))), f"{shape.text.string} is on no metal"
+            found[shape.text.string] += 1
+    assert found == Counter(stage_netlist(point).ports)
+
+
+def test_the_op_amp_brings_no_label_of_its_own(point):
+    layout, top = read_gds(point.gds)
+    for cell in top.each_child_cell():
+        child = layout.cell(cell)
+        for index in layout.layer_indexes():
+            if layout.get_info(index).datatype == LABEL_DATATYPE:
+                assert child.begin_shapes_rec(index).at_end(), f"{child.name} holds labels on {layout.get_info(index)}"
