@@ -39,8 +39,8 @@ GROUPS = {"dac": "dac", "input": "input", "resample": "resample", "feedback": "f
 # ARRAY
 # The array's own channels keep this margin, and its side trunks this far from its units.
 ARRAY_TRUNK_GAP = 2.0
-# The spine's trunks stand two trunk pitches apart, which took a fifth off the summing nodes'
-# coupling to the other side against one pitch.
+# The spine's trunks stand two trunk pitches apart, which took 8 fF off each summing node's load
+# as it settles against one pitch (note "Residue stage layout").
 SPINE_PITCH = 2 * tech.TRUNK_PITCH
 # Room under the op-amp for the via stacks at the foot of its port risers. Each foot carries a
 # Metal2 bar this far either side, so that the stub below it can move clear of the switch stubs.
@@ -201,8 +201,8 @@ def array_band(kit, circuit, sizing, units, wiring):
     # row below, the middle one keeps a top plate's track from a bottom plate's that runs beside
     # it towards the other end, and the upper one keeps the bottom plates' tracks from the top
     # plates' strips of their own row. An empty track stands between the top plates' tracks and
-    # each vss track beside them, which took 12 fF off each summing node as it settles, against
-    # vss tracks right beside them.
+    # each vss track beside them, which took 13 fF off each summing node's load as it settles
+    # against vss tracks right beside them (note "Residue stage layout").
     # Every channel is as tall as the fullest, so that the rows stand at one pitch and the core's
     # centroid is the centre of the whole array. The rows start above the via stacks of the spine's pins.
     orders = []
