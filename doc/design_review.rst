@@ -66,7 +66,7 @@ Findings
      - Two planted faults could change nothing. An area-minimising sizer may already put the output cascode at 0.13 µm. LVS's 1 % applies to the merged capacitor, so resizing one finger of an n-unit array by less than n % passes.
      - moderate
      - A unit test shows that each patch changes its target, and the cmim patch moves the merged capacitor by more than 1 %. A cascode already at minimum length is listed as a miss, and the design is not changed to catch it.
-     - ``tests/test_faults.py::test_patch_changes_its_target`` shows that cascode_l_min and half_cc change only their target instances in the netlist. Since the second cut holds dc_gain at every locked corner, ``signoff run`` catches the cascode fault on dc_gain and the Miller fault on phase_margin. ``tests/test_faults.py::test_solver_patch_changes_its_target`` shows that the solver patch turns the worst-corner pick into the best, and ``tests/test_worst_corner.py`` catches it through its fault entry in ``signoff run``. The cmim patch waits on ``brief:fault:cmim_finger`` and the guard-ring patch on ``brief:fault:guard_ring``.
+     - ``tests/test_faults.py::test_patch_changes_its_target`` shows that cascode_l_min and half_cc change only their target instances in the netlist. Since the second cut holds dc_gain at every locked corner, ``signoff run`` catches the cascode fault on dc_gain and the Miller fault on phase_margin. ``tests/test_faults.py::test_solver_patch_changes_its_target`` shows that the solver patch turns the worst-corner pick into the best, and ``tests/test_worst_corner.py`` catches it through its fault entry in ``signoff run``. ``tests/test_faults.py::test_cmim_patch_grows_c1_alone`` shows that the cmim patch grows the merged C1 by 2.48 % in the drawn layout and leaves C2 to C4 alone, and ``signoff run`` catches it in lvs. The guard-ring patch waits on ``brief:fault:guard_ring``.
    * - R11
      - The planned 180 µA second stage cannot give 60° into 2 pF at ff_cold and settle in 40 ns at ss_hot together. GBW at ss_hot is 1.6 times lower than at ff_cold, where the margin binds, and the best point of a two-pole sweep settles in 40.3 ns.
      - serious
@@ -76,7 +76,7 @@ Findings
      - With no matching floor in the solver, an area-minimising sizer could pick Cu = 0.1 pF, where the gain sigma fails the 0.05 % row. The array budget was also smaller than the matched 4×4 array with its dummies.
      - moderate
      - A fourth solver minimum from matching, at least 140 µm² per capacitor, is the sizer's lower bound on Cu. The array budget is about 2500 µm².
-     - ``tests/test_requirements.py::test_matching_by_hand`` checks the matching minimum against the hand value. The bound on Cu in the sizer waits on ``brief:step:sizer``. ``signoff run`` meets the stretch row gain_sigma on the schematic at tt, 3.40e-4 over 40 samples, against 4.2e-4 by hand from the kit's capacitor mismatch. Nothing checks the array budget before the stage is laid out (``brief:layout:mdac``).
+     - ``tests/test_requirements.py::test_matching_by_hand`` checks the matching minimum against the hand value. The bound on Cu in the sizer waits on ``brief:step:sizer``. ``signoff run`` meets the stretch row gain_sigma on the schematic at tt, 3.40e-4 over 40 samples, against 4.2e-4 by hand from the kit's capacitor mismatch. The drawn 6 × 6 array's units span 68.3 by 77.3 µm (5284 µm²), twice the plan's 2500 µm², since its channels, spine and shields take the room that keeps the capacitors' ratio (note "Residue stage layout"). The stage's area row is met on the drawn box.
    * - R13
      - In the residue bench's three sequences the second residue equals the first, so C1 never moves in the second amplify and a stage that never reconnects C1 still passes.
      - serious
@@ -121,7 +121,7 @@ Findings
      - With no stage laid out, the sizer's extraction margins would be zero, and 20 fF of wiring a summing node turns 0.50 mV of settling error into 0.62 mV.
      - serious
      - A stated default margin until the stage has been extracted, then the last extracted point, never below zero.
-     - ``bakgain size`` puts 20 fF on each summing node of every candidate's stage benches and holds each op-amp row with the committed point's schematic-to-extracted worsening from ``designs/adc10/margins.toml``, which ``bakgain margins`` writes, never below zero (note "Sizer", section Margins). ``tests/test_constraints.py::test_improvement_by_extraction_is_a_zero_margin``, ``test_worsening_in_both_orders`` and ``test_written_margins_read_back`` hold it. The margins from the stage's own extraction wait on ``brief:layout:mdac``.
+     - ``bakgain size`` puts 20 fF on each summing node of every candidate's stage benches and holds each op-amp row with the committed point's schematic-to-extracted worsening from ``designs/adc10/margins.toml``, which ``bakgain margins`` writes, never below zero (note "Sizer", section Margins). ``tests/test_constraints.py::test_improvement_by_extraction_is_a_zero_margin``, ``test_worsening_in_both_orders`` and ``test_written_margins_read_back`` hold it. The stage's own extraction exists (note "Residue stage layout"), and the sizer's taking its capacitances in place of the 20 fF is the sized point's issue.
    * - R22
      - settling_mc ran at tt and ss_hot, but fresh samples missed at ff_hot, and the reset gate is weakest at ss_cold.
      - moderate
@@ -151,14 +151,14 @@ Findings
      - Margins taken as figure differences at one point do not carry to another, since settling error is exponential in the loop's speed, and an extraction whose LVS failed could set them.
      - serious
      - The stage's extracted capacitances go into every candidate's benches, figure differences stay only for the op-amp's rows, only an extraction whose LVS passed counts, and no margin falls between rounds.
-     - In part. Every candidate carries 20 fF on each summing node as capacitance, and only the op-amp's rows take figure differences, from the committed point whose LVS passes in ``signoff run``. ``bakgain.benches.wiring.stage`` reads the wiring of the summing nodes, C1's and C3's plates and the outputs from an extracted stage, and ``constraints.with_wiring`` puts each on its net in the benches (``tests/test_wiring.py::test_stage_nets_read_back_on_their_own_halves``, ``tests/test_constraints.py::test_extracted_wiring_adds_one_capacitor_a_net``). The stage's own extraction waits on ``brief:layout:mdac``.
+     - In part. Every candidate carries 20 fF on each summing node as capacitance, and only the op-amp's rows take figure differences, from the committed point whose LVS passes in ``signoff run``. ``bakgain.benches.wiring.stage`` reads the wiring of the summing nodes, C1's and C3's plates and the outputs from an extracted stage, and ``constraints.with_wiring`` puts each on its net in the benches (``tests/test_wiring.py::test_stage_nets_read_back_on_their_own_halves``, ``tests/test_constraints.py::test_extracted_wiring_adds_one_capacitor_a_net``). ``tests/test_mdac_layout.py::test_extracted_wiring_reads_into_the_sizer`` reads the eight nets from the stage's own extraction and puts them into the benches' netlist. The sizer does not take them yet.
    * - R28
      - Nothing set the array's sub-unit count, so the layout could draw nothing common-centroid, and the area model priced 16 units of Cu where 36 sub-units of Cu/4 are drawn.
      - serious
      - Each capacitor is four sub-units of Cu/4 in the guess, the sizer and the committed point, the solver's minimums hold their sum, and the area model prices the 6 × 6 array.
-     - The reader refuses any count but four (``tests/test_sizing.py::test_residue_stage_equal_units_other_than_four``), the first guess and the sizer write four sub-units holding a quarter of Cu and of the matching area (``tests/test_guess.py::test_written_point_holds_the_guess``), and ``tests/test_area.py::test_stage_adds_its_parts_with_the_op_amp_factor`` prices 36 sub-units. ``bakgain area --drawn`` holds the stage's estimate against the box of cell ``mdac`` (``tests/test_area.py::test_drawn_stage_and_its_op_amp_are_held``). The centroid test and the stage's drawn box wait on ``brief:layout:mdac``.
+     - The reader takes equal counts that a square common-centroid core holds and refuses the rest (``tests/test_sizing.py::test_residue_stage_equal_units_the_array_refuses``), the first guess and the sizer write four sub-units holding a quarter of Cu and of the matching area (``tests/test_guess.py::test_written_point_holds_the_guess``), and ``tests/test_area.py::test_stage_adds_its_parts_with_the_op_amp_factor`` prices 36 sub-units. ``bakgain area --drawn`` holds the stage's estimate against the box of cell ``mdac`` (``tests/test_area.py::test_drawn_stage_and_its_op_amp_are_held``). ``tests/test_mdac_layout.py::test_each_capacitor_is_centred_on_the_array`` finds each capacitor's units from the drawn nets and holds their centroid to the array's centre within a grid step, for the committed point and for 16 sub-units a capacitor.
    * - R29
      - The first sized point would have been committed on a sign-off that judges none of the stage's rows.
      - moderate
      - The sizer's first run goes through sign-off in a copy, and the committed point changes only after the stage's layout, extraction and crossings.
-     - ``bakgain size`` writes only under ``build/sizer/``. The 10-bit run went through ``signoff run`` in a copy (note "Sizer"), and ``designs/adc10/sizing.toml`` stays the hand point with its sub-units. The point's layout, extraction and crossings wait on ``brief:layout:mdac`` and ``brief:proof:point_adc10``.
+     - ``bakgain size`` writes only under ``build/sizer/``. The 10-bit run went through ``signoff run`` in a copy (note "Sizer"), and ``designs/adc10/sizing.toml`` stays the hand point with its sub-units. The sized point's own layout, extraction and crossings wait on ``brief:proof:point_adc10``.

@@ -52,6 +52,52 @@ def test_offset_refuses_a_changed_instance():
         stage.with_offset(NETLIST.replace("xota summing_n summing_p", "xota summing_p summing_n"), 1)
 
 
+# The stage's flat extraction as signoff writes it: the input pair's positive half on summing_n in
+# the op-amp's well, its negative half, a dummy and a switch on summing_n.
+EXTRACTED = """.subckt ota inp inn outp outn vcm ibias rs rsb vdd vss
+xfirst a b c d sg13_lv_nmos w=1u l=1u
+.ends ota
+.subckt mdac vinp vinn voutp voutn summing_n summing_p
+X1 xota_fold_p summing_n xota_tail xota_tail sg13_lv_pmos w=2u l=0.3u
+X2 xota_tail summing_n xota_fold_p xota_tail sg13_lv_pmos w=2u l=0.3u
+X3 xota_fold_n summing_p xota_tail xota_tail sg13_lv_pmos w=2u l=0.3u
+X4 xota_tail xota_tail xota_tail xota_tail sg13_lv_pmos w=2u l=0.3u
+X5 summing_n pse vcmi vdd sg13_lv_pmos w=0.5u l=0.13u
+X6 summing_n pse vcmi vss sg13_lv_nmos w=1u l=0.13u
+Cw1 summing_n vss 1f
+.ends mdac
+"""
+
+
+def test_offset_before_the_input_gates_of_an_extracted_stage():
+    text = stage.with_offset(EXTRACTED, -9.5)
+    lines = text.splitlines()
+    assert "X1 xota_fold_p offset_input xota_tail xota_tail sg13_lv_pmos w=2u l=0.3u" in lines
+    assert "X2 xota_tail offset_input xota_fold_p xota_tail sg13_lv_pmos w=2u l=0.3u" in lines
+    assert "X3 xota_fold_n summing_p xota_tail xota_tail sg13_lv_pmos w=2u l=0.3u" in lines
+    assert "X5 summing_n pse vcmi vdd sg13_lv_pmos w=0.5u l=0.13u" in lines
+    assert "Cw1 summing_n vss 1f" in lines
+    assert lines.index("voffset offset_input summing_n -9.5m") == lines.index(".ends mdac") - 1
+    assert "xfirst a b c d sg13_lv_nmos w=1u l=1u" in lines
+
+
+def test_offset_refuses_an_extracted_stage_with_no_input_pair():
+    text = EXTRACTED.replace(" xota_tail sg13_lv_pmos", " xota_well sg13_lv_pmos")
+    with pytest.raises(stage.StageError, match="0 op-amp instances"):
+        stage.with_offset(text, 1)
+
+
+def test_offset_refuses_an_instance_beside_the_input_pair():
+    text = EXTRACTED.replace(".ends mdac", "xota summing_n summing_p voutp voutn vcm ibias rs rsb vdd vss ota\n.ends mdac")
+    with pytest.raises(stage.StageError, match="both an op-amp instance"):
+        stage.with_offset(text, 1)
+
+
+def test_stage_defined_or_not():
+    assert stage.defines(EXTRACTED, "mdac") and stage.defines(EXTRACTED, "ota")
+    assert not stage.defines(SECOND_OTA, "mdac")
+
+
 def test_offset_refuses_two_instances():
     text = NETLIST.replace(".ends mdac", "xota2 summing_n summing_p voutp voutn vcm ibias rs rsb vdd vss ota\n.ends mdac")
     with pytest.raises(stage.StageError, match="2 op-amp instances"):

@@ -14,6 +14,8 @@ RESIDUE = spice.ROOT / "benches" / "residue.sp"
 LISTS = ("names", "inputs", "firsts", "seconds")
 SETTLE = re.compile(r"^([a-z_]+)_settle_(first|second)_mv$")
 OTA_CONDITIONS = re.compile(r"(?m)^\.include\s+build/cells/ota_conditions\.spice[ \t]*$")
+# The op-amp's tail in the stage's flat extraction, where the op-amp instance xota's net tail is xota_tail
+EXTRACTED_TAIL = "xota_tail"
 MDAC_CONDITIONS = re.compile(r"(?m)^\.include\s+build/cells/mdac_conditions\.spice[ \t]*$")
 
 
@@ -25,6 +27,11 @@ class StageError(Exception):
 def generate(sizing, folder):
     """The op-amp's and the stage's netlists and conditions of the sized point, written into folder."""
     return offset.generate(sizing, folder), offset.generate(sizing, folder, "mdac")
+
+
+def defines(text, cell):
+    return any(line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == cell
+               for line in logical_lines(text))
 
 
 def first_definitions(text):
@@ -52,14 +59,21 @@ def first_definitions(text):
 
 def with_offset(text, offset_mv):
     """The netlist with a source of offset_mv in series with the op-amp's positive input inside the stage,
-    as the step bench places it."""
-    lines, inside, changed = [], False, 0
+    as the step bench places it.
+
+    In the stage's schematic the source goes before the op-amp instance's inp. The stage's extraction is
+    flat, so there it goes before the gates of the input pair's positive half, the PMOS on summing_n whose
+    bulk is the op-amp's tail.
+    """
+    lines, inside, gates, changed, end = [], False, 0, 0, None
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "mdac"
         elif keyword == ".ends":
+            if inside:
+                end = len(lines)
             inside = False
         elif inside and keyword.startswith("x") and words[-1].lower() == "ota":
             if len(words) != 12 or words[1].lower() != "summing_n":
@@ -67,10 +81,24 @@ def with_offset(text, offset_mv):
             lines.append(f"voffset offset_input summing_n {offset_mv:.6g}m")
             line = " ".join([words[0], "offset_input", *words[2:]])
             changed += 1
+        elif inside and keyword.startswith("x") and input_gate(words):
+            words[2] = "offset_input"
+            line = " ".join(words)
+            gates += 1
         lines.append(line)
-    if changed != 1:
+    if gates and changed:
+        raise StageError("the stage holds both an op-amp instance and the op-amp's own devices")
+    if gates:
+        lines.insert(end, f"voffset offset_input summing_n {offset_mv:.6g}m")
+    elif changed != 1:
         raise StageError(f"the stage holds {changed} op-amp instances, not one")
     return "\n".join(lines) + "\n"
+
+
+def input_gate(words):
+    """A device line of the extracted stage that is a unit of the input pair's positive half."""
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    return len(nodes) == 5 and nodes[4] == "sg13_lv_pmos" and nodes[1] == "summing_n" and nodes[3] == EXTRACTED_TAIL
 
 
 def op_amp(text, folder):
@@ -215,9 +243,12 @@ def under_signoff(sizing, kit, told):
     if not netlist.is_file():
         raise StageError(f"{netlist}: no such netlist")
 
-    # The stage has no layout yet, so its schematic comes from the sized point around the op-amp signoff gives.
-    _, schematic = generate(sizing, folder / "stage")
-    text = first_definitions(netlist.read_text() + schematic.read_text())
+    # Where signoff gives no stage, its schematic comes from the sized point around the op-amp signoff gives.
+    text = netlist.read_text()
+    if not defines(text, "mdac"):
+        _, schematic = generate(sizing, folder / "stage")
+        text += schematic.read_text()
+    text = first_definitions(text)
     result, found = one_corner(sizing, kit, header, text, folder)
     report(told["CORNER"], result, found)
     return 0

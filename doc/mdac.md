@@ -109,7 +109,7 @@ We reached this point in three steps from the sized point of ef315df, with the r
 
 `bakgain offset SIZING --stage` runs the residue bench with plus and minus three sigma of the op-amp's input-referred offset (`bakgain offset`) in series with the op-amp's positive input inside the stage, as the step bench places it. It runs all sequences without offset first, then the worst of them at each sign.
 
-- Under signoff it is the command bench `stage_offset` on the extracted op-amp, with the stage's schematic written from the sized point around it. The stage has no layout yet, and signoff fails every own row on a cell with no layout, so our own row stage_offset_settling is written on the op-amp. It holds the worse sign to 0.5 mV at every locked corner.
+- Under signoff it is the command bench `stage_offset` on the stage's extraction, which is flat. The source then stands before the gates of the input pair's positive half, the PMOS on summing_n in the op-amp's well. Our own row stage_offset_settling on mdac holds the worse sign to 0.5 mV at every locked corner. Given no stage, the bench writes the stage's schematic from the sized point around the op-amp that signoff gives, as it did before the stage was laid out.
 - `tests/test_stage_offset.py` checks the source's place with a second simulation. 20 mV of offset moves the long first amplify's residue by 1.8 to 2.7 times the offset, the inverse of the feedback factor.
 
 ## Monte Carlo bench
@@ -202,7 +202,7 @@ From a `signoff run` at d0da9ee in a copy of the work tree on eight cores beside
 - The worst settling comes from a forced sequence's second amplify at every corner.
 - settling_mc is met in every one of its 40 samples at tt, ss_hot and ff_hot, worst 0.295 mV at ss_hot (sample 18). The gain sigma is 3.60e-4 of the mean at tt.
 - The first cut's single unit of 11.83 um a capacitor gave 0.249, 0.364, 0.793 and 0.366 mV for the four worst figures at c2f346c, and settling_mc 0.279 mV. The sub-units move each by less than 0.02 mV.
-- Every row of the stage is met on the schematic. Each waits in `signoff/pending` for the layout.
+- Every row of the stage is met on the schematic. The stage's extraction meets them too (note "Residue stage layout").
 
 Each run's time in seconds below is of the one-unit point at c2f346c on two cores, from each run folder's file times, with signoff running two at once.
 
@@ -220,4 +220,4 @@ Each run's time in seconds below is of the one-unit point at c2f346c on two core
 - The sampled noise counts the charge on C1 and C2 only. The op-amp's gate capacitance on the summing node holds kT·Cp more, about 2 to 3 % of the sampled part.
 - With pae tied to pa the selects' 0.3 ns tail still lets C1 leave the summing node first, so the bench sees the early amplify end only through a fraction of a millivolt (section Early amplify end).
 - The crossings read residue_error from the residue bench's short form, which gave up to 0.022 mV less than the whole bench (section Crossings).
-- The load across the outputs and the output common mode were chosen on the schematic. The stage's own layout and its wiring on the summing nodes will lower the feedback factor (review R21).
+- The load across the outputs and the output common mode were chosen on the schematic. The stage's wiring on the summing nodes lowers the feedback factor (review R21), and settling at ss_hot rises from 0.246 mV on the schematic to 0.375 mV on the extraction (note "Residue stage layout").
