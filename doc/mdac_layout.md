@@ -47,22 +47,57 @@ The generator gathers every wire it draws of each net, the router's and its own,
 
 ## Results
 
-From `signoff run signoff/mdac.toml --out build/signoff-full4` at 379280e on this machine's eight cores, with nothing else running but a schematic run of the residue and noise benches.
+From `signoff run signoff/mdac.toml --out build/signoff-full5` at 5380e9b on this machine's eight cores, beside a run of the tests, which ended in SIGNOFF PASS with the rows of `signoff/pending` its own. The same run at 379280e, before the stage offset case moved onto the stage's extraction, gave every other figure below to the last digit. The schematic's figures are the note "Residue stage", section Figures (d0da9ee). A schematic run of the residue and noise benches at 379280e gave the same worst figures, 0.246, 0.362, 0.790 and 0.365 mV.
 
 | Check | Result |
 |---|---|
 | drc | no violation of the kit's deck on mdac or ota (antenna and density rules not run) |
-| lvs | mdac matches with 124 devices and 56 nets after parallel devices are merged and the shorted dummies dropped, and 31 ports |
-| pex | FILL_PEX |
-| area | FILL_AREA |
+| lvs | mdac matches with 124 devices and 56 nets, after parallel devices are merged and the shorted dummies dropped, and its 31 ports |
+| pex | 1528.7 fF of wiring capacitance in mdac, 500.8 fF in ota |
+| area | 118.96 um by 203.83 um, 24248 um2, against the area row's 40000 um2 |
+| array | its 36 units' MIMs span 68.34 um by 77.32 um, and the array band with its trunks, feedthroughs and load capacitors 113.36 um by 86.97 um |
+| area model | `bakgain area designs/adc10/sizing.toml --drawn build/gds/mdac.gds` estimates 13339 um2, 45.0 % under the drawn box and outside the proof's 30 %. The op-amp's estimate of 5926 um2 lies 4.9 % under its drawn 6234 um2 |
 
-FILL_ROWS
+Each figure is in mV, extracted and then on the schematic. The stage offset case on the schematic is the extracted op-amp inside the stage's schematic.
+
+| Corner | settling | residue_error | recycled_error | noise | offset case | settling, schematic | residue_error, schematic | recycled_error, schematic | noise, schematic | offset case, schematic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.099 | 0.249 | 1.118 | 0.305 | 0.119 | 0.057 | 0.053 | 0.456 | 0.308 | 0.072 |
+| ss_hot | 0.375 | 0.598 | 1.677 | 0.310 | 0.452 | 0.246 | 0.362 | 0.790 | 0.310 | 0.294 |
+| ss_cold | 0.166 | 0.329 | 1.249 | 0.277 | 0.175 | 0.105 | 0.131 | 0.480 | 0.278 | 0.131 |
+| ff_cold | 0.035 | 0.137 | 1.048 | 0.321 | 0.057 | 0.016 | 0.046 | 0.555 | 0.328 | 0.039 |
+| ff_hot | 0.297 | 0.521 | 1.522 | 0.311 | 0.358 | 0.185 | 0.282 | 0.720 | 0.312 | 0.227 |
+| ff_hot_hv | 0.084 | 0.274 | 1.225 | 0.360 | 0.124 | 0.043 | 0.086 | 0.549 | 0.365 | 0.081 |
+
+- settling_mc is met in every one of 40 samples at tt, ss_hot and ff_hot. The worst is 0.462 mV at ss_hot (sample 9), against 0.295 mV on the schematic. The worst of each corner is 0.114 mV at tt and 0.335 mV at ff_hot.
+- The gain sigma is 3.76e-4 of the mean at tt over 40 samples (stretch row, 5e-4), against 3.60e-4 on the schematic.
+- The stage offset case runs on the stage's extraction, with the source before the gates of the input pair's positive half. Its nominal run at each corner gives the residue bench's settling to the last digit, 0.3753 mV at ss_hot, which shows it runs the extraction.
+- Every op-amp row holds as before, the wiring balance at 1.28 % and the phase margin at 61.37 deg at ff_hot_hv.
+- Each summing node joined to C1's inner plate carries 78.0 fF of wiring as it settles, 7.4 fF of it to the other side's, which loads it twice. The eight nets that the sizer will take read as below (`bakgain.benches.wiring.stage`).
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+|---|---|---|---|
+| summing_p | 55.57 | summing_n | 55.52 |
+| inner_p | 56.45 | inner_n | 56.44 |
+| outer_p | 129.01 | outer_n | 128.81 |
+| voutp | 114.43 | voutn | 113.07 |
 
 ## Layout attempts
 
-The first layouts met settling but missed the residue rows by tens of times. Each step below is a layout drawn and extracted on this machine, its couplings read from the extracted netlist and the residue bench run on it.
+The first layout met settling but missed the residue rows by tens of times, and five steps took it to every row. Each was drawn and extracted on this machine, its couplings read from the extracted netlist with a script outside the project (not kept), and the benches run on it. "C1 extra" is the wiring from the summing node and C1's inner plate to C1's outer plate less that to the other side's, which acts as more C1, and "C2 extra" the same to C2's outer plate. Their difference sets the stage's gain error.
 
-FILL_ATTEMPTS
+| Step | Tree | Layout | Joined load (fF) | C1 extra, C2 extra (fF) | Worst figures (mV) |
+|---|---|---|---|---|---|
+| 1 | b23421c with the dummies of 0a6cf9a, whole run | array at the bottom, op-amp on top, all of a side's trunks side by side at the array's edge | 210.8 | 34.05, 90.00 | residue_error 60.7, recycled_error 189.8, settling 0.098, settling_mc 0.145 |
+| 2 | not committed, residue bench at tt | a vss track and trunk beside every signal track and trunk of the array | 147.7 on summing_p alone | not read | residue_error 15.5, recycled_error 50.1, settling 0.460 at tt |
+| 3 | b52d4e2, whole run | op-amp turned over at the bottom, inner gates and the array's spine between it and the array, plate gates above, load capacitors at the upper corners, vss between the top and bottom plates' tracks | 98.6 | 2.81, 2.67 | residue_error 0.830, recycled_error 1.923, settling 0.588, settling_mc 0.684 with 37 of 120 samples over |
+| 4 | b3b33fc, whole run | rows at one pitch, the spine's p and n groups parted by vss trunks at twice the trunk pitch | 91.0 | 2.81, 2.67 | residue_error 0.657, recycled_error 1.749, settling 0.443, settling_mc 0.532 with 4 of 120 over |
+| 5 | 379280e, whole run | an empty track between the top plates' tracks and the vss tracks beside them | 78.0 | 2.84, 2.70 | residue_error 0.598, recycled_error 1.677, settling 0.375, settling_mc 0.462 |
+
+- In step 1 the trunks of C1's inner plate and C2's outer plate lay side by side for 60 um on each side. The extraction put 41.3 fF between them, which acts as feedback capacitance, and 49.3 fF across C2 against 41.4 fF across C1. The stage's gain came out at 1.77.
+- Step 2 cut those couplings to 6 to 8 fF, but the vss tracks put 115 fF from each summing node to vss, and the slower loop took settling at tt from 0.02 to 0.46 mV.
+- Within step 3, three residue runs at tt traced the rest. With the load capacitors at the lower corners, each output crossed the centre line beside C1's inner-plate track, 2.0 fF of feedback, and residue_error read 5.35 mV. With them at the top it read 0.909 mV. A vss track between the top and bottom plates' tracks, since C1's inner-plate track runs beside C2's outer-plate one between their columns, and 2 um more from the spine to the array took it to 0.332 mV.
+- Trying the spine at three trunk pitches instead of two moved the joined load by less than 1 fF, and 0.6 um between units instead of 2 um took 1 fF off but raised recycled_error at ss_hot from 1.68 to 2.09 mV. Neither is kept.
 
 ## Special cases
 
@@ -72,4 +107,9 @@ FILL_ATTEMPTS
 
 ## Weaknesses
 
-FILL_WEAK
+- The extraction slows the stage. Settling at ss_hot rises from 0.246 to 0.375 mV and settling_mc's worst sample from 0.295 to 0.462 mV, so the row keeps 8 % over mismatch. The summing node's wiring lowers the feedback factor, and the sizer's 20 fF a summing node understates it (review R21, R27).
+- recycled_error keeps 14 % at ss_hot, 1.677 mV against 1.95, and the row is not run over mismatch. By hand, a gain sigma of 3.76e-4 moves a forced sequence's first residue by 0.19 mV and its second by about 0.75 mV, one sigma each. Three sigma of that alone, 2.2 mV, is past the row on any layout, the schematic's included, so the locked rows leave capacitor mismatch of the second amplify to the stretch row gain_sigma.
+- The area model takes the op-amp's routing factor for the stage's own parts. The drawn stage less its op-amp band is about six times its devices' area, so the estimate lies 45 % under the drawn box.
+- The selects couple to the outer plates unevenly, dp 9.17 fF to outer_p and 0.32 fF to outer_n and dn the other way round, since each select's track runs beside one side's DAC gates. The outer plate is driven or floating then, and no row moves, but a select's edge kicks one side only.
+- The outputs' wiring differs. voutp carries 25.2 fF to vss and 18.1 fF to the select dz, voutn 43.8 fF to vss and 0.2 fF to dz, since single nets' tracks and trunks in the plate channels stand nearer one output's. The summing nodes see vcm and vdd unevenly too, 2.94 and 0.68 fF on summing_p against 0.53 and 3.24 fF on summing_n. These are static or driven nodes, and no row moves, but the mirror check holds only the pairs' own wires and not the single nets beside them.
+- The stage's wiring balance is not held by a row yet, the stage's crossings are not run on its extraction, and no guard-ring check guards its input pair. These are the next issue's work.
