@@ -95,12 +95,7 @@ def check_sizes(circuit, sizing):
             if MODELS[item.model] != kind:
                 raise LayoutError(f"netlist instance {name} is {item.model}, not {kind}")
             wanted = {"w": device.w, "l": device.l, "ng": device.fingers}
-        for key, value in wanted.items():
-            if key not in item.parameters:
-                raise LayoutError(f"netlist instance {name} has no {key}")
-            given = item.parameters[key] * (1e6 if key in ("w", "l") else 1)
-            if abs(given - value) > 1e-6 * max(1.0, value):
-                raise LayoutError(f"netlist instance {name} has {key} = {given:g} but {source} says {value:g}")
+        ota.check_parameters(name, item, wanted, source)
     return units
 
 

@@ -120,12 +120,17 @@ def check_sizes(circuit, sizing):
         wanted = {"w": device.w, "l": device.l}
         if device.kind in ("nmos", "pmos"):
             wanted["ng"] = device.fingers
-        for key, value in wanted.items():
-            if key not in item.parameters:
-                raise LayoutError(f"netlist instance {name} has no {key}")
-            given = item.parameters[key] * (1e6 if key in ("w", "l") else 1)
-            if abs(given - value) > 1e-6 * max(1.0, value):
-                raise LayoutError(f"netlist instance {name} has {key} = {given:g} but {source} says {value:g}")
+        check_parameters(name, item, wanted, source)
+
+
+def check_parameters(name, item, wanted, source):
+    """Each of wanted, {key: value in um or a count}, against the netlist instance's parameter."""
+    for key, value in wanted.items():
+        if key not in item.parameters:
+            raise LayoutError(f"netlist instance {name} has no {key}")
+        given = item.parameters[key] * (1e6 if key in ("w", "l") else 1)
+        if abs(given - value) > 1e-6 * max(1.0, value):
+            raise LayoutError(f"netlist instance {name} has {key} = {given:g} but {source} says {value:g}")
 
 
 def instance(circuit, name, placed):
