@@ -97,6 +97,7 @@ The first layout met settling but missed the residue rows by tens of times, and 
 - In step 1 the trunks of C1's inner plate and C2's outer plate lay side by side for 60 um on each side. The extraction put 41.3 fF between them, which acts as feedback capacitance, and 49.3 fF across C2 against 41.4 fF across C1. The stage's gain came out at 1.77.
 - Step 2 cut those couplings to 6 to 8 fF, but the vss tracks put 115 fF from each summing node to vss, and the slower loop took settling at tt from 0.02 to 0.46 mV.
 - Within step 3, three residue runs at tt traced the rest. With the load capacitors at the lower corners, each output crossed the centre line beside C1's inner-plate track, 2.0 fF of feedback, and residue_error read 5.35 mV. With them at the top it read 0.909 mV. A vss track between the top and bottom plates' tracks, since C1's inner-plate track runs beside C2's outer-plate one between their columns, and 2 um more from the spine to the array took it to 0.332 mV.
+- Within step 4, the spine's vss trunks at one trunk pitch gave a joined load of 99.4 fF, and at two pitches 91.0 fF.
 - Trying the spine at three trunk pitches instead of two moved the joined load by less than 1 fF, and 0.6 um between units instead of 2 um took 1 fF off but raised recycled_error at ss_hot from 1.68 to 2.09 mV. Neither is kept.
 
 ## Special cases
