@@ -108,7 +108,8 @@ The first layout met settling but missed the residue rows by tens of times, and 
 
 ## Weaknesses
 
-- The extraction slows the stage. Settling at ss_hot rises from 0.246 to 0.375 mV and settling_mc's worst sample from 0.295 to 0.462 mV, so the row keeps 8 % over mismatch. The summing node's wiring lowers the feedback factor, and the sizer's 20 fF a summing node understates it (review R21, R27).
+- The extraction slows the stage. Settling at ss_hot rises from 0.246 to 0.375 mV and settling_mc's worst sample from 0.295 to 0.462 mV, so the row keeps 8 % over signoff's samples. The summing node's wiring lowers the feedback factor, and the sizer's 20 fF a summing node understates it (review R21, R27).
+- Fresh samples find the edge. `signoff sim signoff/mdac.toml gain_mc --corner ss_hot --seed 2` at 5380e9b put 2 of 40 samples over settling_mc's 0.5 mV, 0.502 and 0.525 mV, and `--seed 3` kept all 40 under it, worst 0.465 mV. The gain sigma of those draws at ss_hot was 4.50e-4 and 5.02e-4, where the stretch row is judged at tt. The miss stands in `signoff/pending` under the study row, since the row itself is met on signoff's seeds.
 - recycled_error keeps 14 % at ss_hot, 1.677 mV against 1.95, and the row is not run over mismatch. By hand, a gain sigma of 3.76e-4 moves a forced sequence's first residue by 0.19 mV and its second by about 0.75 mV, one sigma each. Three sigma of that alone, 2.2 mV, is past the row on any layout, the schematic's included, so the locked rows leave capacitor mismatch of the second amplify to the stretch row gain_sigma.
 - The area model takes the op-amp's routing factor for the stage's own parts. The drawn stage less its op-amp band is about six times its devices' area, so the estimate lies 45 % under the drawn box.
 - The selects couple to the outer plates unevenly, dp 9.17 fF to outer_p and 0.32 fF to outer_n and dn the other way round, since each select's track runs beside one side's DAC gates. The outer plate is driven or floating then, and no row moves, but a select's edge kicks one side only.
