@@ -84,18 +84,27 @@ The project needs these on the machine.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone at commit b981205 with an empty HOME, held to two cores of this machine (`taskset -c 0,1`). The whole run took 1150 s, set-up of both environments and the tables included. Sign-off printed these times for its checks.
+We ran `.ci/run` on a clean clone at commit 233a0bc with an empty HOME, held to two cores of this machine (`taskset -c 0,1`), beside runs of our own on the other six. The whole run took 3076 s, set-up of both environments and the tables included, and ended green with SIGNOFF PASS. Sign-off printed these times for its checks.
 
 | Check | Time (s) |
 |---|---|
 | lock | 0 |
-| drc | 15 |
-| lvs | 1 |
-| pex | 1 |
-| spec (the op-amp's loop, cmfb, step, offset, saturation and wiring benches at six corners on the extracted netlist, its loop bench over 40 mismatch samples at two, and the stage's residue, noise and stage_offset benches at six corners and gain_mc over 40 samples at three) | 878 |
-| faults (three planted faults, each rebuilt and run again) | 20 |
+| drc | 16 |
+| lvs | 2 |
+| pex | 2 |
+| spec (the op-amp's loop, cmfb, step, offset, saturation and wiring benches at six corners on its extracted netlist, its loop bench over 40 mismatch samples at two, and the stage's residue, noise and stage_offset benches at six corners and gain_mc over 40 samples at three, all on the stage's extracted netlist) | 1974 |
+| faults (four planted faults, each rebuilt and run again) | 74 |
 
-The tests took 181 s of the run.
+The tests took 910 s of the run.
 
-- The stage's Monte Carlo is 120 runs of gain_mc, 475 s of run time in all, two at once. One sample took 3.4 to 5.1 s at tt, 3.3 to 6.6 s at ss_hot and 3.3 to 5.4 s at ff_hot, with a median of 3.9 s at each. It added 214 s to the spec check against the run at c2f346c, which had everything else, a fifth of the whole run.
-- The stage's offset case is the next largest part, 88 to 113 s a corner at c2f346c, since it runs the residue bench with the extracted op-amp inside, whose transients take about five times longer than the schematic's (note "Op-amp layout"). The residue bench takes 20 to 25 s a corner and the noise bench 1 to 2 s (note "Residue stage").
+The run time of each of the stage's benches in that run, summed over its runs and taken from each run folder's file times:
+
+| Bench | Runs | Sum (s) | Each (s) |
+|---|---|---|---|
+| gain_mc | 120 | 2024 | 12.6 to 26.1, median 16.3 |
+| residue | 6 | 448 | 67.4 to 80.6 |
+| stage_offset | 6 | 757 | 117.3 to 134.9 |
+| noise | 6 | 26 | 4.0 to 5.2 |
+
+- The stage's extraction has each finger and each sub-unit as its own device, so its transients run longer than on its schematic. In the two-core run at b981205 on the schematic, gain_mc's median sample took 3.9 s, 4.2 times less, and the residue bench 20 to 25 s a corner (note "Residue stage"), about 3.4 times less.
+- The whole run keeps 9 minutes of the plan's 60 on two cores. The Monte Carlo of the stage is the largest part.
