@@ -106,5 +106,5 @@ The run time of each of the stage's benches in that run, summed over its runs an
 | stage_offset | 6 | 757 | 117.3 to 134.9 |
 | noise | 6 | 26 | 4.0 to 5.2 |
 
-- The stage's extraction has each finger and each sub-unit as its own device, so its transients run longer than on its schematic. In the two-core run at b981205 on the schematic, gain_mc's median sample took 3.9 s, 4.2 times less, and the residue bench 20 to 25 s a corner (note "Residue stage"), about 3.4 times less.
+- The stage's extraction has each finger and each sub-unit as its own device, so its transients run longer than on its schematic. On the schematic, gain_mc's median sample took 3.9 s in the two-core run at b981205, 4.2 times less, and the residue bench 20 to 25 s a corner at c2f346c (note "Residue stage"), about 3.4 times less.
 - The whole run keeps 9 minutes of the plan's 60 on two cores. The Monte Carlo of the stage is the largest part.
