@@ -23,8 +23,8 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
 # FLOORPLAN
 # Transmission gates of each side from the outside in, {sampling} and {feedback} standing for
-# the side's own capacitors. The plate gates drive the array's outer plates and face it across
-# the first switch channel. The summing-node and inner-plate gates sit next to the op-amp.
+# the side's own capacitors. The plate gates drive the array's outer plates from above it. The
+# summing-node and inner-plate gates sit between the op-amp and the array.
 SIDES = {"p": {"sampling": "c1", "feedback": "c2"}, "n": {"sampling": "c3", "feedback": "c4"}}
 PLATE_GATES = ("dac_dp_{side}", "dac_dz_{side}", "dac_dn_{side}", "input_{sampling}_{side}", "resample_{side}",
                "feedback_{side}", "input_{feedback}_{side}")
@@ -37,7 +37,7 @@ GROUPS = {"dac": "dac", "input": "input", "resample": "resample", "feedback": "f
           "short": "short"}
 
 # ARRAY
-# The array's own channels keep this margin, and its side trunks this far from its units.
+# The array's trunks, at its sides and in its spine, stand this far from its units.
 ARRAY_TRUNK_GAP = 2.0
 # The spine's trunks stand two trunk pitches apart, which took 8 fF off each summing node's load
 # as it settles against one pitch (note "Residue stage layout").
