@@ -36,10 +36,8 @@ def gds(tmp_path_factory, netlist_path):
     return output
 
 
-def test_every_port_is_labelled_once_on_metal(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell("ota")
+def labels_on_metal(layout, top):
+    """Counter of the label texts in the top cell, each held to lie on its metal."""
     found = Counter()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -50,7 +48,13 @@ def test_every_port_is_labelled_once_on_metal(gds):
             spot = shape.text.trans.disp
             assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))), f"{shape.text.string} is off {METALS[info.layer]}"
             found[shape.text.string] += 1
-    assert found == Counter(PORTS)
+    return found
+
+
+def test_every_port_is_labelled_once_on_metal(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert labels_on_metal(layout, layout.cell("ota")) == Counter(PORTS)
 
 
 def test_input_pair_has_a_dummy_at_each_end(gds):

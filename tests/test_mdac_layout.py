@@ -17,6 +17,7 @@ from bakgain.netlist import read
 from bakgain.sizing import load
 from bakgain.sizing.constraints import with_wiring
 from conftest import ROOT, SIZING
+from test_layout import labels_on_metal
 
 GENERATOR = ROOT / "bakgain" / "layout" / "mdac.py"
 MIRROR_SCRIPT = ROOT / "tests" / "cases" / "mirror_wiring.py"
@@ -543,17 +544,7 @@ def test_extracted_wiring_reads_into_the_sizer(capsys, mdac_netlist_path):
 # PORTS
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(point):
     layout, top = read_gds(point.gds)
-    found = Counter()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != LABEL_DATATYPE:
-            continue
-        metal = db.Region(top.begin_shapes_rec(layout.find_layer(info.layer, 0)))
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            spot = shape.text.trans.disp
-            assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))), f"{shape.text.string} is on no metal"
-            found[shape.text.string] += 1
-    assert found == Counter(stage_netlist(point).ports)
+    assert labels_on_metal(layout, top) == Counter(stage_netlist(point).ports)
 
 
 def test_the_op_amp_brings_no_label_of_its_own(point):

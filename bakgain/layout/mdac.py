@@ -524,17 +524,20 @@ def assemble(circuit, sizing, units, spare, sizing_path, ota_netlist_path):
     # The op-amp's cells come in last, since a copied cell takes a new name where one is taken already.
     below = {port: BELOW + net if net in FEEDTHROUGHS else net for port, net in circuit.instances["ota"].nets.items()}
     amplifier, risers = amplifier_band(kit, layout, sizing_path, ota_netlist_path, below)
-    frame = stack(kit, top, [amplifier, inner_nmos, inner_pmos, array, plates_nmos, plates_pmos])
-    crossing = [net for channel in frame.route.channels[:3] for net in channel.nets if net in frame.route.trunks
-                and frame.route.reach[net][1] > 2]
+    bands = [amplifier, inner_nmos, inner_pmos, array, plates_nmos, plates_pmos]
+    frame = stack(kit, top, bands)
+
+    # Channel i lies between bands i and i + 1, so a trunk from below the array to above it crosses it.
+    level = bands.index(array)
+    crossing = sorted(net for net, (first, last) in frame.route.reach.items() if net in frame.route.trunks and first < level <= last)
     if crossing:
-        raise LayoutError(f"router trunks of {', '.join(sorted(set(crossing)))} would cross the array")
+        raise LayoutError(f"router trunks of {', '.join(crossing)} would cross the array")
 
     # Wiring of each net in the top cell's coordinates
     for net, shapes in frame.wiring.items():
         wiring.setdefault(real_net(net), []).extend(shapes)
-    for band_index, shapes in ((0, risers), (3, array_wiring)):
-        offset = frame.offsets[band_index]
+    for part, shapes in ((amplifier, risers), (array, array_wiring)):
+        offset = frame.offsets[bands.index(part)]
         for net, items in shapes.items():
             wiring.setdefault(net, []).extend((layer, box.moved(db.DVector(0, offset))) for layer, box in items)
     faults = asymmetry(wiring, stage_pairs(circuit))

@@ -3,6 +3,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from itertools import combinations
 
+import klayout.db as db
+
 from bakgain.layout import tech
 from bakgain.layout.cells import LayoutError
 from bakgain.layout.tech import snap
@@ -462,7 +464,7 @@ def draw(kit, cell, plan, band_y, straps, wiring=None):
 @dataclass
 class Frame:
     """A stack of bands as drawn: its routing plan, each band's y offset, the supply straps'
-    x at either side, and the height."""
+    x at either side, the height, each rail as (net, y), and each net's wires as draw gathers them."""
     route: Plan
     offsets: list
     straps: dict
@@ -477,8 +479,6 @@ def stack(kit, top, bands, supply="vdd", substrate="vss", wide=None):
     Each supply has a Metal2 strap at both sides, with the supply inside the substrate, and
     every rail reaches its own. wide is as for plan.
     """
-    import klayout.db as db
-
     left = min(item.extent.left for item in bands)
     right = max(item.extent.right for item in bands)
     step = tech.EDGE_STRAP + tech.EDGE_STRAP_GAP
