@@ -21,7 +21,8 @@ The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakg
 |---|---|---|
 | vinp, vinn | in | differential input |
 | voutp, voutn | out | differential residue |
-| vrefp, vrefn, vcm | in | DAC levels and output common mode |
+| vcm | in | output common mode and middle DAC level, at vdd/2 |
+| vrefp, vrefn | in | DAC levels at vcm + 0.25 V and vcm − 0.25 V, which set the 0.5 V differential reference of the 1.0 V full scale |
 | vcmi | in | op-amp input common mode, 0.3 V in the sized point |
 | ibias | in | the op-amp's reference current |
 | ps, psb, pse, pseb | in | input sampling and its early end |
@@ -30,6 +31,8 @@ The residue stage `mdac` is the fully differential 4-capacitor stage of the Bakg
 | pr, prb, pre, preb | in | resample and its early end |
 | dp, dpb, dz, dzb, dn, dnb | in | one-hot DAC select (+1, 0, −1), gated by the driver |
 | vdd, vss | supply | |
+
+A vcm held above vdd/2 at the low supply costs settling at ss_hot, and held at 0.62 V with vdd at 1.08 V the stage fails the settling row (its extraction at ss_hot, by a script outside the project, not kept).
 
 ## DAC selects
 
